@@ -1,0 +1,2 @@
+.subckt lapwing_driver VDDS VSS IN OUT
+.ends lapwing_driver

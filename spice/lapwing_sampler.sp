@@ -1,0 +1,2 @@
+.subckt lapwing_sampler VSS GATE INP INN TOPP TOPN
+.ends lapwing_sampler

@@ -1,0 +1,2 @@
+.subckt lapwing_shifter_dec VDDA VDDD VSS IN IN_B OUT
+.ends lapwing_shifter_dec

@@ -1,0 +1,2 @@
+.subckt lapwing_shifter_up VDDD VDDS VSS IN OUT OUT_B
+.ends lapwing_shifter_up
