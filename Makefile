@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/lapwing.toml
 
-.PHONY: all sizing logic-bench synth test wake sndr sweeps layout plots signoff clean
+.PHONY: all sizing logic-bench synth cosim test wake sndr sweeps layout plots signoff clean
 
 all: sizing synth
 
@@ -15,6 +15,18 @@ logic-bench:
 
 synth:
 	bash rtl/synth.sh
+
+# The model card holds the absolute path of the compiled logic, because
+# d_cosim opens it from the folder that ngspice runs in.
+COSIM := build/cosim
+cosim: $(COSIM)/lapwing_sar_cosim.vvp $(COSIM)/lapwing_sar_cosim_model.sp
+
+$(COSIM)/lapwing_sar_cosim.vvp: rtl/lapwing_sar.sv rtl/lapwing_sar_cosim.sv
+	mkdir -p $(COSIM)
+	iverilog -g2012 -s lapwing_sar_cosim -o $@ $^
+
+$(COSIM)/lapwing_sar_cosim_model.sp: $(COSIM)/lapwing_sar_cosim.vvp
+	echo '.model lapwing_sar_logic d_cosim simulation="ivlng" sim_args=["$(abspath $<)"] delay=1p' > $@
 
 # TESTS
 test:

@@ -1,2 +1,67 @@
 .subckt lapwing_pump VDDA VSS VDDS PUMP_A PUMP_B
+
+* PHASE DRIVERS
+* Long-channel drivers with equal rise and fall give bottom-plate edges of about 1 ns, so the
+* output PMOS and the precharge NMOS move charge during the edge and gate stress stays lower.
+xpa1 bota PUMP_A VDDA VDDA sg13_lv_pmos w=4u l=0.3u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u     ; edge rate
+xna1 bota PUMP_A VSS VSS sg13_lv_nmos w=1u l=0.3u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u       ; edge rate
+xpb1 botb PUMP_B VDDA VDDA sg13_lv_pmos w=4u l=0.3u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u     ; edge rate
+xnb1 botb PUMP_B VSS VSS sg13_lv_nmos w=1u l=0.3u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u       ; edge rate
+
+* The gate-shift pair must release its rising node before it pulls the other one down, so
+* its own drivers rise fast and fall slowly.
+xpka kicka PUMP_A VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u   ; fast rise
+xnka kicka PUMP_A VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u     ; slow fall
+xpkb kickb PUMP_B VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u   ; fast rise
+xnkb kickb PUMP_B VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u     ; slow fall
+
+* FLYING CAPACITORS
+* 0.22 pF against 12 pF of hold gives a sharing ratio of 0.018
+xcfa flya bota cap_cmim w=12.1u l=12.1u         ; 0.22 pF
+xcfb flyb botb cap_cmim w=12.1u l=12.1u         ; 0.22 pF
+
+* GATE BOOST
+* An unloaded doubler swings auxa and auxb between VDDA and 2 VDDA. The main pumped node
+* falls to VDDS - VDDA, too low to turn the cross-coupled precharge on, so the precharge
+* gates come from here instead.
+xcaa auxa bota cap_cmim w=6.3u l=6.3u           ; 60 fF, five times the gate load
+xcab auxb botb cap_cmim w=6.3u l=6.3u           ; 60 fF, five times the gate load
+xnaa auxa auxb VDDA VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u     ; refills 60 fF only
+xnab auxb auxa VDDA VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u     ; refills 60 fF only
+
+* PRECHARGE
+xnpa flya auxb VDDA VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u      ; refills 0.22 pF in 1 ns
+xnpb flyb auxa VDDA VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u      ; refills 0.22 pF in 1 ns
+
+* START-UP DIODES
+* The first holds VDDS at VDDA - Vth after a long power-down. The others keep the boost
+* nodes there too, so the first edge cannot kick them far below ground. All are reverse
+* biased in normal operation.
+xnsv VDDA VDDA VDDS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u         ; 12 pF to 0.45 V in about 50 ns
+xnxa VDDA VDDA auxa VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u     ; catches 60 fF within the edge
+xnxb VDDA VDDA auxb VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u     ; catches 60 fF within the edge
+
+* OUTPUT GATE SHIFT
+* The output PMOS gates swing between VDDS and VDDS - VDDA, so each switch has a full VDDA
+* of drive whatever VDDS is, and its gate never sits more than about VDDA below its channel.
+xcga gatea kickb cap_cmim w=6.3u l=6.3u          ; 60 fF, five times the gate load
+xcgb gateb kicka cap_cmim w=6.3u l=6.3u          ; 60 fF, five times the gate load
+xpga gatea gateb VDDS VDDS sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u   ; restores 60 fF only
+xpgb gateb gatea VDDS VDDS sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u   ; restores 60 fF only
+
+* While VDDS is still below VDDA the gate nodes would swing below ground and overstress the
+* output switches. These clamps hold them above -Vth and are off once VDDS is up.
+xnca VSS VSS gatea VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u     ; wake-up only
+xncb VSS VSS gateb VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u     ; wake-up only
+
+* OUTPUT SWITCHES
+xppa flya gatea VDDS VDDS sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u    ; transfer within the edge
+xppb flyb gateb VDDS VDDS sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u    ; transfer within the edge
+
+* HOLD CAPACITOR
+* 12 pF keeps the droop of one conversion (about 120 fC of switch drive and divider) near 10 mV
+xch1 VDDS VSS cap_cmim w=51.6u l=51.6u          ; 4 pF
+xch2 VDDS VSS cap_cmim w=51.6u l=51.6u          ; 4 pF
+xch3 VDDS VSS cap_cmim w=51.6u l=51.6u          ; 4 pF
+
 .ends lapwing_pump

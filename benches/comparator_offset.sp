@@ -1,0 +1,56 @@
+lapwing comparator: input-referred offset by a converging servo (geometric steps), MSB and LSB common mode
+* Each clock cycle, during the reset half-period, the differential input takes a step against the held decision.
+* The step starts at 10 mV and shrinks by 0.75 a cycle (a redundant binary search over +-40 mV), so after 21 cycles it is
+* below 25 uV and the
+* input sits at the comparator's trip point: offset_mv is v(TOPP) - v(TOPN) where OUT flips.
+* Defaults for a run by hand; signoff's own .param lines come later and win.
+.param vdd=0.9 vddd=1.2
+.param cm_msb=0.2 cm_lsb=0.083 s0=0.01 ratio=0.75 tper=5n thalf=110n
+VVDDA vdda_s 0 {vdd}
+RVDDA vdda_s vdda 1
+VVDDD vddd_s 0 {vddd}
+RVDDD vddd_s vddd 1
+VVSS vss 0 0
+IBIAS 0 ibias 10u
+RIBIAS ibias 0 1Meg
+VPD pd 0 0
+VCK ck_s 0 PULSE(0 {vddd} 2.5n 50p 50p 2.45n 5n)
+RCK ck_s ck_in 50
+XCKBUF ck ck_in vddd vss sg13g2_buf_2
+* step window: 1 ns, starting 0.2 ns after each falling clock edge (decision held by the SR latch)
+VWIN win 0 PULSE(0 1 5.2n 20p 20p 0.96n 5n)
+* servo integrator: 1 pF, step = s(t) = s0*ratio^(cycles) against the decision; emptied and restarted at 110 ns for the LSB run
+VRST rst 0 PULSE(0 1 110.3n 20p 20p 0.5n 1)
+BINT 0 dd I={1p/1n*s0}*exp(-(time-{thalf}*(time>{thalf+0.2n}))/{tper}*ln(1/{ratio}))*(1-2*v(dec)/{vddd})*v(win) - {1p/50p}*v(dd)*v(rst)
+CINT dd 0 1p
+RINT dd 0 1G
+VCM cm 0 PWL(0 {cm_msb} 110.2n {cm_msb} 110.3n {cm_lsb})
+BSP srcp 0 V=v(cm)+0.5*v(dd)
+BSN srcn 0 V=v(cm)-0.5*v(dd)
+RSP srcp topp 500
+RSN srcn topn 500
+CTP topp vss 150f
+CTN topn vss 150f
+XDUT vdda vss ibias pd topp topn ck out out_b lapwing_comparator
+XSH vdda vddd vss out out_b dec lapwing_shifter_dec
+CDEC dec vss 10f
+* the SR latch is symmetric: start it in a state so that the operating point is not its metastable one
+.nodeset v(out)=0 v(out_b)={vdd}
+.control
+tran 20p 220n
+let os_msb = 10
+let os_lsb = 10
+meas tran os_msb avg v(dd) from=96n to=110n
+meas tran os_lsb avg v(dd) from=206n to=220n
+meas tran st_msb pp v(dd) from=96n to=110n
+meas tran st_lsb pp v(dd) from=206n to=220n
+let offset_mv = 1000*os_msb
+let offset_lsb_mv = 1000*os_lsb
+let offset_cm_shift_mv = offset_lsb_mv - offset_mv
+let settle_uv = 1e6*max(st_msb, st_lsb)
+echo "offset_mv = $&offset_mv"
+echo "offset_lsb_mv = $&offset_lsb_mv"
+echo "offset_cm_shift_mv = $&offset_cm_shift_mv"
+echo "offset_ripple_uv = $&settle_uv"
+.endc
+.end

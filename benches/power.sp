@@ -1,0 +1,28 @@
+* lapwing-sar power bench
+.include "spice/lapwing_adc.sp"
+.include "rtl/lapwing_sar_cells.sp"
+.include "benches/channel_sources.inc"
+
+* POWER-DOWN
+VPD pd_pin 0 pwl(0 {vddd} 20n {vddd} 20.1n 0)
+RPD pd_pin pd 50
+
+* LOGIC AS KIT CELLS
+XSAR vddd 0 clk pd decision vdds_high sample comp_clk dp3 dp2 dp1 dp0 dn3 dn2 dn1 dn0
++ pump_a pump_b reg_clk dout4 dout3 dout2 dout1 dout0 dvalid lapwing_sar_cells
+
+.ic v(vdds)=1.19
+.tran 20p 700n
+.control
+save i(VVDDA) i(VVDDD) v(dvalid) v(vdds)
+run
+* ten conversions after the first one, bias current counted at VDDA
+meas tran ia avg i(VVDDA) from=300n to=700n
+meas tran id avg i(VVDDD) from=300n to=700n
+meas tran valid_count integ v(dvalid) from=300n to=700n
+let power_uw = (-ia * {vdd} - id * {vddd} + 10u * {vdd}) * 1e6
+let dvalid_pulses = valid_count / (5n * {vddd})
+echo "power_uw = $&power_uw"
+echo "dvalid_pulses = $&dvalid_pulses"
+.endc
+.end

@@ -1,0 +1,81 @@
+Design review
+=============
+
+The plan was reviewed before any design work, by reading and hand calculation with the
+kit's Liberty, model and rule files. A second set of cases was later worked through the
+plan in the same way. Each finding below has its failing case, its severity, the fix and
+the run that covers it. Nothing was simulated in either review, so a finding stands only
+as far as the covering run shows it.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - One regulator comparison gated two or three pump edges and the sharing ratio was
+       0.054, so one edge at ff added 38 mV and VDDS reached 1.27 to 1.30 V.
+     - Blocks vdds_max
+     - A fresh comparison at the falling edge before every pump edge gates exactly that
+       edge. Sharing ratio at most 0.02, set point 1.19 V.
+     - converter.vdds_max_v at ff_hot; the logic bench counts comparisons per pump edge
+   * - R2
+     - With pump edges only in k = 7, 0, 1 during wake-up as well, 60 transfers took about
+       900 ns at ss.
+     - Blocks wake at ss
+     - No conversion runs before the first valid VDDS_HIGH, and the pump is driven on every
+       clock edge until then.
+     - converter.wake_ns at ss_cold; the logic bench checks pumping on every edge
+   * - R3
+     - PD asserted during a conversion left the regulator latch at 1. After a long
+       power-down the logic read the stale 1 and converted with the switches off.
+     - Blocks wake and wake_code
+     - PD clears the latch, and the logic ignores VDDS_HIGH until it has registered a
+       comparison made after the release. The bench enters power-down from a running
+       conversion and discharges VDDS through a switch on its pin.
+     - converter wake-up sequence; the logic bench holds VDDS_HIGH at 1 through power-down;
+       planted fault drop_r3_guard
+   * - R4
+     - The 150 kohm divider tap lagged VDDS by 30 to 45 mV during the wake-up burst.
+     - Blocks vdds_max after wake-up
+     - cap_cmim compensation across each rhigh resistor in the resistor ratio.
+     - converter.vdds_max_v, whose window includes the first conversion after wake-up
+   * - R5
+     - With slow-corner setup, a steering gate before D and the clock gate, the falling
+       half-period needed 2.56 ns of 2.5 ns.
+     - Blocks function at ss
+     - Comparator designed to 1.5 ns at ss, no gate between DECISION and the D pins, the
+       flow constrains DECISION and the analog outputs, and the transistor benches carry
+       clock-to-output delays.
+     - comparator.resolve_ns at ss_cold, converter.code_error_lsb at ss_cold; flow slack
+       (not built yet)
+   * - R6
+     - The slow clock-to-output of 0.45 to 0.53 ns left the 8-unit step at 0.32 LSB.
+     - Costs margin
+     - Rising half-period rebudgeted from the slow Liberty, 1.93 ns of 2.5 ns.
+     - converter.code_error_lsb at ss_cold; flow slack on DP and DN (not built yet)
+   * - R7
+     - PMOS input pairs at ss and -20 C had 0 to 30 mV left for their tails.
+     - Blocks comparator rows at ss
+     - Near-threshold pairs of 0.3 to 0.5 um, preamplifier output near 0.18 V, an NMOS
+       regulator pair, and a headroom table from the comparator bench.
+     - headroom figures printed by the comparator bench at every corner
+   * - R8
+     - Under d_cosim the logic draws nothing, so the power rows could not see it.
+     - Figure not a transistor figure
+     - The power and power-down benches run the logic as its synthesised netlist of kit
+       cells at transistor level.
+     - power.power_uw, powerdown.current_ua
+   * - R9
+     - rhigh and NMOS pair mismatch gave 29 mV of trip-point error at 3 sigma, against a
+       20 mV budget.
+     - Costs margin
+     - rhigh at least 1 um wide and a pair of at least 8 um2 a device (14 mV at 3 sigma).
+     - trip-point mismatch run in make sweeps (not built yet)

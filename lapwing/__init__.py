@@ -1,0 +1,1 @@
+"""Measurements on lapwing-sar simulation results."""

@@ -1,0 +1,289 @@
+`timescale 1ns / 1ps
+
+module lapwing_sar_tb;
+
+  localparam real VDDA = 0.9;
+  localparam real LSB = VDDA / 57.6;
+  localparam real TRIP = 1.19;  // regulator set point on VDDS
+  localparam real SHARE = 0.02;  // pump charge sharing ratio
+  localparam real DROOP = 0.5e-3;  // VDDS load per clock
+  localparam real VDDS_MIN = 1.12;
+  localparam real VDDS_MAX = 1.26;
+  localparam real PERIOD = 5.0;
+  localparam real COMPARATOR_DELAY = 1.5;
+  localparam real REGULATOR_DELAY = 0.8;
+  localparam int HOLDOFF = 24;
+  localparam int MIN_CODES = 220;
+
+  logic CLK = 1'b0;
+  logic PD = 1'b0;
+  logic DECISION = 1'b0;
+  logic VDDS_HIGH = 1'b0;
+  logic SAMPLE, COMP_CLK, PUMP_A, PUMP_B, REG_CLK, DVALID;
+  logic [3:0] DP, DN;
+  logic [4:0] DOUT;
+
+  lapwing_sar dut (.*);
+
+  always #(PERIOD / 2) CLK = ~CLK;
+
+  // CHECKS
+  int failures = 0;
+  int codes_checked = 0;
+
+  task automatic check(input bit ok, input string what);
+    if (!ok) begin
+      failures++;
+      if (failures <= 20) $display("FAIL at %0.2f ns: %s", $realtime, what);
+    end
+  endtask
+
+  function automatic int ideal_code(input real vd);
+    int code;
+    code = $floor(vd / LSB) + 16;
+    if (code < 0) code = 0;
+    if (code > 31) code = 31;
+    return code;
+  endfunction
+
+  function automatic bit near_threshold(input real vd);
+    real x;
+    x = vd / LSB - $floor(vd / LSB);
+    return x < 1e-3 || x > 1.0 - 1e-3;
+  endfunction
+
+  // INPUT
+  int sample_index = 0;
+  real vin = 0.0;
+  real held = 0.0;
+  int expected = -1;
+  bit expected_checkable = 1'b0;
+
+  // Ramp from below to above full scale, then a sine near full scale.
+  function automatic real stimulus(input int n);
+    if (n < 120) return (-18.0 + 36.0 * n / 120.0 + 0.137) * LSB;
+    return 15.8 * LSB * $sin(2.0 * 3.14159265358979 * 13.0 * n / 64.0) + 0.071 * LSB;
+  endfunction
+
+  always @(posedge SAMPLE) begin
+    vin = stimulus(sample_index);
+    sample_index++;
+  end
+
+  always @(negedge SAMPLE)
+    if (!PD) begin
+      held = vin;
+      expected = ideal_code(held);
+      expected_checkable = !near_threshold(held);
+    end
+
+  // DAC AND COMPARATOR
+  function automatic real residue();
+    real r;
+    r = held;
+    for (int j = 0; j < 4; j++) r -= ((DP[j] ? 1.0 : 0.0) - (DN[j] ? 1.0 : 0.0)) * (1 << j) * LSB;
+    return r;
+  endfunction
+
+  always @(posedge COMP_CLK) DECISION <= #(COMPARATOR_DELAY) (residue() > 0.0);
+
+  // PUMP AND REGULATOR
+  real vdds = 0.0;
+  bit stale_latch = 1'b0;  // PD leaves VDDS_HIGH as it was
+
+  always @(posedge REG_CLK) VDDS_HIGH <= #(REGULATOR_DELAY) (vdds > TRIP);
+  always @(posedge PD) if (!stale_latch) VDDS_HIGH <= 1'b0;
+
+  always @(PUMP_A) if (!PD && !$isunknown(PUMP_A)) vdds += (2.0 * VDDA - vdds) * SHARE;
+  always @(posedge CLK) if (!PD && vdds > DROOP) vdds -= DROOP;
+
+  // MONITOR
+  // State seen by the bench since the last release of PD.
+  int edge_count = 0;  // rising CLK edges since release
+  int regulator_pulses = 0;  // REG_CLK pulses since the last rising edge
+  int pump_steps = 0;  // pump edges since release
+  int start_edge = -1;  // edge that started the first conversion
+  int high_edge = -1;  // edge that registered the first fresh VDDS high
+  int phase = -1;  // conversion period k, -1 outside conversion
+  bit high_release = 1'b0;  // PD fell in a high half, the synchroniser may or may not see that edge
+  realtime release_time = 0.0;
+  logic pump_before;
+  logic vdds_high_before;
+
+  always @(posedge REG_CLK) if (!PD) regulator_pulses++;
+
+  always @(negedge PD) begin
+    edge_count = 0;
+    pump_steps = 0;
+    start_edge = -1;
+    high_edge = -1;
+    phase = -1;
+    high_release = CLK;
+    release_time = $realtime;
+  end
+
+  always @(posedge CLK) begin
+    bit fresh;
+    bit toggled;
+    bit sample_rose;
+    bit sample_before;
+
+    pump_before = PUMP_A;
+    vdds_high_before = VDDS_HIGH;
+    sample_before = SAMPLE;
+    fresh = regulator_pulses == 1;
+    check(regulator_pulses <= 1, "more than one REG_CLK pulse in one period");
+    regulator_pulses = 0;
+
+    #0.5;
+    if (PD) begin
+      check(!SAMPLE && !COMP_CLK && !REG_CLK && DP == 4'd0 && DN == 4'd0 && !DVALID && DOUT == 5'd0,
+            "outputs not in reset while PD is high");
+      check(PUMP_A === pump_before && PUMP_B === ~PUMP_A, "pump phases moved during power-down");
+    end else begin
+      edge_count++;
+      toggled = PUMP_A !== pump_before;
+      sample_rose = SAMPLE && !sample_before;
+      if (toggled) pump_steps++;
+      check(PUMP_B === ~PUMP_A, "PUMP_B is not the complement of PUMP_A");
+
+      // Conversion period as the bench sees it
+      if (sample_rose) phase = 7;
+      else if (phase >= 0) phase = (phase + 1) % 8;
+
+      if (fresh && vdds_high_before && high_edge < 0) high_edge = edge_count;
+
+      // First conversion after release: R3 and hold-off
+      if (sample_rose && start_edge < 0) begin
+        start_edge = edge_count;
+        check(high_edge > 0, "conversion started before a fresh comparison reported VDDS high");
+        check(pump_steps > 0, "conversion started before the pump had run");
+        check($realtime - release_time >= HOLDOFF * PERIOD && edge_count > HOLDOFF,
+              $sformatf("conversion started %0.1f ns after release", $realtime - release_time));
+        check(edge_count <= (high_edge > HOLDOFF + 2 ? high_edge : HOLDOFF + 2) + 7,
+              "conversion started later than the next k = 7");
+      end
+      if (start_edge < 0) begin
+        check(!SAMPLE && !COMP_CLK && DP == 4'd0 && DN == 4'd0, "conversion activity before the first conversion");
+        check(!DVALID, "DVALID before the first conversion");
+      end
+
+      // Pump rules
+      if (phase >= 0) begin
+        // R1: one fresh low comparison, one pump edge, tracking edges only
+        if (toggled)
+          check(fresh && !vdds_high_before && (phase == 7 || phase <= 1),
+                $sformatf("pump edge at k = %0d without its own fresh low comparison", phase));
+        if (fresh && !vdds_high_before) check(toggled, "fresh low comparison gave no pump edge");
+      end else if (edge_count > 2) begin
+        if (high_edge < 0) begin
+          // R2: a pump edge on every clock that no fresh high comparison stops
+          check(toggled == !(fresh && vdds_high_before), "wake-up edge without a pump edge");
+        end else begin
+          check(toggled == (fresh && !vdds_high_before), "pump edge not matched to a fresh low comparison");
+        end
+      end else if (edge_count == 1 || !high_release) begin
+        check(!toggled, "pump edge inside the reset synchroniser");
+      end
+
+      // Switch pattern
+      if (phase >= 0) begin
+        check(vdds >= VDDS_MIN && vdds <= VDDS_MAX, $sformatf("VDDS at %0.3f V while converting", vdds));
+        check(SAMPLE == (phase == 7 || phase <= 1), $sformatf("SAMPLE wrong at k = %0d", phase));
+        check((DP & DN) == 4'd0, "DP and DN both set");
+        for (int j = 0; j < 4; j++)
+          check((DP[j] | DN[j]) == (phase >= 2 && phase <= 6 && phase >= 6 - j),
+                $sformatf("switch %0d wrong at k = %0d", j, phase));
+        check(DVALID == (phase == 7 && edge_count > start_edge), $sformatf("DVALID wrong at k = %0d", phase));
+      end
+
+      // Codes
+      if (DVALID) begin
+        if (expected_checkable) begin
+          check(DOUT == expected[4:0], $sformatf("code %0d for %0.3f LSB, expected %0d", DOUT, held / LSB, expected));
+          codes_checked++;
+        end
+      end
+    end
+  end
+
+  // Clock gating seen in the low half
+  always @(negedge CLK) begin
+    #0.5;
+    if (!PD && edge_count > 2) begin
+      if (phase >= 0) begin
+        check(COMP_CLK == (phase >= 2 && phase <= 6), $sformatf("COMP_CLK wrong at k = %0d", phase));
+        check(REG_CLK == (phase == 6 || phase == 7 || phase == 0), $sformatf("REG_CLK wrong at k = %0d", phase));
+      end else begin
+        check(!COMP_CLK, "COMP_CLK outside a conversion");
+        check(REG_CLK, "no comparison on a falling edge outside a conversion");
+      end
+    end
+  end
+
+  always @(posedge CLK) begin
+    #(PERIOD / 4);
+    check(!COMP_CLK && !REG_CLK, "comparator or regulator clock high in the high half");
+  end
+
+  // SEQUENCE
+  task automatic clocks(input int n);
+    repeat (n) @(posedge CLK);
+  endtask
+
+  task automatic wait_phase(input int k);
+    do @(posedge CLK); while (phase != k);
+  endtask
+
+  initial begin
+    // Wake-up from a discharged VDDS
+    #1.0 PD = 1'b1;  // an edge, so that the asynchronous resets act
+    clocks(10);
+    @(negedge CLK) #1.0 PD = 1'b0;
+    wait (start_edge > 0);
+    $display("wake-up from 0 V: first conversion at clock %0d, %0d pump edges, VDDS %0.3f V",
+             start_edge, pump_steps, vdds);
+    repeat (120) @(posedge DVALID);
+
+    // Long power-down entered mid-conversion, VDDS_HIGH stuck at 1
+    wait_phase(4);
+    #1.2 stale_latch = 1'b1;
+    VDDS_HIGH = 1'b1;
+    PD = 1'b1;
+    clocks(30);
+    vdds = 0.0;
+    @(posedge CLK) #1.0 PD = 1'b0;  // released in the high half
+    wait (start_edge < 0);
+    wait (start_edge > 0);
+    $display("release with a stale VDDS_HIGH: first conversion at clock %0d, %0d pump edges",
+             start_edge, pump_steps);
+    stale_latch = 1'b0;
+    repeat (60) @(posedge DVALID);
+
+    // Short power-down, VDDS still above the trip point
+    wait_phase(5);
+    #3.0 PD = 1'b1;
+    clocks(4);
+    @(negedge CLK) #0.7 PD = 1'b0;
+    wait (start_edge < 0);
+    wait (start_edge > 0);
+    $display("short power-down: first conversion at clock %0d, first fresh high at clock %0d",
+             start_edge, high_edge);
+    repeat (60) @(posedge DVALID);
+    clocks(2);
+
+    check(codes_checked >= MIN_CODES, $sformatf("only %0d codes checked", codes_checked));
+    $display("codes checked = %0d", codes_checked);
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+  // A hung sequence must not pass
+  initial begin
+    #(PERIOD * 8 * 400);
+    $display("FAIL: sequence did not finish");
+    $display("failures = %0d", failures + 1);
+    $finish;
+  end
+
+endmodule
