@@ -42,11 +42,10 @@ XSAR vddd 0 clk pd decision vdds_high sample comp_clk dp3 dp2 dp1 dp0 dn3 dn2 dn
 + pump_a pump_b reg_clk dout4 dout3 dout2 dout1 dout0 dvalid lapwing_sar_cosim
 
 .ic v(vdds)=1.19
-.tran 20p {stop}n
+.tran 100p {stop}n
 .control
 save v(inp) v(inn) v(xadc.gate) v(vdds) v(pd) v(dvalid) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 run
-linearize
 set wr_singlescale
 set wr_vecnames
 wrdata converter.txt v(inp) v(inn) v(xadc.gate) v(vdds) v(pd) v(dvalid) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)

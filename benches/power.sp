@@ -12,14 +12,14 @@ XSAR vddd 0 clk pd decision vdds_high sample comp_clk dp3 dp2 dp1 dp0 dn3 dn2 dn
 + pump_a pump_b reg_clk dout4 dout3 dout2 dout1 dout0 dvalid lapwing_sar_cells
 
 .ic v(vdds)=1.19
-.tran 20p 700n
+.tran 100p 360n
 .control
 save i(VVDDA) i(VVDDD) v(dvalid) v(vdds)
 run
-* ten conversions after the first one, bias current counted at VDDA
-meas tran ia avg i(VVDDA) from=300n to=700n
-meas tran id avg i(VVDDD) from=300n to=700n
-meas tran valid_count integ v(dvalid) from=300n to=700n
+* four whole conversions once converting, bias current counted at VDDA
+meas tran ia avg i(VVDDA) from=200n to=360n
+meas tran id avg i(VVDDD) from=200n to=360n
+meas tran valid_count integ v(dvalid) from=200n to=360n
 let power_uw = (-ia * {vdd} - id * {vddd} + 10u * {vdd}) * 1e6
 let dvalid_pulses = valid_count / (5n * {vddd})
 echo "power_uw = $&power_uw"

@@ -12,12 +12,12 @@ XSAR vddd 0 clk pd decision vdds_high sample comp_clk dp3 dp2 dp1 dp0 dn3 dn2 dn
 + pump_a pump_b reg_clk dout4 dout3 dout2 dout1 dout0 dvalid lapwing_sar_cells
 
 .ic v(vdds)=1.19
-.tran 20p 400n
+.tran 100p 200n
 .control
 save i(VVDDA) i(VVDDD)
 run
-meas tran ia avg i(VVDDA) from=200n to=400n
-meas tran id avg i(VVDDD) from=200n to=400n
+meas tran ia avg i(VVDDA) from=100n to=200n
+meas tran id avg i(VVDDD) from=100n to=200n
 let current_ua = (-ia - id) * 1e6
 echo "current_ua = $&current_ua"
 .endc

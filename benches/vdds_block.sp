@@ -171,6 +171,24 @@ echo vgd_precharge_converting_v = $&aux_fly_c
 echo vgs_output_switch_converting_v = $&gate_vdds_c
 echo vgd_gate_pair_converting_v = $&gate_pair_c
 echo vgd_output_switch_converting_v = $&gate_fly_c
+* worst of the pump core, the devices that see the boosted nodes
+let core = aux_vdda
+if aux_pair > core
+  let core = aux_pair
+end
+if aux_fly > core
+  let core = aux_fly
+end
+if gate_vdds > core
+  let core = gate_vdds
+end
+if gate_pair > core
+  let core = gate_pair
+end
+if gate_fly > core
+  let core = gate_fly
+end
+echo pump_core_stress_v = $&core
 
 * STEP PER PUMP EDGE
 * Linearised to 0.1 ns, so a sample index is a time in tenths of a nanosecond. The new plot

@@ -79,3 +79,52 @@ First review
      - Costs margin
      - rhigh at least 1 um wide and a pair of at least 8 um2 a device (14 mV at 3 sigma).
      - trip-point mismatch run in make sweeps (not built yet)
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - After a short power-down VDDS is still charged, so VDDS_HIGH can be valid on the
+       third clock and the MSB is compared about 35 ns after release, while 10 uA is still
+       recharging the comparator's bias lines.
+     - Wrong first code
+     - The logic holds off the first conversion for 24 clocks (120 ns) after release as well
+       as waiting for a fresh VDDS_HIGH. The converter bench starts with a short power-down
+       at a charged VDDS before the long one.
+     - converter.code_error_short_lsb (own row wake_charged), converter.wake_ns; the logic
+       bench checks the hold-off
+   * - S2
+     - The sampled-signal bench read the top plates 1 ns after the clock edge, when the
+       slow-corner switch gate is still falling, so charge injection and the
+       signal-dependent turn-off were left out of the THD.
+     - Passes a bad switch
+     - The top plates are read 50 ps before the comparator clock rises in k = 2, and the
+       bench fails unless the switch gate is then below 5 % of VDDS.
+     - sampler.thd_dbc
+   * - S3
+     - Regulated well below 2 VDDA, the doubler's cross-coupled devices could see up to
+       1.66 V at a pump edge at ff.
+     - Device stress
+     - Phase drivers with 0.3 um channels give 1 ns edges, the precharge gates come from a
+       separate boost doubler and the output PMOS gates from a gate-shift pair, so no core
+       device spans more than about VDDA. The largest core figure is 1.11 V at ff_hot,
+       wake-up included.
+     - vdds_block.pump_core_stress_v (own row pump_stress)
+   * - S4
+     - The comparator's StrongARM on VDDA must regenerate with only 0.28 V of NMOS
+       gate-source voltage at ss and -20 C.
+     - Blocks comparator rows at ss
+     - Confirmed: the full StrongARM took 6.5 ns at ss_cold. The PMOS cross pair was
+       removed instead of moving the latch to VDDD, so the NMOS pair regenerates in strong
+       inversion, and the latch headroom joined the table.
+     - comparator.resolve_ns at ss_cold, comparator.headroom_latch_mv (own row
+       latch_headroom)

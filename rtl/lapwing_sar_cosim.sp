@@ -61,10 +61,12 @@ Areg_clk reg_clk_z reg_clk_d regulator_gate
 Aout [sample_d comp_clk_d dp3_d dp2_d dp1_d dp0_d dn3_d dn2_d dn1_d dn0_d
 +  pump_a_d pump_b_d reg_clk_d dout4_d dout3_d dout2_d dout1_d dout0_d dvalid_d]
 + [sample_a comp_clk_a dp3_a dp2_a dp1_a dp0_a dn3_a dn2_a dn1_a dn0_a
-+  pump_a_a pump_b_a reg_clk_a dout4_a dout3_a dout2_a dout1_a dout0_a dvalid_a] output_bridge
++  pump_a_a pump_b_a reg_clk_a DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 DVALID] output_bridge
 .model output_bridge dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=31p t_fall=25p
 
 * OUTPUT CELLS
+* DOUT and DVALID leave the IP as digital pins and feed no analog block, so the
+* benches read them at the bridge. Every other output goes through a kit buffer.
 Xout_sample SAMPLE sample_a VDDD VSS sg13g2_buf_2
 Xout_comp_clk COMP_CLK comp_clk_a VDDD VSS sg13g2_buf_2
 Xout_dp3 DP3 dp3_a VDDD VSS sg13g2_buf_2
@@ -78,11 +80,5 @@ Xout_dn0 DN0 dn0_a VDDD VSS sg13g2_buf_2
 Xout_pump_a PUMP_A pump_a_a VDDD VSS sg13g2_buf_2
 Xout_pump_b PUMP_B pump_b_a VDDD VSS sg13g2_buf_2
 Xout_reg_clk REG_CLK reg_clk_a VDDD VSS sg13g2_buf_2
-Xout_dout4 DOUT4 dout4_a VDDD VSS sg13g2_buf_2
-Xout_dout3 DOUT3 dout3_a VDDD VSS sg13g2_buf_2
-Xout_dout2 DOUT2 dout2_a VDDD VSS sg13g2_buf_2
-Xout_dout1 DOUT1 dout1_a VDDD VSS sg13g2_buf_2
-Xout_dout0 DOUT0 dout0_a VDDD VSS sg13g2_buf_2
-Xout_dvalid DVALID dvalid_a VDDD VSS sg13g2_buf_2
 
 .ends lapwing_sar_cosim

@@ -22,7 +22,7 @@ xppd pd_b PD VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1
 xnpdi pd_b PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u       ; minimum inverter
 
 * STRONGARM
-xtail tail REG_CLK VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u      ; resolves in 0.5 ns at ss
+xtail tail REG_CLK VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u      ; settles well inside the 2.5 ns evaluation at ss
 xin1 side1 tap tail VSS sg13_lv_nmos w=4u l=2u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u           ; 8 um2 for offset
 xin2 side2 VREF tail VSS sg13_lv_nmos w=4u l=2u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u          ; 8 um2 for offset
 xnx1 out1 out2 side1 VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u          ; latch gain
