@@ -3,7 +3,7 @@ CONFIG := signoff/lapwing.toml
 
 .PHONY: all sizing logic-bench synth cosim test wake sndr sweeps layout plots signoff clean
 
-all: sizing synth
+all: sizing synth cosim
 
 # SIZING
 sizing:
@@ -33,10 +33,10 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # BENCHES
-wake:
+wake: cosim
 	signoff sim $(CONFIG) converter --corner tt
 
-signoff:
+signoff: all
 	signoff run $(CONFIG)
 
 clean:

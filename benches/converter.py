@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Whole-channel bench: two wake-ups, then 32 conversions of the 11.72 MHz tone."""
+"""Whole-channel bench: power-up, a short and a long power-down, then 32 conversions of the 11.72 MHz tone."""
 
 import os
 import sys
@@ -15,11 +15,13 @@ from lapwing.run import ngspice  # noqa: E402
 from lapwing.waveform import read_wrdata  # noqa: E402
 
 # SEQUENCE (ns)
-SHORT_RELEASE = 20      # short power-down at start-up with VDDS still charged
-PD_ASSERT = 250         # inside the second conversion
-DISCHARGE = (260, 310)  # bench switch pulls the VDDS pin to 0 V
-LONG_RELEASE = 330
-STOP = 2400
+# The channel powers up from a discharged VDDS and converts. A short power-down leaves VDDS
+# charged, a long one is entered from a running conversion and discharges VDDS at the pin.
+POWER_UP = 20
+SHORT_PD = (520, 620)
+LONG_PD = (880, 960)
+DISCHARGE = (890, 940)
+STOP = 2800
 CONVERSIONS = 32
 VDDS_WINDOW = (1.12, 1.26)
 
@@ -31,8 +33,9 @@ DECK = """* lapwing-sar converter bench
 .include "{root}/benches/channel_sources.inc"
 
 * POWER-DOWN AND DISCHARGE
-VPD pd_pin 0 pwl(0 {{vddd}} {short}n {{vddd}} {short_edge}n 0 {pd}n 0 {pd_edge}n {{vddd}}
-+ {long}n {{vddd}} {long_edge}n 0)
+VPD pd_pin 0 pwl(0 {{vddd}} {up}n {{vddd}} {up_edge}n 0
++ {short0}n 0 {short0_edge}n {{vddd}} {short1}n {{vddd}} {short1_edge}n 0
++ {long0}n 0 {long0_edge}n {{vddd}} {long1}n {{vddd}} {long1_edge}n 0)
 RPD pd_pin pd 50
 VDIS discharge 0 pwl(0 0 {dis0}n 0 {dis0_edge}n {{vddd}} {dis1}n {{vddd}} {dis1_edge}n 0)
 XMDIS vdds discharge 0 0 sg13_lv_nmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u
@@ -41,7 +44,6 @@ XMDIS vdds discharge 0 0 sg13_lv_nmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd
 XSAR vddd 0 clk pd decision vdds_high sample comp_clk dp3 dp2 dp1 dp0 dn3 dn2 dn1 dn0
 + pump_a pump_b reg_clk dout4 dout3 dout2 dout1 dout0 dvalid lapwing_sar_cosim
 
-.ic v(vdds)=1.19
 .tran 100p {stop}n
 .control
 save v(inp) v(inn) v(xadc.gate) v(vdds) v(pd) v(dvalid) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
@@ -89,8 +91,9 @@ def main():
     edge = 0.1
     deck = DECK.format(
         header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT,
-        pdk=os.environ["PDK_ROOT"], short=SHORT_RELEASE, short_edge=SHORT_RELEASE + edge,
-        pd=PD_ASSERT, pd_edge=PD_ASSERT + edge, long=LONG_RELEASE, long_edge=LONG_RELEASE + edge,
+        up=POWER_UP, up_edge=POWER_UP + edge,
+        short0=SHORT_PD[0], short0_edge=SHORT_PD[0] + edge, short1=SHORT_PD[1], short1_edge=SHORT_PD[1] + edge,
+        long0=LONG_PD[0], long0_edge=LONG_PD[0] + edge, long1=LONG_PD[1], long1_edge=LONG_PD[1] + edge,
         dis0=DISCHARGE[0], dis0_edge=DISCHARGE[0] + edge, dis1=DISCHARGE[1], dis1_edge=DISCHARGE[1] + edge,
         stop=STOP)
     (run_dir / "converter.sp").write_text(deck)
@@ -101,14 +104,14 @@ def main():
     time = wave["time"]
 
     # SHORT POWER-DOWN, VDDS CHARGED
-    short_release = (SHORT_RELEASE + edge / 2) * 1e-9
+    short_release = (SHORT_PD[1] + edge / 2) * 1e-9
     codes_short, inputs_short, _, valid_short = conversions(time, wave, vddd, short_release, 2)
     if codes_short.size < 2:
         raise SystemExit("fewer than two conversions after the short power-down")
     wake_short = valid_short[0] - short_release
 
     # LONG POWER-DOWN, VDDS DISCHARGED
-    long_release = (LONG_RELEASE + edge / 2) * 1e-9
+    long_release = (LONG_PD[1] + edge / 2) * 1e-9
     codes, inputs, opens, valid = conversions(time, wave, vddd, long_release, CONVERSIONS)
     if codes.size < CONVERSIONS:
         raise SystemExit(f"only {codes.size} of {CONVERSIONS} conversions after the long power-down")

@@ -11,15 +11,14 @@ RPD pd_pin pd 50
 XSAR vddd 0 clk pd decision vdds_high sample comp_clk dp3 dp2 dp1 dp0 dn3 dn2 dn1 dn0
 + pump_a pump_b reg_clk dout4 dout3 dout2 dout1 dout0 dvalid lapwing_sar_cells
 
-.ic v(vdds)=1.19
-.tran 100p 360n
+.tran 100p 520n
 .control
 save i(VVDDA) i(VVDDD) v(dvalid) v(vdds)
 run
 * four whole conversions once converting, bias current counted at VDDA
-meas tran ia avg i(VVDDA) from=200n to=360n
-meas tran id avg i(VVDDD) from=200n to=360n
-meas tran valid_count integ v(dvalid) from=200n to=360n
+meas tran ia avg i(VVDDA) from=360n to=520n
+meas tran id avg i(VVDDD) from=360n to=520n
+meas tran valid_count integ v(dvalid) from=360n to=520n
 let power_uw = (-ia * {vdd} - id * {vddd} + 10u * {vdd}) * 1e6
 let dvalid_pulses = valid_count / (5n * {vddd})
 echo "power_uw = $&power_uw"
