@@ -17,7 +17,7 @@ VCK ck_s 0 PULSE(0 {vddd} 2.5n 50p 50p 2.45n 5n)
 RCK ck_s ck_in 50
 XCKBUF ck ck_in vddd vss sg13g2_buf_2
 * Inputs: common mode (PWL) and differential (PWL) set just after each falling clock edge;
-* VCMOFF moves the common mode for the operating points. Each top plate: 500 ohm source (the DAC switches), 150 fF.
+* VCMOFF moves the common mode for the operating points. Each top plate: 125 ohm source (the DAC switches), 600 fF.
 VCM cm cmx PWL(0 {cm_msb} 25.2n {cm_msb} 25.25n {cm_lsb})
 VCMOFF cmx 0 DC 0
 VDIF dd 0 PWL(0 0 0.2n 0 0.25n {dfs} 5.2n {dfs} 5.25n {-dfs} 10.2n {-dfs} 10.25n {dsmall} 15.2n {dsmall} 15.25n {dfs}
@@ -25,10 +25,10 @@ VDIF dd 0 PWL(0 0 0.2n 0 0.25n {dfs} 5.2n {dfs} 5.25n {-dfs} 10.2n {-dfs} 10.25n
 + 40.2n {dfs} 40.25n {-dsmall})
 BSP srcp 0 V=v(cm)+0.5*v(dd)
 BSN srcn 0 V=v(cm)-0.5*v(dd)
-RSP srcp topp 500
-RSN srcn topn 500
-CTP topp vss 150f
-CTN topn vss 150f
+RSP srcp topp 125
+RSN srcn topn 125
+CTP topp vss 600f
+CTN topn vss 600f
 * Device under test and its load
 XDUT vdda vss ibias pd topp topn ck out out_b lapwing_comparator
 XSH vdda vddd vss out out_b dec lapwing_shifter_dec

@@ -27,10 +27,10 @@ RINT dd 0 1G
 VCM cm 0 PWL(0 {cm_msb} 110.2n {cm_msb} 110.3n {cm_lsb})
 BSP srcp 0 V=v(cm)+0.5*v(dd)
 BSN srcn 0 V=v(cm)-0.5*v(dd)
-RSP srcp topp 500
-RSN srcn topn 500
-CTP topp vss 150f
-CTN topn vss 150f
+RSP srcp topp 125
+RSN srcn topn 125
+CTP topp vss 600f
+CTN topn vss 600f
 XDUT vdda vss ibias pd topp topn ck out out_b lapwing_comparator
 XSH vdda vddd vss out out_b dec lapwing_shifter_dec
 CDEC dec vss 10f

@@ -51,6 +51,7 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata converter.txt v(inp) v(inn) v(xadc.gate) v(vdds) v(pd) v(dvalid) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
+rusage time
 .endc
 .end
 """

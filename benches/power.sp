@@ -23,5 +23,6 @@ let power_uw = (-ia * {vdd} - id * {vddd} + 10u * {vdd}) * 1e6
 let dvalid_pulses = valid_count / (5n * {vddd})
 echo "power_uw = $&power_uw"
 echo "dvalid_pulses = $&dvalid_pulses"
+rusage time
 .endc
 .end

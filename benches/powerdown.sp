@@ -20,5 +20,6 @@ meas tran ia avg i(VVDDA) from=100n to=200n
 meas tran id avg i(VVDDD) from=100n to=200n
 let current_ua = (-ia - id) * 1e6
 echo "current_ua = $&current_ua"
+rusage time
 .endc
 .end

@@ -18,5 +18,6 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata sampler.txt v(xadc.topp) v(xadc.topn) v(xadc.gate) v(comp_clk) v(vdds)
+rusage time
 .endc
 .end

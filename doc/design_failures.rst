@@ -50,15 +50,50 @@ The operating point failed at ss_cold with the pump in the circuit (vdds_block b
   shunt pulls floating nodes to about 0 V in power-down, so diodes from VDDA hold the boost
   nodes, which a chip does the same way through junction leakage.
 
-DAC full scale 10 % small
--------------------------
+DAC steps shrunk by the preamplifier's gate charge
+--------------------------------------------------
 
-The differential step of the 8-unit capacitor was 7.2 LSB instead of 8 in a DAC bench at tt
-with the comparator as load.
+The whole channel converted with errors of up to 6 LSB at tt (converter bench). The codes
+spread towards 0 and 31, as if the DAC steps were about half their size. A scratch DAC bench
+at tt showed why: when the 8-unit capacitor pulled TOPP down by 114 mV, TOPN followed it by
+43 mV.
 
-- Cause: the preamplifier input pair (60/0.3 um) has about 84 fF of gate capacitance a side
-  at its operating point, where the plan assumed 60 fF.
-- Fix: the attenuation capacitor was cut from 5.2 um to 4.1 um a side.
+- Cause: the preamplifier pair (60/0.3 um, bodies on the common tail) carried about 160 fF
+  of gate capacitance a side to its tail, against 70 fF of array and attenuation. The tail
+  follows the lower input, so the inversion charge of the pair moves from one gate to the
+  other with the input. The charge sampled on each floating top plate then depended
+  strongly and nonlinearly on the differential input, and each DAC step was shared with the
+  other plate. An 84 fF estimate of the gate capacitance had also set the attenuation too
+  small at first (10 % full-scale error).
+- Fix: the DAC unit was raised from 2.6 fF to 10.3 fF (0.6 pF a top plate), the pair was
+  cut to 24/0.2 um (4.8 um2), and the attenuation and sampling switch were resized to match
+  (`make sizing` with 600 fF). In the same scratch bench, twelve DC inputs from -0.23 V to
+  +0.23 V then gave exactly their ideal codes at tt.
+
+Preamplifier too slow to recover
+--------------------------------
+
+A first resize ran the smaller pair at 20 uA a side into 9 kohm rsil loads. The comparator
+bench then resolved 1 mV after a full-scale decision of the other sign only in the next
+evaluation (5.4 ns at tt).
+
+- Cause: the long rsil loads and their parasitic capacitance gave the preamplifier an
+  output time constant near 0.5 ns, too slow to recover from a saturated decision.
+- Fix: back to a 100 uA tail and 3.6 kohm loads (resolve_ns 0.50 to 1.23 ns over the
+  corners). The cost is headroom: the smaller pair needs more gate-source voltage, and the
+  MSB headroom at ss_cold fell to 11 mV, below the plan's 50 mV. This row stays open.
+
+Benches started with VDDS forced by an initial condition
+--------------------------------------------------------
+
+With `.ic v(vdds)=1.19` the pump did not refill VDDS for the first 400 ns, and VDDS sagged
+to 1.116 V (sampler bench, tt).
+
+- Cause: an initial condition on VDDS alone leaves the pump's capacitor-coupled inner nodes
+  at an operating point that no pump history gives, and the pump only recovered once those
+  nodes had drifted back.
+- Fix: the whole-channel benches power up from a discharged VDDS, as the chip does, and the
+  wake-up is part of every run.
 
 Clock gate drew current in power-down
 -------------------------------------

@@ -1,19 +1,19 @@
 .subckt lapwing_comparator VDDA VSS IBIAS PD TOPP TOPN CLK OUT OUT_B
-* -- bias: 10 uA in IBIAS -> NMOS diode -> 1:1 NMOS mirror -> PMOS diode -> x4 PMOS tail
+* -- bias: 10 uA in IBIAS -> NMOS diode -> 1:1 NMOS mirror -> PMOS diode -> x10 PMOS tail
 XMNB0 IBIAS IBIAS VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ IBIAS diode; long L for mirror accuracy, ~10 uA
 XMNB1 VBP IBIAS VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 1:1 copy that pulls 10 uA from the PMOS diode
-XMPB0 VBP VBP VDDA VDDA sg13_lv_pmos w=15u l=0.3u ng=3 as=3.6p ad=3.6p ps=21.44u pd=21.44u  $ PMOS diode, same L and 5 um fingers as the tail (3 vs 12 fingers: 1:4)
-XMPT TAIL VBP VDDA VDDA sg13_lv_pmos w=60u l=0.3u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u  $ preamp tail 40 uA (x4); 0.67 uA/um keeps Vsd,sat near 0.11 V at ss_cold
+XMPB0 VBP VBP VDDA VDDA sg13_lv_pmos w=15u l=0.3u ng=3 as=3.6p ad=3.6p ps=21.44u pd=21.44u  $ PMOS diode, same L and 5 um fingers as the tail (3 vs 30 fingers: 1:10)
+XMPT TAIL VBP VDDA VDDA sg13_lv_pmos w=150u l=0.3u ng=30 as=30p ad=28.5p ps=172u pd=161.4u  $ preamp tail 100 uA (x10); wide and short so Vsd,sat ~0.11 V at ss_cold
 * -- power-down: PD high grounds the NMOS mirror gate and lifts the PMOS mirror gate to VDDA
 XMPDN IBIAS PD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ shorts the IBIAS diode when PD = 1 (takes the 10 uA to VSS)
 XMPDIN PDB PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ PD inverter on VDDA; PD is 1.2 V on an NMOS gate only
 XMPDIP PDB PD VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ PD inverter pull-up (off when PD = VDDD > VDDA)
 XMPDP VBP PDB VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ pulls VBP to VDDA when PD = 1, so the tail is off
 * -- preamplifier: near-threshold PMOS pair, body on its own source (no body effect), rsil loads to VSS
-XMPIP DP TOPP TAIL TAIL sg13_lv_pmos w=24u l=0.3u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u  $ input pair: 7.2 um2 keeps the gate charge a tenth of the 0.6 pF top plate; 0.83 uA/um as before, so Vsg and headroom hold
-XMPIN DN TOPN TAIL TAIL sg13_lv_pmos w=24u l=0.3u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u  $ input pair, matched separate instance
-XRLP DP VSS VSS rsil w=0.5u l=770u  $ rsil ~9 kohm: 20 uA gives 0.18 V output CM, gain ~5
-XRLN DN VSS VSS rsil w=0.5u l=770u  $ load, matched separate instance
+XMPIP DP TOPP TAIL TAIL sg13_lv_pmos w=24u l=0.2u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u  $ input pair: 4.8 um2 keeps the gate charge, which moves between the plates with the pair's current, under a tenth of the 0.6 pF top plate; L = 0.2 um lowers |Vt| for headroom
+XMPIN DN TOPN TAIL TAIL sg13_lv_pmos w=24u l=0.2u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u  $ input pair, matched separate instance
+XRLP DP VSS VSS rsil w=0.5u l=290u  $ rsil ~3.6 kohm (0.5 x 290 um, ~7 ohm/sq): 50 uA gives 0.18 V output CM
+XRLN DN VSS VSS rsil w=0.5u l=290u  $ load, matched separate instance
 * -- clock: CLKB = not CLK on VDDA (CLK at VDDD level keeps the PMOS firmly off)
 XMCKN CLKB CLK VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u  $ clock inverter; drives the latch tail and resets
 XMCKP CLKB CLK VDDA VDDA sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u  $ clock inverter pull-up
