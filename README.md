@@ -21,7 +21,51 @@ rail to give the switches a constant overdrive.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one local `signoff run signoff/lapwing.toml -j 7` of this
+design on 2026-12-19 (report in `build/signoff/lapwing/`), on schematics with estimated
+wire loads, because no block is drawn yet. The power row is the exception noted below it.
+Rows marked open are on the pending list.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| converter.code_error_lsb (transistors) | at most 1 LSB | 1 | 1 | 1 | met |
+| converter.wake_ns, from a discharged VDDS (transistors) | at most 1000 ns | 322.7 | 402.7 | 282.7 | met |
+| converter.wake_ns, stretch | at most 300 ns | 322.7 | 402.7 | 282.7 | missed at tt and ss_cold |
+| converter.vdds_min_v while converting | at least 1.12 V | 1.1788 | 1.1699 | 1.1697 | met on the schematic, layout open |
+| converter.vdds_max_v while converting | at most 1.26 V | 1.2069 | 1.2005 | 1.2101 | met on the schematic, layout open |
+| converter.code_error_short_lsb, after a short power-down (own row) | at most 1 LSB | 1 | 1 | 0 | met |
+| sampler.thd_dbc, VDDS from the pump | at most -40 dBc | -66.09 | -69.33 | -68.25 | met on the schematic, layout open |
+| comparator.resolve_ns | at most 2 ns | 0.732 | 1.230 | 0.499 | met |
+| comparator_offset.offset_mv, sigma of 30 fixed seeds | at most 5 mV | 2.34 | | | met |
+| comparator.headroom_pre_msb_mv (own row) | at least 50 mV | 102.5 | 10.8 | 207.8 | open |
+| comparator.headroom_pre_lsb_mv (own row) | at least 50 mV | 213.2 | 120.0 | 318.5 | met |
+| comparator.headroom_latch_mv (own row) | at least 50 mV | 203.3 | 148.0 | 270.1 | met |
+| vdds_block.pump_core_stress_v, wake-up included (own row) | at most 1.2 V | 1.080 | 1.020 | 1.114 | met |
+| powerdown.current_ua at 0.95 V, 1.32 V and 85 C | at most 5 uA | 0.219 | | | met |
+| power.power_uw | at most 600 uW | see below | | | |
+| logic.failures, logic.reset_unknowns | 0 | 0, 0 | | | met |
+| model.sndr_db, converter.model_gap_db, converter.wake_code_error_lsb | | | | | open: no model yet |
+| flow slack and routing | | | | | open: no flow yet |
+
+The power bench ran to the end in that run but its deck stopped on a control-language error
+(corner parameters are not expanded inside `.control`), so it gave no figure. The deck now
+reads the supplies from the pins; its first whole figure comes from the CI run.
+
+The whole-channel benches cost the most CPU time. In that run seven simulations ran side by
+side on eight cores. The converter, sampler and powerdown times are ngspice's analysis timer
+of that run, the power time was read from the process list because its timer line never
+printed, and the other times come from earlier runs of the same benches in this session.
+
+| Bench | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| converter (2.8 us, logic in d_cosim) | 1340 s | 1316 s | 1346 s |
+| sampler (1.85 us, logic in d_cosim) | 915 s | 943 s | 951 s |
+| powerdown (0.2 us, logic as kit cells) | 218 s | | |
+| power (0.44 us, logic as kit cells) | 1500 to 1900 s | | |
+| vdds_block | about 180 s | about 185 s | about 180 s |
+| comparator | about 9 s | about 9 s | about 9 s |
+| comparator_offset, per sample | about 25 s | | |
+
 
 ## Design
 
@@ -67,8 +111,12 @@ VDDS with VREF before each allowed pump edge, and one comparison gates exactly o
 ```
 make all        # sizing, synthesis and the d_cosim build
 make wake       # release power-down at the typical corner and convert (converter bench, tt)
-make test       # unit tests of the measurements, sizing and logic scripts
+make test       # unit tests of the measurements and the sizing script
 ```
+
+The machine must have ngspice 45 with d_cosim, Icarus Verilog 13, Yosys with read_slang,
+Python 3 with numpy and pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off
+command `signoff`. `.ci/run` installs the Python packages and checks for the rest.
 
 The sign-off command `signoff` is a required tool, installed on the machine. `make signoff`
 runs `signoff run signoff/lapwing.toml`. Only a run whose last line is SIGNOFF PASS is signed
