@@ -54,9 +54,9 @@ DAC steps shrunk by the preamplifier's gate charge
 --------------------------------------------------
 
 The whole channel converted with errors of up to 6 LSB at tt (converter bench). The codes
-spread towards 0 and 31, as if the DAC steps were about half their size. A scratch DAC bench
-at tt showed why: when the 8-unit capacitor pulled TOPP down by 114 mV, TOPN followed it by
-43 mV.
+spread towards 0 and 31, as if the DAC steps were about half their size. The static bench
+`benches/sar_dc.sp` at a single DC input of 0.1 V (tt) showed why: when the 8-unit
+capacitor pulled TOPP down by 114 mV, TOPN followed it by 43 mV.
 
 - Cause: the preamplifier pair (60/0.3 um, bodies on the common tail) carried about 160 fF
   of gate capacitance a side to its tail, against 70 fF of array and attenuation. The tail
@@ -67,8 +67,9 @@ at tt showed why: when the 8-unit capacitor pulled TOPP down by 114 mV, TOPN fol
   small at first (10 % full-scale error).
 - Fix: the DAC unit was raised from 2.6 fF to 10.3 fF (0.6 pF a top plate), the pair was
   cut to 24/0.2 um (4.8 um2), and the attenuation and sampling switch were resized to match
-  (`make sizing` with 600 fF). In the same scratch bench, twelve DC inputs from -0.23 V to
-  +0.23 V then gave exactly their ideal codes at tt.
+  (`make sizing` with 600 fF). The static bench `benches/sar_dc.sp` (VDDS from a bench source,
+  tt) then converted twelve DC inputs from -0.23 V to +0.23 V to exactly their ideal codes,
+  and the sampler bench's THD went from -44.6 dBc to -66.1 dBc at tt.
 
 Preamplifier too slow to recover
 --------------------------------
