@@ -11,7 +11,6 @@ RPD pd_pin pd 50
 XSAR vddd 0 clk pd decision vdds_high sample comp_clk dp3 dp2 dp1 dp0 dn3 dn2 dn1 dn0
 + pump_a pump_b reg_clk dout4 dout3 dout2 dout1 dout0 dvalid lapwing_sar_cells
 
-.options reltol=1e-3
 .tran 100p 440n
 .control
 save i(VVDDA) i(VVDDD) v(dvalid) v(vdds) v(vdda_pin) v(vddd_pin)

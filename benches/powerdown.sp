@@ -12,7 +12,6 @@ XSAR vddd 0 clk pd decision vdds_high sample comp_clk dp3 dp2 dp1 dp0 dn3 dn2 dn
 + pump_a pump_b reg_clk dout4 dout3 dout2 dout1 dout0 dvalid lapwing_sar_cells
 
 .ic v(vdds)=1.19
-.options reltol=1e-3
 .tran 100p 200n
 .control
 save i(VVDDA) i(VVDDD)

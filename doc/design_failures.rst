@@ -105,3 +105,14 @@ transistor level, tt).
 - Cause: the clock gate was mapped to a NOR cell whose internal inverter toggled with CLK.
 - Fix: the gate is kept as one sg13g2_and2 cell, so nothing toggles behind it while PD is
   high. The netlist then drew 0.28 uA.
+
+Power bench stopped with a looser tolerance
+-------------------------------------------
+
+With `.options reltol=1e-3` in its own deck to save time, the power bench stopped at 166 ns
+with "timestep too small" on node vdda (power bench, tt, in a CI run on a fresh clone).
+
+- Cause: the looser tolerance let the solver step into the fast edges of the transistor-level
+  logic with too little accuracy to converge.
+- Fix: the power and power-down benches keep the project's tolerance of 1e-4 and pay for it
+  in CPU time.

@@ -60,7 +60,7 @@ printed, and the other times come from earlier runs of the same benches in this 
 |---|---|---|---|
 | converter (2.8 us, logic in d_cosim) | 1340 s | 1316 s | 1346 s |
 | sampler (1.85 us, logic in d_cosim) | 915 s | 943 s | 951 s |
-| powerdown (0.2 us, logic as kit cells) | 218 s | | |
+| powerdown (0.2 us, logic as kit cells, reltol 1e-3 at the time) | 218 s | | |
 | power (0.44 us, logic as kit cells) | 1500 to 1900 s | | |
 | vdds_block | about 180 s | about 185 s | about 180 s |
 | comparator | about 9 s | about 9 s | about 9 s |
