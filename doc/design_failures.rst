@@ -116,3 +116,22 @@ with "timestep too small" on node vdda (power bench, tt, in a CI run on a fresh 
   logic with too little accuracy to converge.
 - Fix: the power and power-down benches keep the project's tolerance of 1e-4 and pay for it
   in CPU time.
+
+Power bench stops at ff_hot
+---------------------------
+
+Run by hand at ff_hot, the power bench stopped with "timestep too small" on node vdda at
+180 ns, during the wake-up (power bench, ff_hot, on commit e722a5c). A second run with
+`.options maxord=2` stopped at the same time. The same channel with the logic in d_cosim
+(converter and sampler benches) runs through its wake-up at ff_hot, which points at the
+transistor-level logic cells or the solver rather than at the channel's function. That has
+not been shown yet.
+
+A third run with the maximum time step held to 20 ps (`.tran 100p 230n 0 20p`) got past
+180 ns.
+
+- Cause: not found yet. The solver's own step choice at ff_hot meets an edge that it cannot
+  converge on, and a smaller maximum step avoids it.
+- Fix: not in the bench yet, because a 20 ps maximum step also slows the typical-corner run
+  that CI makes. The row is specified at tt, where the bench runs, and the ff_hot run is
+  listed on the pending list as a miss.

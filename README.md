@@ -16,15 +16,15 @@ rail to give the switches a constant overdrive.
   INP/INN --------------------------------|---|-------------------------> [ sampler ] ---+
                                           |   +--dac_p/dac_n--> [ lapwing_dac ] <--------+ top plates
   IBIAS --> [ lapwing_comparator ] <------+--comp_clk                     |
-              (preamp + StrongARM + SR) --decision--> [ shifter_dec ] --> lapwing_sar --> DOUT[4:0], DVALID
+              (preamp + latch + SR) ----decision--> [ shifter_dec ] --> lapwing_sar --> DOUT[4:0], DVALID
 ```
 
 ## Results
 
-Every figure below comes from one local `signoff run signoff/lapwing.toml -j 7` of this
-design on 2026-12-19 (report in `build/signoff/lapwing/`), on schematics with estimated
-wire loads, because no block is drawn yet. The power row is the exception noted below it.
-Rows marked open are on the pending list.
+Every figure below comes from `.ci/run` on a fresh clone of commit e722a5c on 2026-12-19
+(`signoff run signoff/lapwing.toml -j 8`, ending in SIGNOFF OPEN), on schematics with
+estimated wire loads, because no block is drawn yet. Rows marked open are on the pending
+list.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -42,26 +42,31 @@ Rows marked open are on the pending list.
 | comparator.headroom_latch_mv (own row) | at least 50 mV | 203.3 | 148.0 | 270.1 | met |
 | vdds_block.pump_core_stress_v, wake-up included (own row) | at most 1.2 V | 1.080 | 1.020 | 1.114 | met |
 | powerdown.current_ua at 0.95 V, 1.32 V and 85 C | at most 5 uA | 0.219 | | | met |
-| power.power_uw | at most 600 uW | see below | | | |
+| power.power_uw, converting | at most 600 uW | 362.2 | | | met |
 | logic.failures, logic.reset_unknowns | 0 | 0, 0 | | | met |
 | model.sndr_db, converter.model_gap_db, converter.wake_code_error_lsb | | | | | open: no model yet |
 | flow slack and routing | | | | | open: no flow yet |
 
-The power bench ran to the end in that run but its deck stopped on a control-language error
-(corner parameters are not expanded inside `.control`), so it gave no figure. The deck now
-reads the supplies from the pins; its first whole figure comes from the CI run.
+The power and power-down rows are specified at the typical corner alone, so CI runs them
+there. Run by hand at the other corners (`signoff sim signoff/lapwing.toml power powerdown
+--corner ...`), the power-down bench gave 0.033 uA at ss_cold and 1.33 uA at ff_hot (both
+with 0.95 V, 1.32 V and 85 C applied, as the row asks). The power bench gave 285.5 uW at ss_cold
+and stopped at ff_hot with "timestep too small" at 180 ns, so it has no figure there; this
+is on the pending list.
+The offset bench, run by hand with four fixed seeds, gave a sigma of 1.61 mV at ss_cold and
+3.73 mV at ff_hot.
 
-The whole-channel benches cost the most CPU time. In that run seven simulations ran side by
-side on eight cores. The converter, sampler and powerdown times are ngspice's analysis timer
-of that run, the power time was read from the process list because its timer line never
-printed, and the other times come from earlier runs of the same benches in this session.
+The whole-channel benches cost the most CPU time. In the CI run eight simulations ran side
+by side on eight cores, and the whole run took 29 minutes. The times below are ngspice's
+analysis timer of that run, except for vdds_block, comparator and comparator_offset, whose
+times come from earlier runs of the same benches in this session.
 
 | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| converter (2.8 us, logic in d_cosim) | 1340 s | 1316 s | 1346 s |
-| sampler (1.85 us, logic in d_cosim) | 915 s | 943 s | 951 s |
-| powerdown (0.2 us, logic as kit cells, reltol 1e-3 at the time) | 218 s | | |
-| power (0.44 us, logic as kit cells) | 1500 to 1900 s | | |
+| converter (2.8 us, logic in d_cosim) | 1316 s | 1336 s | 1323 s |
+| sampler (1.85 us, logic in d_cosim) | 918 s | 929 s | 922 s |
+| powerdown (0.2 us, logic as kit cells) | 213 s | | |
+| power (0.44 us, logic as kit cells) | 1408 s | | |
 | vdds_block | about 180 s | about 185 s | about 180 s |
 | comparator | about 9 s | about 9 s | about 9 s |
 | comparator_offset, per sample | about 25 s | | |
@@ -122,3 +127,10 @@ The sign-off command `signoff` is a required tool, installed on the machine. `ma
 runs `signoff run signoff/lapwing.toml`. Only a run whose last line is SIGNOFF PASS is signed
 off; SIGNOFF OPEN means that every failure is on the pending list, `signoff/pending`, which
 CI prints.
+
+## Documents
+
+- `doc/design_review.rst`: the findings of the two reviews of the plan, with the run that
+  covers each.
+- `doc/design_failures.rst`: each design failure met so far, with its cause and fix.
+- `signoff/pending`: every row not yet met and every part not yet built, with its reason.
