@@ -5,9 +5,12 @@ VVDDD vddd_pin 0 {vddd}
 RVDDD vddd_pin vddd 1
 
 * REFERENCE AND BIAS
+* The chip's bias reference powers down with the channel, so its 10 uA follows PD at the
+* pin. VIBIAS reads the current for the power figures.
 VVREF vref_pin 0 0.6
 RVREF vref_pin vref 10k
-IBIAS 0 ibias 10u
+BIBIAS 0 ibias_source I={10u} * max(0, min(1, 1 - v(pd_pin) / {vddd}))
+VIBIAS ibias_source ibias 0
 RBIAS ibias 0 1meg
 
 * CLOCK

@@ -2,11 +2,18 @@ lapwing comparator: resolve time for +-1 mV after a full-scale decision of the o
 * Defaults for a run by hand; signoff's own .param lines come later and win.
 .param vdd=0.9 vddd=1.2
 .param cm_msb=0.2 cm_lsb=0.083 dfs=0.1 dsmall=0.001
-* Supplies through 1 ohm
+* The DAC bottom plates move t_dac after the comparator clock falls: clock gate, capture
+* gate and flop from the kit's Liberty at the corner's logic rail, plus the output buffer
+* and the DAC inverter. The kit buffer below adds about 0.1 ns to the source edge.
+.param t_dac = {vddd < 1.14 ? 1.0n : (vddd > 1.26 ? 0.45n : 0.65n)}
+.param t_step = {t_dac + 0.1n}
+* Supplies through 1 ohm; the comparator's VDDD pin has its own source so that its current is seen alone
 VVDDA vdda_s 0 {vdd}
 RVDDA vdda_s vdda 1
 VVDDD vddd_s 0 {vddd}
 RVDDD vddd_s vddd 1
+VVDDC vdddc_s 0 {vddd}
+RVDDC vdddc_s vdddc 1
 VVSS vss 0 0
 * Bias: 10 uA pushed into IBIAS, 1 Mohm in parallel; PD = 0
 IBIAS 0 ibias 10u
@@ -16,13 +23,15 @@ VPD pd 0 0
 VCK ck_s 0 PULSE(0 {vddd} 2.5n 50p 50p 2.45n 5n)
 RCK ck_s ck_in 50
 XCKBUF ck ck_in vddd vss sg13g2_buf_2
-* Inputs: common mode (PWL) and differential (PWL) set just after each falling clock edge;
+* Inputs: common mode (PWL) and differential (PWL), each moved t_dac after a falling clock edge;
 * VCMOFF moves the common mode for the operating points. Each top plate: 125 ohm source (the DAC switches), 600 fF.
-VCM cm cmx PWL(0 {cm_msb} 25.2n {cm_msb} 25.25n {cm_lsb})
+VCM cm cmx PWL(0 {cm_msb} {25n+t_step} {cm_msb} {25.05n+t_step} {cm_lsb})
 VCMOFF cmx 0 DC 0
-VDIF dd 0 PWL(0 0 0.2n 0 0.25n {dfs} 5.2n {dfs} 5.25n {-dfs} 10.2n {-dfs} 10.25n {dsmall} 15.2n {dsmall} 15.25n {dfs}
-+ 20.2n {dfs} 20.25n {-dsmall} 25.2n {-dsmall} 25.25n {-dfs} 30.2n {-dfs} 30.25n {dsmall} 35.2n {dsmall} 35.25n {dfs}
-+ 40.2n {dfs} 40.25n {-dsmall})
+VDIF dd 0 PWL(0 0 {t_step} 0 {0.05n+t_step} {dfs} {5n+t_step} {dfs} {5.05n+t_step} {-dfs}
++ {10n+t_step} {-dfs} {10.05n+t_step} {dsmall} {15n+t_step} {dsmall} {15.05n+t_step} {dfs}
++ {20n+t_step} {dfs} {20.05n+t_step} {-dsmall} {25n+t_step} {-dsmall} {25.05n+t_step} {-dfs}
++ {30n+t_step} {-dfs} {30.05n+t_step} {dsmall} {35n+t_step} {dsmall} {35.05n+t_step} {dfs}
++ {40n+t_step} {dfs} {40.05n+t_step} {-dsmall})
 BSP srcp 0 V=v(cm)+0.5*v(dd)
 BSN srcn 0 V=v(cm)-0.5*v(dd)
 RSP srcp topp 125
@@ -30,21 +39,24 @@ RSN srcn topn 125
 CTP topp vss 600f
 CTN topn vss 600f
 * Device under test and its load
-XDUT vdda vss ibias pd topp topn ck out out_b lapwing_comparator
+XDUT vdda vdddc vss ibias pd topp topn ck out out_b lapwing_comparator
 XSH vdda vddd vss out out_b dec lapwing_shifter_dec
 CDEC dec vss 10f
 * the SR latch is symmetric: start it in a state so that the operating point is not its metastable one
 .nodeset v(out)=0 v(out_b)={vdd}
 .control
+save all @n.xdut.xmlt.nsg13_lv_pmos[ids]
+
 * ---- operating point at the MSB common mode (0.2 V, no differential input)
 op
-let hpm = 1000*(v(vdda) - v(xdut.tail) - @n.xdut.xmpt.nsg13_lv_pmos[vdss])
+let hpm = 1000*(v(xdut.vddp) - v(xdut.tail) - @n.xdut.xmpt.nsg13_lv_pmos[vdss])
 let itail = 1e6*@n.xdut.xmpt.nsg13_lv_pmos[ids]
 let vsgm = 1000*(v(xdut.tail) - v(topp))
 let vocm = 500*(v(xdut.dp)+v(xdut.dn))
 let vthli = @n.xdut.xmlip.nsg13_lv_pmos[vth]
 let vthcn = 1000*@n.xdut.xmlcnp.nsg13_lv_nmos[vth]
 let vthli_mv = 1000*vthli
+let vddp = 1000*v(xdut.vddp)
 set s_hpm = "$&hpm"
 let vdsst = 1000*@n.xdut.xmpt.nsg13_lv_pmos[vdss]
 set s_vdsst = "$&vdsst"
@@ -54,16 +66,19 @@ set s_vocm = "$&vocm"
 set s_vthli = "$&vthli"
 set s_vthli_mv = "$&vthli_mv"
 set s_vthcn = "$&vthcn"
+set s_vddp = "$&vddp"
+
 * ---- operating point at the LSB common mode (0.083 V)
 alter vcmoff dc = -0.117
 op
-let hpl = 1000*(v(vdda) - v(xdut.tail) - @n.xdut.xmpt.nsg13_lv_pmos[vdss])
+let hpl = 1000*(v(xdut.vddp) - v(xdut.tail) - @n.xdut.xmpt.nsg13_lv_pmos[vdss])
 let vsgl = 1000*(v(xdut.tail) - v(topp))
 let vocml = 500*(v(xdut.dp)+v(xdut.dn))
 set s_hpl = "$&hpl"
 set s_vsgl = "$&vsgl"
 set s_vocml = "$&vocml"
 alter vcmoff dc = 0
+
 * ---- transient
 tran 10p 45n
 let hv = v(vddd_s)[0]/2
@@ -76,6 +91,7 @@ let d2 = 1u
 let d4 = 1u
 let d6 = 1u
 let d8 = 1u
+* each test is fired by the first rising comparator clock after its input step
 meas tran c2 when v(ck)=$&hv rise=1 td=12.3n
 meas tran d2 when v(dec)=$&hv rise=1 td=12.3n
 meas tran c4 when v(ck)=$&hv rise=1 td=22.3n
@@ -115,6 +131,7 @@ let r2ns = r2*1e9
 let r4ns = r4*1e9
 let r6ns = r6*1e9
 let r8ns = r8*1e9
+
 * latch when its outputs have split by 100 mV (MSB, +1 mV case): gate-source voltages of the pairs
 let dl = v(xdut.lp) - v(xdut.ln)
 let tsplit = 1
@@ -127,12 +144,21 @@ let vgsn = 500*(lpx+lnx)
 let vsgin = 1000*(tx - dpx)
 let hlatch = 1000*(tx - dpx - $s_vthli)
 let tsplit_ns = (tsplit - c2)*1e9
-* supply current over one whole clock cycle (reset and evaluate), MSB common mode
+
+* supply currents over one whole clock cycle (reset and evaluate), MSB common mode
 meas tran iavg avg i(VVDDA) from=12.5n to=17.5n
+meas tran iavgd avg i(VVDDC) from=12.5n to=17.5n
 let idda_ua = -iavg*1e6
-* static current: late in a reset half-period (latch tail off, SR latch holding; the op may sit it at its metastable point)
+let iddd_ua = -iavgd*1e6
+* static currents late in a reset half-period (latch off, SR latch holding)
 meas tran ireset avg i(VVDDA) from=16.5n to=17.4n
+meas tran iresetd avg i(VVDDC) from=16.5n to=17.4n
 let idop = -ireset*1e6
+let iddop = -iresetd*1e6
+* latch current once decided: its tail switch late in the evaluate half-period
+meas tran ilatch avg @n.xdut.xmlt.nsg13_lv_pmos[ids] from=14.5n to=15n
+let ilatch_ua = abs(ilatch)*1e6
+
 echo "resolve_ns = $&resolve"
 echo "resolve_msb_rise_ns = $&r2ns"
 echo "resolve_msb_fall_ns = $&r4ns"
@@ -142,13 +168,17 @@ echo "headroom_pre_msb_mv = $s_hpm"
 echo "headroom_pre_lsb_mv = $s_hpl"
 echo "headroom_latch_mv = $&hlatch"
 echo "tail_vdsat_mv = $s_vdsst"
+echo "tail_supply_mv = $s_vddp"
 echo "vsg_pre_msb_mv = $s_vsgm"
 echo "vsg_pre_lsb_mv = $s_vsgl"
 echo "preamp_out_cm_mv = $s_vocm"
 echo "preamp_out_cm_lsb_mv = $s_vocml"
 echo "itail_ua = $s_itail"
 echo "idda_static_ua = $&idop"
+echo "iddd_static_ua = $&iddop"
 echo "idda_clocked_ua = $&idda_ua"
+echo "iddd_clocked_ua = $&iddd_ua"
+echo "latch_decided_ua = $&ilatch_ua"
 echo "latch_split_ns = $&tsplit_ns"
 echo "latch_vgs_ncross_mv = $&vgsn"
 echo "latch_vth_ncross_mv = $s_vthcn"

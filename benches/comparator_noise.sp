@@ -1,7 +1,8 @@
 lapwing comparator: input-referred noise estimate (.noise of the preamplifier, 1 kHz to 2 GHz, over its low-frequency gain)
-* The latch's own noise (divided by the preamp gain of ~3) is not in this figure: a clocked noise run would be needed.
+* The latch's own noise (divided by the preamp gain of about 3.5) is not in this figure: a clocked noise run would be needed.
 .param vdd=0.9 vddd=1.2
 VVDDA vdda 0 {vdd}
+VVDDD vddd 0 {vddd}
 VVSS vss 0 0
 IBIAS 0 ibias 10u
 RIBIAS ibias 0 1Meg
@@ -13,7 +14,7 @@ VCM cm 0 0.2
 VIN vin 0 DC 0 AC 1
 EP topp cm vin 0 0.5
 EN topn cm vin 0 -0.5
-XDUT vdda vss ibias pd topp topn ck out out_b lapwing_comparator
+XDUT vdda vddd vss ibias pd topp topn ck out out_b lapwing_comparator
 .nodeset v(out)=0 v(out_b)={vdd}
 .control
 op

@@ -5,7 +5,12 @@ lapwing comparator: input-referred offset by a converging servo (geometric steps
 * input sits at the comparator's trip point: offset_mv is v(TOPP) - v(TOPN) where OUT flips.
 * Defaults for a run by hand; signoff's own .param lines come later and win.
 .param vdd=0.9 vddd=1.2
-.param cm_msb=0.2 cm_lsb=0.083 s0=0.01 ratio=0.75 tper=5n thalf=110n
+.param cm_msb=0.2 cm_lsb=0.083 s0=0.01 ratio=0.75 tper=5n thalf=110n t_win=0.5n
+* The DAC bottom plates move t_dac after the comparator clock falls: clock gate, capture
+* gate and flop from the kit's Liberty at the corner's logic rail, plus the output buffer
+* and the DAC inverter. The kit buffer below adds about 0.1 ns to the source edge.
+.param t_dac = {vddd < 1.14 ? 1.0n : (vddd > 1.26 ? 0.45n : 0.65n)}
+.param t_step = {t_dac + 0.1n}
 VVDDA vdda_s 0 {vdd}
 RVDDA vdda_s vdda 1
 VVDDD vddd_s 0 {vddd}
@@ -17,21 +22,22 @@ VPD pd 0 0
 VCK ck_s 0 PULSE(0 {vddd} 2.5n 50p 50p 2.45n 5n)
 RCK ck_s ck_in 50
 XCKBUF ck ck_in vddd vss sg13g2_buf_2
-* step window: 1 ns, starting 0.2 ns after each falling clock edge (decision held by the SR latch)
-VWIN win 0 PULSE(0 1 5.2n 20p 20p 0.96n 5n)
-* servo integrator: 1 pF, step = s(t) = s0*ratio^(cycles) against the decision; emptied and restarted at 110 ns for the LSB run
-VRST rst 0 PULSE(0 1 110.3n 20p 20p 0.5n 1)
-BINT 0 dd I={1p/1n*s0}*exp(-(time-{thalf}*(time>{thalf+0.2n}))/{tper}*ln(1/{ratio}))*(1-2*v(dec)/{vddd})*v(win) - {1p/50p}*v(dd)*v(rst)
+* step window: 0.5 ns, starting when the DAC would move after each falling clock edge (decision held by the SR latch)
+VWIN win 0 PULSE(0 1 {5n+t_step} 20p 20p {t_win-20p} 5n)
+* servo integrator: 1 pF, step = s(t) = s0*ratio^(cycles) against the decision; emptied and restarted at 110 ns for the LSB run,
+* before the first LSB step window opens
+VRST rst 0 PULSE(0 1 110.1n 20p 20p 0.3n 1)
+BINT 0 dd I={1p/t_win*s0}*exp(-(time-{thalf}*(time>{thalf+0.2n}))/{tper}*ln(1/{ratio}))*(1-2*v(dec)/{vddd})*v(win) - {1p/50p}*v(dd)*v(rst)
 CINT dd 0 1p
 RINT dd 0 1G
-VCM cm 0 PWL(0 {cm_msb} 110.2n {cm_msb} 110.3n {cm_lsb})
+VCM cm 0 PWL(0 {cm_msb} 110.1n {cm_msb} 110.15n {cm_lsb})
 BSP srcp 0 V=v(cm)+0.5*v(dd)
 BSN srcn 0 V=v(cm)-0.5*v(dd)
 RSP srcp topp 125
 RSN srcn topn 125
 CTP topp vss 600f
 CTN topn vss 600f
-XDUT vdda vss ibias pd topp topn ck out out_b lapwing_comparator
+XDUT vdda vddd vss ibias pd topp topn ck out out_b lapwing_comparator
 XSH vdda vddd vss out out_b dec lapwing_shifter_dec
 CDEC dec vss 10f
 * the SR latch is symmetric: start it in a state so that the operating point is not its metastable one

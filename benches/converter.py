@@ -1,44 +1,73 @@
 #!/usr/bin/env python3
-"""Whole-channel bench: power-up, a short and a long power-down, then 32 conversions of the 11.72 MHz tone."""
+"""Whole-channel benches: power-on, power-downs of several kinds, and conversions of the 11.72 MHz tone."""
 
 import os
 import sys
+from dataclasses import dataclass
 from pathlib import Path
-
-import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from lapwing.codes import code_error_lsb, crossings, word  # noqa: E402
+from lapwing.codes import code_error_lsb  # noqa: E402
 from lapwing.run import ngspice  # noqa: E402
+from lapwing.stretch import edges, stretch  # noqa: E402
 from lapwing.waveform import read_wrdata  # noqa: E402
 
-# SEQUENCE (ns)
-# The channel powers up from a discharged VDDS and converts. A short power-down leaves VDDS
-# charged, a long one is entered from a running conversion and discharges VDDS at the pin.
-POWER_UP = 20
-SHORT_PD = (520, 620)
-LONG_PD = (880, 960)
-DISCHARGE = (890, 940)
-STOP = 2800
-CONVERSIONS = 32
-VDDS_WINDOW = (1.12, 1.26)
+EDGE = 0.1  # ns, PD and switch edges
+SIGNALS = ["v(inp)", "v(inn)", "v(xadc.gate)", "v(vdds)", "v(dvalid)"] + [f"v(dout{b})" for b in range(4, -1, -1)]
 
-DECK = """* lapwing-sar converter bench
+
+@dataclass(frozen=True)
+class PowerDown:
+    name: str  # names the release that ends it
+    start: float  # ns
+    stop: float  # ns
+    discharge: tuple = ()  # (switch, on, off) in ns: the bench switch that pulls VDDS down meanwhile
+    vdds_range: tuple = (0.0, 2.0)  # VDDS that the case needs at its release (V)
+
+
+# SEQUENCES (ns)
+# Every run starts in power-down with VDDS at the pump's start-up diode level, the power-on
+# case. The converter bench then enters a long power-down from a running conversion and
+# holds VDDS at 0 V through a switch on its pin until the release, because the start-up
+# diode would otherwise lift it back towards VDDA - Vth at once. The wake bench holds a
+# charged VDDS through 1 us of power-down, then pulls VDDS down to about 0.9 V before the
+# last release.
+SEQUENCES = {
+    "converter": dict(
+        power_downs=[PowerDown("power_on", 0, 20, vdds_range=(0.3, 0.8)),
+                     PowerDown("discharged", 640, 720, ("full", 650, 720), (0.0, 0.1))],
+        conversions=32, stop=2500),
+    "wake": dict(
+        power_downs=[PowerDown("power_on", 0, 20, vdds_range=(0.3, 0.8)),
+                     PowerDown("charged", 560, 1560, vdds_range=(1.12, 1.26)),
+                     PowerDown("part_way", 1860, 2060, ("part", 1870, 2010), (0.85, 0.95))],
+        conversions=3, stop=2450),
+}
+
+DECK = """* lapwing-sar {bench} bench
 .include "{header}"
 .include "{netlist}"
 .include "{root}/spice/lapwing_adc.sp"
 .include "{root}/rtl/lapwing_sar_cosim.sp"
 .include "{root}/benches/channel_sources.inc"
 
-* POWER-DOWN AND DISCHARGE
-VPD pd_pin 0 pwl(0 {{vddd}} {up}n {{vddd}} {up_edge}n 0
-+ {short0}n 0 {short0_edge}n {{vddd}} {short1}n {{vddd}} {short1_edge}n 0
-+ {long0}n 0 {long0_edge}n {{vddd}} {long1}n {{vddd}} {long1_edge}n 0)
+* POWER-DOWN
+VPD pd_pin 0 pwl({pd})
 RPD pd_pin pd 50
-VDIS discharge 0 pwl(0 0 {dis0}n 0 {dis0_edge}n {{vddd}} {dis1}n {{vddd}} {dis1_edge}n 0)
-XMDIS vdds discharge 0 0 sg13_lv_nmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+
+* VDDS DISCHARGE
+* The full switch empties VDDS in a few ns. The part-way one is a PMOS to a 0.9 V bench level,
+* so VDDS settles near 0.9 V at every corner (about 30 ns time constant). Its gate rests at
+* VDDD, which keeps it off while VDDS stays below VDDD + |Vtp|, and its well sits at 1.4 V,
+* so neither junction conducts whatever VDDS does.
+VFULL full 0 pwl({full})
+XMFULL vdds full 0 0 sg13_lv_nmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+VLEVEL part_level 0 0.9
+VWELL part_well 0 1.4
+VPART part 0 pwl({part})
+XMPART part_level part vdds part_well sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * LOGIC
 XSAR vddd 0 clk pd decision vdds_high sample comp_clk dp3 dp2 dp1 dp0 dn3 dn2 dn1 dn0
@@ -46,92 +75,86 @@ XSAR vddd 0 clk pd decision vdds_high sample comp_clk dp3 dp2 dp1 dp0 dn3 dn2 dn
 
 .tran 100p {stop}n
 .control
-save v(inp) v(inn) v(xadc.gate) v(vdds) v(pd) v(dvalid) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
+save {signals}
 run
 set wr_singlescale
 set wr_vecnames
-wrdata converter.txt v(inp) v(inn) v(xadc.gate) v(vdds) v(pd) v(dvalid) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
+wrdata {bench}.txt {signals}
 rusage time
 .endc
 .end
 """
 
 
-def conversions(time, wave, vddd, after, count):
-    """Sampling instants, input and code of the first `count` conversions after `after` (seconds)."""
-    gate = wave["v(xadc.gate)"]
-    opens = crossings(time, gate, 0.5 * np.max(gate), "fall")
-    valid = crossings(time, wave["v(dvalid)"], 0.5 * vddd, "rise")
-    opens, valid = opens[opens > after], valid[valid > after]
-    differential = np.interp(opens, time, wave["v(inp)"] - wave["v(inn)"])
-    codes, inputs = [], []
-    for start, stop in zip(opens, opens[1:].tolist() + [np.inf]):
-        ready = valid[(valid > start) & (valid < stop)]
-        if ready.size != 1:
-            break
-        read = ready[0] + 2.5e-9
-        bits = [np.interp(read, time, wave[f"v(dout{b})"]) > 0.5 * vddd for b in range(4, -1, -1)]
-        codes.append(int(word([[bit] for bit in bits])[0]))
-        inputs.append(differential[len(codes) - 1])
-        if len(codes) == count:
-            break
-    return np.array(codes), np.array(inputs), opens, valid
+def pulses(intervals, level, idle="0"):
+    """PWL points, in ns, of a signal at `level` inside each (on, off) interval and `idle` outside."""
+    points = [(0.0, level if intervals and intervals[0][0] <= 0 else idle)]
+    for on, off in intervals:
+        if on > 0:
+            points += [(on, idle), (on + EDGE, level)]
+        points += [(off, level), (off + EDGE, idle)]
+    return " ".join(f"{time:g}n {value}" for time, value in points)
 
 
-def wake_time(time, vdds, valid, release):
-    """Release to the later of the first code out and VDDS entering its window for good."""
-    outside = (vdds < VDDS_WINDOW[0]) | (vdds > VDDS_WINDOW[1])
-    late = np.nonzero(outside & (time > release))[0]
-    settled = time[late[-1] + 1] if late.size else release
-    return max(valid[0], settled) - release
+def deck(bench, sequence):
+    downs = sequence["power_downs"]
+    switch = {name: [(d.discharge[1], d.discharge[2]) for d in downs if d.discharge and d.discharge[0] == name]
+              for name in ("full", "part")}
+    return DECK.format(
+        bench=bench, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT,
+        pd=pulses([(d.start, d.stop) for d in downs], "{vddd}"),
+        full=pulses(switch["full"], "{vddd}"), part=pulses(switch["part"], "0", "{vddd}"),
+        stop=sequence["stop"], signals=" ".join(SIGNALS))
 
 
 def main():
+    bench = sys.argv[1] if len(sys.argv) > 1 else "converter"
+    if bench not in SEQUENCES:
+        raise SystemExit(f"unknown sequence {bench!r}; choose one of {', '.join(SEQUENCES)}")
+    sequence = SEQUENCES[bench]
     run_dir = Path(os.environ["SIGNOFF_DIR"])
     vdda, vddd = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDD"])
-    edge = 0.1
-    deck = DECK.format(
-        header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT,
-        up=POWER_UP, up_edge=POWER_UP + edge,
-        short0=SHORT_PD[0], short0_edge=SHORT_PD[0] + edge, short1=SHORT_PD[1], short1_edge=SHORT_PD[1] + edge,
-        long0=LONG_PD[0], long0_edge=LONG_PD[0] + edge, long1=LONG_PD[1], long1_edge=LONG_PD[1] + edge,
-        dis0=DISCHARGE[0], dis0_edge=DISCHARGE[0] + edge, dis1=DISCHARGE[1], dis1_edge=DISCHARGE[1] + edge,
-        stop=STOP)
-    (run_dir / "converter.sp").write_text(deck)
-    ngspice(run_dir / "converter.sp", run_dir / "converter.log")
 
-    names = ["v(inp)", "v(inn)", "v(xadc.gate)", "v(vdds)", "v(pd)", "v(dvalid)"] + [f"v(dout{b})" for b in range(5)]
-    wave = read_wrdata(run_dir / "converter.txt", names)
-    time = wave["time"]
+    (run_dir / f"{bench}.sp").write_text(deck(bench, sequence))
+    ngspice(run_dir / f"{bench}.sp", run_dir / f"{bench}.log")
+    wave = read_wrdata(run_dir / f"{bench}.txt", SIGNALS)
+    found = edges(wave, vddd)
 
-    # SHORT POWER-DOWN, VDDS CHARGED
-    short_release = (SHORT_PD[1] + edge / 2) * 1e-9
-    codes_short, inputs_short, _, valid_short = conversions(time, wave, vddd, short_release, 2)
-    if codes_short.size < 2:
-        raise SystemExit("fewer than two conversions after the short power-down")
-    wake_short = valid_short[0] - short_release
+    # EVERY RELEASE
+    downs = sequence["power_downs"]
+    ends = [d.start * 1e-9 for d in downs[1:]] + [wave["time"][-1]]
+    stretches = []
+    for index, (down, end) in enumerate(zip(downs, ends)):
+        count = sequence["conversions"] if index == len(downs) - 1 else 2
+        try:
+            stretches.append(stretch(wave, found, (down.stop + EDGE / 2) * 1e-9, end, vddd, count))
+        except ValueError as error:
+            raise SystemExit(f"{bench} bench, {down.name} release: {error}") from None
 
-    # LONG POWER-DOWN, VDDS DISCHARGED
-    long_release = (LONG_PD[1] + edge / 2) * 1e-9
-    codes, inputs, opens, valid = conversions(time, wave, vddd, long_release, CONVERSIONS)
-    if codes.size < CONVERSIONS:
-        raise SystemExit(f"only {codes.size} of {CONVERSIONS} conversions after the long power-down")
-    wake_long = wake_time(time, wave["v(vdds)"], valid, long_release)
+    rows = []
+    for item, down in zip(stretches, downs):
+        low, high = down.vdds_range
+        if not low <= item.vdds_at_release <= high:
+            raise SystemExit(f"{bench} bench, {down.name} release: VDDS is {item.vdds_at_release:.3f} V, "
+                             f"outside the {low} to {high} V that this case needs")
+        error = code_error_lsb(item.codes, item.inputs, vdda)
+        print(f"vdds_release_{down.name}_v = {item.vdds_at_release:.4f}")
+        print(f"wake_{down.name}_ns = {item.wake * 1e9:.1f}")
+        print(f"code_error_{down.name}_lsb = {error}")
+        print(f"vdds_min_{down.name}_v = {item.vdds_min:.4f}")
+        print(f"vdds_max_{down.name}_v = {item.vdds_max:.4f}")
+        rows += [(down.name, t, x, c) for t, x, c in zip(item.sampled, item.inputs, item.codes)]
 
-    converting = (time > opens[0] - 15e-9) & (time < valid[CONVERSIONS - 1])
-    vdds = wave["v(vdds)"][converting]
-
-    error_short = code_error_lsb(codes_short, inputs_short, vdda)
-    error_long = code_error_lsb(codes, inputs, vdda)
-    print(f"wake_short_ns = {wake_short * 1e9:.1f}")
-    print(f"wake_long_ns = {wake_long * 1e9:.1f}")
-    print(f"code_error_short_lsb = {error_short}")
-    print(f"code_error_lsb = {max(error_short, error_long)}")
-    print(f"wake_ns = {max(wake_short, wake_long) * 1e9:.1f}")
-    print(f"vdds_min_v = {vdds.min():.4f}")
-    print(f"vdds_max_v = {vdds.max():.4f}")
-    np.savetxt(run_dir / "codes.txt", np.column_stack([opens[:CONVERSIONS], inputs, codes]),
-               header="sampling instant (s), vinp - vinn (V), code")
+    # WORST OF ALL
+    everything = [(s.codes, s.inputs) for s in stretches]
+    print(f"code_error_lsb = {max(code_error_lsb(c, x, vdda) for c, x in everything)}")
+    print(f"wake_ns = {max(s.wake for s in stretches) * 1e9:.1f}")
+    print(f"vdds_min_v = {min(s.vdds_min for s in stretches):.4f}")
+    print(f"vdds_max_v = {max(s.vdds_max for s in stretches):.4f}")
+    with open(run_dir / "codes.txt", "w") as table:
+        table.write("# release, sampling instant (s), vinp - vinn (V), code\n")
+        for name, instant, differential, code in rows:
+            table.write(f"{name} {instant:.6e} {differential:.6f} {code}\n")
 
 
 if __name__ == "__main__":

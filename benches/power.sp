@@ -11,20 +11,39 @@ RPD pd_pin pd 50
 XSAR vddd 0 clk pd decision vdds_high sample comp_clk dp3 dp2 dp1 dp0 dn3 dn2 dn1 dn0
 + pump_a pump_b reg_clk dout4 dout3 dout2 dout1 dout0 dvalid lapwing_sar_cells
 
-.tran 100p 440n
+* DVALID COUNTER
+* Each 5 ns DVALID pulse adds 5 mV, so the run stops early in the third pulse, once two
+* whole conversions lie between the first and the third DVALID.
+BCOUNT 0 dvalid_count I={1u / vddd} * v(dvalid)
+CCOUNT dvalid_count 0 1p
+RCOUNT dvalid_count 0 1g
+.ic v(dvalid_count)=0
+
+* A channel that never converts runs to the end and fails the window's measures.
+.tran 100p 700n
 .control
-save i(VVDDA) i(VVDDD) v(dvalid) v(vdds) v(vdda_pin) v(vddd_pin)
+save i(VVDDA) i(VVDDD) i(VIBIAS) v(dvalid) v(dvalid_count) v(vdds) v(vdda_pin) v(vddd_pin)
+stop when v(dvalid_count) > 12m
 run
-* two whole conversions once converting, bias current counted at VDDA
-meas tran ia avg i(VVDDA) from=360n to=440n
-meas tran id avg i(VVDDD) from=360n to=440n
-meas tran valid_count integ v(dvalid) from=360n to=440n
-meas tran va avg v(vdda_pin) from=360n to=440n
-meas tran vd avg v(vddd_pin) from=360n to=440n
-let power_uw = (-ia * va - id * vd + 10u * va) * 1e6
-let dvalid_pulses = valid_count / (5n * vd)
+let half = v(vddd_pin)[0] / 2
+meas tran first_valid when v(dvalid)=$&half rise=1
+meas tran third_valid when v(dvalid)=$&half rise=3
+meas tran ia avg i(VVDDA) from=$&first_valid to=$&third_valid
+meas tran id avg i(VVDDD) from=$&first_valid to=$&third_valid
+meas tran ib avg i(VIBIAS) from=$&first_valid to=$&third_valid
+meas tran va avg v(vdda_pin) from=$&first_valid to=$&third_valid
+meas tran vd avg v(vddd_pin) from=$&first_valid to=$&third_valid
+meas tran vdds_low min v(vdds) from=$&first_valid to=$&third_valid
+* bias current counted at VDDA, as the chip's reference would draw it
+let power_uw = (-ia * va - id * vd + ib * va) * 1e6
+let bias_ua = ib * 1e6
+let window_ns = (third_valid - first_valid) * 1e9
+let first_valid_ns = first_valid * 1e9
 echo "power_uw = $&power_uw"
-echo "dvalid_pulses = $&dvalid_pulses"
+echo "bias_ua = $&bias_ua"
+echo "window_ns = $&window_ns"
+echo "first_valid_ns = $&first_valid_ns"
+echo "vdds_low_v = $&vdds_low"
 rusage time
 .endc
 .end

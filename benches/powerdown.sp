@@ -14,11 +14,15 @@ XSAR vddd 0 clk pd decision vdds_high sample comp_clk dp3 dp2 dp1 dp0 dn3 dn2 dn
 .ic v(vdds)=1.19
 .tran 100p 200n
 .control
-save i(VVDDA) i(VVDDD)
+save i(VVDDA) i(VVDDD) i(VIBIAS)
 run
 meas tran ia avg i(VVDDA) from=100n to=200n
 meas tran id avg i(VVDDD) from=100n to=200n
-let current_ua = (-ia - id) * 1e6
+meas tran ib avg i(VIBIAS) from=100n to=200n
+* bias current counted as the power bench counts it
+let current_ua = (-ia - id + ib) * 1e6
+let bias_ua = ib * 1e6
+echo "bias_ua = $&bias_ua"
 echo "current_ua = $&current_ua"
 rusage time
 .endc

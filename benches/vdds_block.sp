@@ -26,61 +26,13 @@ rinp inp_src inp 50
 rinn inn_src inn 50
 
 * CONTROL LOGIC
-* k counter, wake and converting flags, pump-phase register. Flops carry 0.3 ns of
-* clock-to-output delay.
-aclk [clk pd_src] [clk_d pd_d] adc_in
-avh [vdds_high] [vh_d] adc_in
-.model adc_in adc_bridge(in_low={0.3*vddd} in_high={0.7*vddd} rise_delay=10p fall_delay=10p)
-.model dff d_dff(clk_delay=300p set_delay=300p reset_delay=300p ic=0)
-.model gate d_and(rise_delay=20p fall_delay=20p)
-.model orgate d_or(rise_delay=20p fall_delay=20p)
-.model xorgate d_xor(rise_delay=20p fall_delay=20p)
-.model inv d_inverter(rise_delay=20p fall_delay=20p)
-
-ak0 k0_n clk_d NULL pd_d k0 k0_b dff
-ak1 k1_n clk_d NULL pd_d k1 k1_b dff
-ak2 k2_n clk_d NULL pd_d k2 k2_b dff
-ak0n k0 k0_n inv
-ak1n [k1 k0] k1_n xorgate
-ak01 [k1 k0] k01 gate
-ak2n [k2 k01] k2_n xorgate
-
-ais67 [k2 k1] k67 gate
-ais0 [k2_b k1_b k0_b] k0x gate
-ais01 [k2_b k1_b] k01x gate
-ais670 [k67 k0x] k670 orgate
-ais70 [k67 k0] k7 gate
-ais701 [k7 k01x] k701 orgate
-ais6 [k67 k0_b] k6 gate
-
-* A registered VDDS_HIGH = 1 since release starts the conversions at the next k = 7
-aseen_n [seen vh_d] seen_n orgate
-aseen seen_n clk_d NULL pd_d seen seen_b dff
-aconv_s [seen_n k6] conv_s gate
-aconv_n [conv conv_s] conv_n orgate
-aconv conv_n clk_d NULL pd_d conv conv_b dff
-
-* Pump edges on every clock in wake-up, at the edges that start k = 7, 0, 1 when converting
-aallow [conv_b k670] allow orgate
-avhn vh_d vh_b inv
-aen [allow vh_b] pump_en gate
-aph_n [phase pump_en] phase_n xorgate
-aph phase_n clk_d NULL pd_d phase phase_b dff
-
-aclkb clk_d clk_b inv
-areg [clk_b allow pd_b] reg_d gate
-apdb pd_d pd_b inv
-asmp [conv k701] sample_d gate
-
-aout [phase phase_b reg_d sample_d pd_d conv] [pa_l pb_l reg_l sample_l pd_l conv_l] dac_out
-.model dac_out dac_bridge(out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=50p t_fall=50p)
-
-* OUTPUT CELLS
-xbpa pump_a pa_l vddd 0 sg13g2_buf_2
-xbpb pump_b pb_l vddd 0 sg13g2_buf_2
-xbreg reg_clk reg_l vddd 0 sg13g2_buf_2
-xbsmp sample sample_l vddd 0 sg13g2_buf_2
-xbpd pd pd_l vddd 0 sg13g2_buf_2
+* The product's RTL through d_cosim. No comparator is here, so DECISION stays low and
+* every conversion switches the P side.
+.include "rtl/lapwing_sar_cosim.sp"
+vdecision decision 0 0
+xsar vddd 0 clk pd decision vdds_high sample comp_clk dp3 dp2 dp1 dp0 dn3 dn2 dn1 dn0
++ pump_a pump_b reg_clk dout4 dout3 dout2 dout1 dout0 dvalid lapwing_sar_cosim
+rpd pd_src pd 50
 
 * DEVICE UNDER TEST
 xpump vdda 0 vdds pump_a pump_b lapwing_pump
@@ -99,8 +51,9 @@ xcn topn 0 cap_cmim w=10u l=10u          ; DAC top plate, 150 fF
 .option rshunt=1e12
 .save v(vdds) v(xpump.flya) v(xpump.flyb) v(xpump.bota) v(xpump.botb) v(pump_a) v(pump_b)
 + v(xpump.auxa) v(xpump.auxb) v(xpump.gatea) v(xpump.gateb) v(xpump.kicka) v(xpump.kickb)
-+ v(vdda) v(vddd) v(clk) v(vdds_high) v(conv_l) v(pa_l) v(gate) v(topp) v(inp) v(reg_clk) v(xreg.tap)
++ v(vdda) v(vddd) v(clk) v(vdds_high) v(sample) v(gate) v(topp) v(inp) v(reg_clk) v(xreg.tap)
 + i(vvdda) i(vvddd) i(vsense)
++ v(xpump.phasea) v(xpump.phaseb) v(xpump.wella) v(xpump.wellb)
 
 .control
 set num_threads=1
@@ -112,7 +65,7 @@ let half = mean(v(vddd)) / 2
 * time are written out here.
 meas tran t_high when v(vdds_high)=$&half rise=1
 meas tran t_window when v(vdds)=1.12 rise=1
-meas tran t_conv when v(conv_l)=$&half rise=1
+meas tran t_conv when v(sample)=$&half rise=1
 let wake = (t_high - 10e-9) * 1e9
 let window = (t_window - 10e-9) * 1e9
 let conv_ns = (t_conv - 10e-9) * 1e9
@@ -137,8 +90,8 @@ echo vdds_current_ua = $&is
 
 * PUMP DEVICE STRESS
 * Gate to source and gate to drain of each pump device, over the whole run and while
-* converting. The phase drivers' gates swing to VDDD like any logic gate.
-let converting = v(conv_l) / mean(v(vddd))
+* converting. The input inverters' gates swing to VDDD like any logic gate.
+let converting = time gt t_conv
 let aux_vdda = vecmax(abs(v(xpump.auxa) - v(vdda)))
 let aux_vdda_c = vecmax(abs(v(xpump.auxa) - v(vdda)) * converting)
 let aux_pair = vecmax(abs(v(xpump.auxa) - v(xpump.auxb)))
@@ -153,8 +106,8 @@ let gate_fly = vecmax(abs(v(xpump.gatea) - v(xpump.flya)))
 let gate_fly_c = vecmax(abs(v(xpump.gatea) - v(xpump.flya)) * converting)
 let diode = vecmax(abs(v(vdda) - v(vdds)))
 let clamp = vecmax(abs(v(xpump.gatea)))
-let driver_vgs = vecmax(abs(v(pump_a)))
-let driver_vgd = vecmax(abs(v(pump_a) - v(xpump.bota)))
+let driver_vgs = vecmax(abs(v(pump_b)))
+let driver_vgd = vecmax(abs(v(pump_b) - v(xpump.phasea)))
 echo vgs_boost_pair_v = $&aux_vdda
 echo vgd_boost_pair_v = $&aux_pair
 echo vgd_precharge_v = $&aux_fly
@@ -163,8 +116,8 @@ echo vgd_gate_pair_v = $&gate_pair
 echo vgd_output_switch_v = $&gate_fly
 echo vgs_start_diode_v = $&diode
 echo vgs_gate_clamp_v = $&clamp
-echo vgs_phase_driver_v = $&driver_vgs
-echo vgd_phase_driver_v = $&driver_vgd
+echo vgs_input_inverter_v = $&driver_vgs
+echo vgd_input_inverter_v = $&driver_vgd
 echo vgs_boost_pair_converting_v = $&aux_vdda_c
 echo vgd_boost_pair_converting_v = $&aux_pair_c
 echo vgd_precharge_converting_v = $&aux_fly_c
@@ -190,20 +143,60 @@ if gate_fly > core
 end
 echo pump_core_stress_v = $&core
 
+* PUMP JUNCTIONS
+* Forward bias of every drain and source junction in the pump: NMOS bodies at VSS, the phase
+* drivers' and their input inverters' PMOS bodies at VDDA, the gate-shift and clamp PMOS bodies
+* at VDDS, and each output switch with its well switches in a well of its own (wella, wellb).
+* The control language has no two-vector max, so (a + b + |a - b|) / 2 stands for it.
+let below = -v(vdds)
+let above_vdda = v(xpump.bota) - v(vdda)
+let above_vdds = v(xpump.gatea) - v(vdds)
+let above_well = v(xpump.flya) - v(xpump.wella)
+foreach node bota botb phasea phaseb kicka kickb auxa auxb flya flyb
+  let below = (below - v(xpump.$node) + abs(below + v(xpump.$node))) / 2
+end
+foreach node botb phasea phaseb kicka kickb
+  let excess = v(xpump.$node) - v(vdda)
+  let above_vdda = (above_vdda + excess + abs(above_vdda - excess)) / 2
+end
+let excess = v(xpump.gateb) - v(vdds)
+let above_vdds = (above_vdds + excess + abs(above_vdds - excess)) / 2
+foreach side a b
+  let excess = v(xpump.fly$side) - v(xpump.well$side)
+  let above_well = (above_well + excess + abs(above_well - excess)) / 2
+  let excess = v(vdds) - v(xpump.well$side)
+  let above_well = (above_well + excess + abs(above_well - excess)) / 2
+end
+let above = (above_vdda + above_vdds + abs(above_vdda - above_vdds)) / 2
+let above = (above + above_well + abs(above - above_well)) / 2
+let junction = (below + above + abs(below - above)) / 2
+let junction_all = vecmax(junction)
+let junction_conv = vecmax(junction * converting - 1 * (1 - converting))
+let below_all = vecmax(below)
+let above_vdda_all = vecmax(above_vdda)
+let above_vdds_all = vecmax(above_vdds)
+let above_well_all = vecmax(above_well)
+echo pump_junction_below_vss_v = $&below_all
+echo pump_junction_above_vdda_v = $&above_vdda_all
+echo pump_junction_above_vdds_v = $&above_vdds_all
+echo pump_junction_above_well_v = $&above_well_all
+echo pump_junction_forward_v = $&junction_all
+echo pump_junction_forward_converting_v = $&junction_conv
+
 * STEP PER PUMP EDGE
 * Linearised to 0.1 ns, so a sample index is a time in tenths of a nanosecond. The new plot
 * cannot see this one's vectors, so the first edge and the threshold go over as variables.
 let first = 25 + 50 * floor((t_conv * 1e10 - 25) / 50 + 1)
 set first_edge = "$&first"
 set threshold = "$&half"
-linearize v(vdds) v(pa_l)
+linearize v(vdds) v(pump_a)
 let step = 0
 let edges = 0
 let edge = $first_edge
 while edge < 11950
   let before = edge - 1
   let after = edge + 25
-  if abs(pa_l[after] - pa_l[before]) > $threshold
+  if abs(pump_a[after] - pump_a[before]) > $threshold
     let step = step + vdds[after] - vdds[before]
     let edges = edges + 1
   end

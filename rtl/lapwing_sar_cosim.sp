@@ -25,36 +25,53 @@ Alogic [clk_d pd_d decision_d vdds_high_d]
 + null lapwing_sar_logic
 
 * OUTPUT DELAYS
-* The RTL has no delays. Each output gets the typical Liberty delay of the cell
-* that drives it, at a 50 ps input slew and a 4.6 fF load (buf_2 input and wire).
-* Clock-tree latency is left out.
-Asample sample_z sample_d clock_to_q
-Adp3 dp3_z dp3_d clock_to_q
-Adp2 dp2_z dp2_d clock_to_q
-Adp1 dp1_z dp1_d clock_to_q
-Adp0 dp0_z dp0_d clock_to_q
-Adn3 dn3_z dn3_d clock_to_q
-Adn2 dn2_z dn2_d clock_to_q
-Adn1 dn1_z dn1_d clock_to_q
-Adn0 dn0_z dn0_d clock_to_q
-Apump_a pump_a_z pump_a_d clock_to_q
-Apump_b pump_b_z pump_b_d clock_to_q_inverted
-Adout4 dout4_z dout4_d clock_to_q
-Adout3 dout3_z dout3_d clock_to_q
-Adout2 dout2_z dout2_d clock_to_q
-Adout1 dout1_z dout1_d clock_to_q
-Adout0 dout0_z dout0_d clock_to_q
-Advalid dvalid_z dvalid_d clock_to_q
+* The RTL has no delays, so each output gets the delay of the cells that drive it in the
+* synthesised netlist: the clock gate (sg13g2_and2_2 with about 70 fF of clock pins), the
+* capture gate (sg13g2_and2_1), sg13g2_dfrbpq_1, and the inverter or NOR gate ahead of the
+* output cell. Values are the kit Liberty's at a 50 ps slew, typical (1.2 V, 25 C), slow
+* (1.08 V, 125 C) or fast (1.32 V, -40 C), picked by the deck's logic rail. The slow and fast
+* Liberty corners are hotter and colder than ss_cold and ff_hot, so the slow delays are
+* pessimistic for settling. The output cells are transistors and carry their own delay.
+* Each output has one delay for both edges, the one of the edge that starts a settling
+* (a DAC switch, the comparator's evaluation). XSPICE delays are transport delays, and a
+* fall delay shorter than the rise delay let a glitch's fall overtake its rise and leave
+* the output stuck high.
+.param logic_slow = {vddd < 1.14 ? 1 : 0}
+.param logic_fast = {vddd > 1.26 ? 1 : 0}
+.param clocked_delay = {logic_slow ? 593p : logic_fast ? 269p : 390p}
+.param inverted_delay = {logic_slow ? 651p : logic_fast ? 298p : 429p}
+.param captured_delay = {logic_slow ? 754p : logic_fast ? 344p : 497p}
+.param comparator_delay = {logic_slow ? 111p : logic_fast ? 50p : 75p}
+.param regulator_delay = {logic_slow ? 101p : logic_fast ? 47p : 69p}
+Asample sample_z sample_d clocked
+Adp3 dp3_z dp3_d captured
+Adp2 dp2_z dp2_d captured
+Adp1 dp1_z dp1_d captured
+Adp0 dp0_z dp0_d captured
+Adn3 dn3_z dn3_d captured
+Adn2 dn2_z dn2_d captured
+Adn1 dn1_z dn1_d captured
+Adn0 dn0_z dn0_d captured
+Apump_a pump_a_z pump_a_d clocked
+Apump_b pump_b_z pump_b_d clocked_inverted
+Adout4 dout4_z dout4_d captured
+Adout3 dout3_z dout3_d captured
+Adout2 dout2_z dout2_d captured
+Adout1 dout1_z dout1_d captured
+Adout0 dout0_z dout0_d captured
+Advalid dvalid_z dvalid_d clocked
 Acomp_clk comp_clk_z comp_clk_d comparator_gate
 Areg_clk reg_clk_z reg_clk_d regulator_gate
-* sg13g2_dfrbpq_1 CLK to Q
-.model clock_to_q d_buffer rise_delay=182p fall_delay=178p
-* sg13g2_dfrbpq_1 then sg13g2_inv_1
-.model clock_to_q_inverted d_buffer rise_delay=212p fall_delay=216p
-* sg13g2_nor2_1 from CLK
-.model comparator_gate d_buffer rise_delay=73p fall_delay=45p
-* sg13g2_nor2b_1 from CLK
-.model regulator_gate d_buffer rise_delay=67p fall_delay=40p
+* clock gate, then a flop
+.model clocked d_buffer rise_delay={clocked_delay} fall_delay={clocked_delay}
+* clock gate, flop and sg13g2_inv_1
+.model clocked_inverted d_buffer rise_delay={inverted_delay} fall_delay={inverted_delay}
+* clock gate, capture gate, then a flop
+.model captured d_buffer rise_delay={captured_delay} fall_delay={captured_delay}
+* sg13g2_nor2_1 from CLK, rising edge
+.model comparator_gate d_buffer rise_delay={comparator_delay} fall_delay={comparator_delay}
+* sg13g2_nor2b_1 from CLK, rising edge
+.model regulator_gate d_buffer rise_delay={regulator_delay} fall_delay={regulator_delay}
 
 * OUTPUT BRIDGES
 * Edges of the sg13g2_dfrbpq_1 output at the same load

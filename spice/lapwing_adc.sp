@@ -19,7 +19,7 @@ XSW VSS GATE INP INN TOPP TOPN lapwing_sampler
 XDAC VDDA VSS TOPP TOPN DP3 DP2 DP1 DP0 DN3 DN2 DN1 DN0 lapwing_dac
 
 * COMPARATOR
-XCMP VDDA VSS IBIAS PD TOPP TOPN COMP_CLK CMP_OUT CMP_OUT_B lapwing_comparator
+XCMP VDDA VDDD VSS IBIAS PD TOPP TOPN COMP_CLK CMP_OUT CMP_OUT_B lapwing_comparator
 XDEC VDDA VDDD VSS CMP_OUT CMP_OUT_B DECISION lapwing_shifter_dec
 
 .ends lapwing_adc

@@ -1,45 +1,65 @@
-.subckt lapwing_comparator VDDA VSS IBIAS PD TOPP TOPN CLK OUT OUT_B
-* -- bias: 10 uA in IBIAS -> NMOS diode -> 1:1 NMOS mirror -> PMOS diode -> x10 PMOS tail
-XMNB0 IBIAS IBIAS VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ IBIAS diode; long L for mirror accuracy, ~10 uA
-XMNB1 VBP IBIAS VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 1:1 copy that pulls 10 uA from the PMOS diode
-XMPB0 VBP VBP VDDA VDDA sg13_lv_pmos w=15u l=0.3u ng=3 as=3.6p ad=3.6p ps=21.44u pd=21.44u  $ PMOS diode, same L and 5 um fingers as the tail (3 vs 30 fingers: 1:10)
-XMPT TAIL VBP VDDA VDDA sg13_lv_pmos w=150u l=0.3u ng=30 as=30p ad=28.5p ps=172u pd=161.4u  $ preamp tail 100 uA (x10); wide and short so Vsd,sat ~0.11 V at ss_cold
-* -- power-down: PD high grounds the NMOS mirror gate and lifts the PMOS mirror gate to VDDA
-XMPDN IBIAS PD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ shorts the IBIAS diode when PD = 1 (takes the 10 uA to VSS)
-XMPDIN PDB PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ PD inverter on VDDA; PD is 1.2 V on an NMOS gate only
-XMPDIP PDB PD VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ PD inverter pull-up (off when PD = VDDD > VDDA)
-XMPDP VBP PDB VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ pulls VBP to VDDA when PD = 1, so the tail is off
-* -- preamplifier: near-threshold PMOS pair, body on its own source (no body effect), rsil loads to VSS
-XMPIP DP TOPP TAIL TAIL sg13_lv_pmos w=24u l=0.2u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u  $ input pair: 4.8 um2 keeps the gate charge, which moves between the plates with the pair's current, under a tenth of the 0.6 pF top plate; L = 0.2 um lowers |Vt| for headroom
-XMPIN DN TOPN TAIL TAIL sg13_lv_pmos w=24u l=0.2u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u  $ input pair, matched separate instance
-XRLP DP VSS VSS rsil w=0.5u l=290u  $ rsil ~3.6 kohm (0.5 x 290 um, ~7 ohm/sq): 50 uA gives 0.18 V output CM
-XRLN DN VSS VSS rsil w=0.5u l=290u  $ load, matched separate instance
-* -- clock: CLKB = not CLK on VDDA (CLK at VDDD level keeps the PMOS firmly off)
-XMCKN CLKB CLK VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u  $ clock inverter; drives the latch tail and resets
-XMCKP CLKB CLK VDDA VDDA sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u  $ clock inverter pull-up
-* -- PMOS-input latch (StrongARM without the PMOS cross pair): reset (CLK = 0) pulls LP, LN to VSS;
-*    evaluate (CLK = 1) turns on the tail; the input pair charges LP/LN and the NMOS cross pair regenerates.
-*    The PMOS cross pair is left out on purpose: at 0.85 V and ss_cold Vtn + |Vtp| > VDDA, so a full StrongARM
-*    regenerates in weak inversion (6.5 ns to resolve 1 mV). Here the input pair keeps pushing current, so the
-*    NMOS pair regenerates in strong inversion; the price is a current through the losing side until reset.
-XMLT T CLKB VDDA VDDA sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u  $ latch tail switch; its width limits the evaluate current
-XMLIP LP DP T T sg13_lv_pmos w=6u l=0.2u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  $ latch input; L=0.2 lowers |Vt| and the 2 nm dL mismatch
-XMLIN LN DN T T sg13_lv_pmos w=6u l=0.2u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  $ latch input, matched separate instance
-XMLCNP LP LN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u  $ cross NMOS regeneration, strong inversion
-XMLCNN LN LP VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u  $ cross NMOS, matched
-XMLRLP LP CLKB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ reset of LP while CLK = 0
-XMLRLN LN CLKB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ reset of LN while CLK = 0
-* -- equal inverter loads on LP/LN, then a NAND SR latch that holds through the reset half-period
-XMISN SB LP VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ SB = not LP; small, equal load on both latch outputs
-XMISP SB LP VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ pull-up twice the NMOS for a balanced edge
-XMIRN RB LN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ RB = not LN, matched
-XMIRP RB LN VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ matched
-XMQP1 OUT SB VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ SR latch: SB low sets OUT
-XMQP2 OUT OUT_B VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ SR latch feedback
-XMQN1 OUT SB QS1 VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ series NMOS of the NAND
-XMQN2 QS1 OUT_B VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ series NMOS of the NAND
-XMQBP1 OUT_B RB VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ SR latch: RB low sets OUT_B
-XMQBP2 OUT_B OUT VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ SR latch feedback
-XMQBN1 OUT_B RB QS2 VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ series NMOS of the NAND
-XMQBN2 QS2 OUT VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ series NMOS of the NAND
+.subckt lapwing_comparator VDDA VDDD VSS IBIAS PD TOPP TOPN CLK OUT OUT_B
+
+* PREAMPLIFIER SUPPLY
+* The tail runs from VDDD behind a filter, because on VDDA it would be in triode at the 0.2 V MSB
+* common mode at ss_cold.
+XRFP VDDD VDDP VSS rppd w=2u l=7u  $ about 1 kohm, 0.1 V drop at 100 uA
+XCFP VDDP VSS cap_cmim w=50u l=50u  $ 3.7 pF, 3.7 ns with the resistor against logic noise on VDDD
+
+* BIAS
+XMNB0 IBIAS IBIAS VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ IBIAS diode; long L for mirror accuracy
+XMNB1 VBP IBIAS VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 1:1 copy into the PMOS diode
+XMPB0 VBP VBP VDDP VDDP sg13_lv_pmos w=15u l=0.3u ng=3 as=3.6p ad=3.6p ps=21.44u pd=21.44u  $ same L and 5 um fingers as the tail, 1:10
+XMPT TAIL VBP VDDP VDDP sg13_lv_pmos w=150u l=0.3u ng=30 as=30p ad=28.5p ps=172u pd=161.4u  $ 100 uA; wide and short for a low Vsd,sat
+
+* POWER-DOWN
+XMPDN IBIAS PD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ takes the bias current to VSS
+XMPDIN PDB PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPDIP PDB PD VDDP VDDP sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPDP VBP PDB VDDP VDDP sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ lifts the mirror gate, tail off
+
+* PREAMPLIFIER
+XMPIP DP TOPP TAIL TAIL sg13_lv_pmos w=24u l=0.2u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u  $ 4.8 um2 keeps the gate charge that moves between the top plates small
+XMPIN DN TOPN TAIL TAIL sg13_lv_pmos w=24u l=0.2u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
+XRLP DP VSS VSS rsil w=0.5u l=400u  $ 5 kohm; gain against the StrongARM's offset, still fast enough to recover
+XRLN DN VSS VSS rsil w=0.5u l=400u
+
+* LATCH SUPPLY
+* The StrongARM runs from VDDD because Vtn + |Vtp| exceeds VDDA at ss_cold and both pairs
+* then regenerate in weak inversion. Its own filter keeps the latch's kick off the preamplifier tail.
+XRFL VDDD VDDL VSS rppd w=2u l=2.4u  $ about 330 ohm
+XCFL VDDL VSS cap_cmim w=40u l=40u  $ 2.4 pF, 11 to 28 mV of droop while the latch fires
+
+* CLOCK
+XMCKN CLKB CLK VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
+XMCKP CLKB CLK VDDL VDDL sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+
+* STRONGARM
+XMLT T CLKB VDDL VDDL sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u  $ a wider switch speeds ss_cold little and costs offset at ff_hot
+XMLIP XP DP T T sg13_lv_pmos w=6u l=0.2u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  $ L = 0.2 um lowers |Vt| and the dL mismatch
+XMLIN XN DN T T sg13_lv_pmos w=6u l=0.2u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+XMLCPP LP LN XP XP sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u  $ body on its source, no body effect
+XMLCPN LN LP XN XN sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XMLCNP LP LN VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XMLCNN LN LP VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XMLRLP LP CLKB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMLRLN LN CLKB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMLRXP XP CLKB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMLRXN XN CLKB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* SR LATCH
+* LP and LN swing to VDDL, above VDDA, which only turns the PMOS of these inverters off harder
+XMISN SB LP VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ equal small loads on LP and LN
+XMISP SB LP VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMIRN RB LN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMIRP RB LN VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMQP1 OUT SB VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMQP2 OUT OUT_B VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMQN1 OUT SB QS1 VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMQN2 QS1 OUT_B VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMQBP1 OUT_B RB VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMQBP2 OUT_B OUT VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMQBN1 OUT_B RB QS2 VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMQBN2 QS2 OUT VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
 .ends lapwing_comparator

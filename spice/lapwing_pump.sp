@@ -1,19 +1,30 @@
 .subckt lapwing_pump VDDA VSS VDDS PUMP_A PUMP_B
 
+* INPUT INVERTERS
+* Each phase driver takes its input from a small VDDA inverter on the opposite phase. The
+* bottom plates then start only after the output switch gates have begun to move, and the
+* logic's fast VDDD edges no longer couple through the large driver gates into the plates.
+xpia phasea PUMP_B VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u       ; 25 fF of driver gate
+xnia phasea PUMP_B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u     ; 25 fF of driver gate
+xpib phaseb PUMP_A VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u       ; 25 fF of driver gate
+xnib phaseb PUMP_A VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u     ; 25 fF of driver gate
+
 * PHASE DRIVERS
 * Long-channel drivers with equal rise and fall give bottom-plate edges of about 1 ns, so the
 * output PMOS and the precharge NMOS move charge during the edge and gate stress stays lower.
-xpa1 bota PUMP_A VDDA VDDA sg13_lv_pmos w=4u l=0.3u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u     ; edge rate
-xna1 bota PUMP_A VSS VSS sg13_lv_nmos w=1u l=0.3u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u       ; edge rate
-xpb1 botb PUMP_B VDDA VDDA sg13_lv_pmos w=4u l=0.3u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u     ; edge rate
-xnb1 botb PUMP_B VSS VSS sg13_lv_nmos w=1u l=0.3u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u       ; edge rate
+xpa1 bota phasea VDDA VDDA sg13_lv_pmos w=4u l=0.3u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u     ; edge rate
+xna1 bota phasea VSS VSS sg13_lv_nmos w=1u l=0.3u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u       ; edge rate
+xpb1 botb phaseb VDDA VDDA sg13_lv_pmos w=4u l=0.3u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u     ; edge rate
+xnb1 botb phaseb VSS VSS sg13_lv_nmos w=1u l=0.3u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u       ; edge rate
 
 * The gate-shift pair must release its rising node before it pulls the other one down, so
-* its own drivers rise fast and fall slowly.
-xpka kicka PUMP_A VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u   ; fast rise
-xnka kicka PUMP_A VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u     ; slow fall
-xpkb kickb PUMP_B VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u   ; fast rise
-xnkb kickb PUMP_B VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u     ; slow fall
+* its own drivers rise fast and fall slowly. The slow NMOS is narrow rather than long,
+* because a 0.3/1 um device dumped its channel charge into the light kick node as it turned
+* off and took the node 0.25 V below VSS.
+xpka kicka PUMP_A VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u       ; fast rise
+xnka kicka PUMP_A VSS VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u   ; slow fall
+xpkb kickb PUMP_B VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u       ; fast rise
+xnkb kickb PUMP_B VSS VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u   ; slow fall
 
 * FLYING CAPACITORS
 * 0.22 pF against 12 pF of hold gives a sharing ratio of 0.018
@@ -50,13 +61,27 @@ xpga gatea gateb VDDS VDDS sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p 
 xpgb gateb gatea VDDS VDDS sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u   ; restores 60 fF only
 
 * While VDDS is still below VDDA the gate nodes would swing below ground and overstress the
-* output switches. These clamps hold them above -Vth and are off once VDDS is up.
-xnca VSS VSS gatea VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u     ; wake-up only
-xncb VSS VSS gateb VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u     ; wake-up only
+* output switches. These clamps hold them above -Vth and are off once VDDS is up. They are
+* PMOS in the VDDS well, so a gate node below ground forward biases no junction.
+xpca gatea gatea VSS VDDS sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u     ; wake-up only
+xpcb gateb gateb VSS VDDS sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u     ; wake-up only
 
 * OUTPUT SWITCHES
-xppa flya gatea VDDS VDDS sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u    ; transfer within the edge
-xppb flyb gateb VDDS VDDS sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u    ; transfer within the edge
+* Each switch sits in a well of its own, which two cross-connected PMOS take to the higher of
+* the flying node and VDDS. A flying node above VDDS, at each edge and for most of the
+* wake-up while VDDS is below VDDA, then does not forward bias the switch's drain junction.
+xppa flya gatea VDDS wella sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u    ; transfer within the edge
+xppb flyb gateb VDDS wellb sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u    ; transfer within the edge
+xpwa1 wella flya VDDS wella sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u   ; well to VDDS
+xpwa2 wella VDDS flya wella sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u   ; well to flya
+xpwb1 wellb flyb VDDS wellb sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u   ; well to VDDS
+xpwb2 wellb VDDS flyb wellb sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u   ; well to flyb
+
+* Neither the kit's models nor the extraction give a well its junction to the substrate, so
+* each well carries an estimate (about 50 um2 and 30 um of edge). Without it the well would
+* follow its flying node too easily and flatter the forward-bias figures.
+cwa wella VSS 20f
+cwb wellb VSS 20f
 
 * HOLD CAPACITOR
 * 12 pF keeps the droop of one conversion (about 120 fC of switch drive and divider) near 10 mV
