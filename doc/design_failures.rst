@@ -17,6 +17,9 @@ resolved by the end of the 2.5 ns evaluate phase. At tt it took 1.52 ns.
   only the NMOS cross pair regenerates, in strong inversion (Vgs 622 mV against a Vth of
   524 mV at the split, ss_cold). The losing side now carries current until reset, about
   45 uA of average supply current at tt. The bench then read 1.22 ns at ss_cold.
+- Later fix: the full StrongARM came back on a filtered VDDD, where Vtn + |Vtp| is well
+  inside the rail (see "StrongARM offset at ff_hot" below). It resolves 1 mV in 1.365 ns at
+  ss_cold and draws 0.23 uA once decided.
 
 Plain doubler stalled below twice VDDA
 --------------------------------------
@@ -82,7 +85,9 @@ evaluation (5.4 ns at tt).
   output time constant near 0.5 ns, too slow to recover from a saturated decision.
 - Fix: back to a 100 uA tail and 3.6 kohm loads (resolve_ns 0.50 to 1.23 ns over the
   corners). The cost is headroom: the smaller pair needs more gate-source voltage, and the
-  MSB headroom at ss_cold fell to 11 mV, below the plan's 50 mV. This row stays open.
+  MSB headroom at ss_cold fell to 11 mV, below the plan's 50 mV.
+- Later fix: the bias and the preamplifier tail moved to a filtered VDDD, which gives the
+  tail 130 mV of headroom at ss_cold (comparator bench), and the loads went to 5 kohm.
 
 Benches started with VDDS forced by an initial condition
 --------------------------------------------------------
@@ -122,16 +127,143 @@ Power bench stops at ff_hot
 
 Run by hand at ff_hot, the power bench stopped with "timestep too small" on node vdda at
 180 ns, during the wake-up (power bench, ff_hot, on commit e722a5c). A second run with
-`.options maxord=2` stopped at the same time. The same channel with the logic in d_cosim
-(converter and sampler benches) runs through its wake-up at ff_hot, which points at the
-transistor-level logic cells or the solver rather than at the channel's function. That has
-not been shown yet.
+`.options maxord=2` stopped at the same time, and a third with the maximum time step held
+to 20 ps got past 180 ns. The same channel with the logic in d_cosim ran through its
+wake-up at ff_hot.
 
-A third run with the maximum time step held to 20 ps (`.tran 100p 230n 0 20p`) got past
-180 ns.
+- Cause: not found. The solver's own step choice at ff_hot met an edge that it could not
+  converge on.
+- Outcome: on the blocks and bench of this landing (the bias source that follows PD, the
+  window from the first to the third DVALID, and the changed comparator, regulator and
+  pump), the bench runs to its end at tt, ss_cold and ff_hot with the project's own solver
+  settings, and no maximum step was added. The old deck was not rerun on the new blocks,
+  so which change took the failure away is not known, and the bench may meet it again.
 
-- Cause: not found yet. The solver's own step choice at ff_hot meets an edge that it cannot
-  converge on, and a smaller maximum step avoids it.
-- Fix: not in the bench yet, because a 20 ps maximum step also slows the typical-corner run
-  that CI makes. The row is specified at tt, where the bench runs, and the ff_hot run is
-  listed on the pending list as a miss.
+Divider tap remembered VDDS through power-down
+----------------------------------------------
+
+After power-on the channel converted with VDDS at 0.985 V (tt), 0.912 V (ss_cold) and
+1.087 V (ff_hot), below the 1.12 V limit (converter bench waveforms of the first landing,
+review case L1).
+
+- Cause: PD opened the divider at its foot, so the tap floated up to VDDS. After release it
+  decayed with about 0.14 us, and the first comparisons, which the logic takes as valid,
+  reported VDDS high while it was still at the start-up diode level.
+- Fix: PD opens the divider at its top through a 32 um PMOS that also feeds the top
+  compensation capacitor, and an NMOS holds the top node at VSS in power-down. The
+  capacitors then put the tap at its share of VDDS at the instant of release. The first
+  decision after release agreed with the settled one from 0.7 V, 0.9 V, 1.18 V, 1.20 V and
+  1.25 V at every corner (regulator deck outside CI). In the wake bench the channel now
+  starts converting with VDDS at 1.18 V or more after every release.
+
+Regulator kick remembered after a pause
+---------------------------------------
+
+After a 30 ns power-down the first comparison reported VDDS high 20 mV below the trip point
+(regulator deck, tt).
+
+- Cause: the input pair's kick leaves about 15 mV on the tap, which recovers through the
+  divider's 148 kohm, while VREF recovered through the chip's 10 kohm in 9 ns.
+- Fix: the reference input gets the tap's source resistance (a 138 kohm rhigh after the
+  chip's 10 kohm) and its 0.885 pF, so the kick and its decay are common mode.
+
+Divider switch moved the trip point
+-----------------------------------
+
+With an 8 um top switch the trip point rose by 10 mV (regulator deck, tt).
+
+- Cause: the switch also feeds the top capacitor, and its resistance let the kick pull the
+  tap down more than the reference while the latch decided.
+- Fix: a 32 um switch in 8 fingers, about 70 ohm.
+
+Regulator latch mismatch
+------------------------
+
+The trip point's sigma was 10.5 mV at tt over 30 seeds (regulator bench), against the
+plan's 4.7 mV.
+
+- Cause: the long input pair has little gain ahead of the latch, so the 1/0.13 um latch
+  NMOS passed their mismatch almost whole to the input.
+- Fix: 2/0.3 um latch NMOS, 6.3 mV at tt and 8.0 mV at ff_hot. At 2/0.5 um the decision took
+  2.1 ns at ss_cold, too close to the 2.5 ns pulse. The window rows hold in every sample,
+  but the spread is wider than the plan's VDDS table assumed (19 to 25 mV at 3 sigma
+  against 14 mV).
+
+StrongARM offset at ff_hot
+--------------------------
+
+The first full StrongARM on a filtered VDDD (6 um tail, 3.6 kohm loads) gave an offset
+sigma of 4.67 mV at ff_hot over 30 seeds (comparator_offset bench), against 5 mV.
+
+- Cause: on VDDD the latch input pair runs at about 1.06 V of source-gate voltage at ff_hot,
+  so the integration on its X nodes has little gain before the PMOS cross pair turns on.
+  The cross pair's 2 nm length mismatch at 0.13 um then referred about 2.2 mV a device to
+  the input.
+- Fix: 5 kohm rsil loads (preamplifier gain 3.6 at tt) and a 3 um tail switch, 2.78 mV at
+  ff_hot. A 4/0.3 um PMOS cross pair was slower (1.70 ns at ss_cold) with worse offset, and
+  6.5 kohm loads raised the offset at the LSB common mode, so neither was kept.
+
+Pump output switch forward biased at each edge
+----------------------------------------------
+
+The flying node rose 0.39 V above VDDS at each pump edge while converting and 0.67 V during
+the wake-up (vdds_block bench, tt). It forward biased the output PMOS's drain junction to
+its VDDS well.
+
+- Cause: the phase drivers took the logic's fast VDDD edges directly and lifted the bottom
+  plate 0.7 V within 0.2 ns, before the slow gate-shift edge had turned the output switch
+  on. During the wake-up the precharged flying node also sits at VDDA, above VDDS.
+- Fix: a small VDDA inverter on the opposite phase drives each phase driver, so the bottom
+  plate starts after the switch gate, and each output switch sits in a well of its own that
+  two cross-connected PMOS take to the higher of its flying node and VDDS. The figure is
+  now 0.13 to 0.14 V while converting and 0.29 to 0.31 V over the wake-up.
+
+Pump kick node and gate clamps below VSS
+----------------------------------------
+
+The kick node went 0.25 V below VSS while converting, and the gate nodes 0.62 V below VSS at
+the first edge after power-on, onto the NMOS clamps' junctions (vdds_block bench, tt).
+
+- Cause: the slow-fall 0.3/1 um NMOS dumped its channel charge into the lightly loaded kick
+  node as it turned off. At power-on the first edge drove the gate nodes below ground with
+  VDDS still discharged.
+- Fix: a 0.15/0.5 um NMOS (the same ratio with a quarter of the channel charge), about
+  0.10 V below VSS now, and PMOS clamps in the VDDS well, whose junctions a gate node below
+  ground reverse biases.
+
+Power bench window counter started charged
+------------------------------------------
+
+The power bench stopped before its third DVALID at ff_hot, so the window's measures found
+nothing (power bench, ff_hot, first run with the DVALID counter).
+
+- Cause: the counter integrates DVALID into 1 pF with 1 Gohm across it, and the operating
+  point put 3.4 mV on it from the few microvolts on DVALID, so the stop level was reached in
+  the second pulse.
+- Fix: `.ic v(dvalid_count)=0` in the bench.
+
+Part-way discharge depended on the corner
+-----------------------------------------
+
+The wake bench's part-way case left VDDS at 0.78 V at tt and 1.01 V at ss_cold, outside the
+0.8 to 1.0 V that it names, so the bench stopped (wake bench).
+
+- Cause: the bench pulled VDDS down for a fixed time through an NMOS, whose current follows
+  the corner and VDDD.
+- Fix: a bench PMOS to a 0.9 V bench level, which VDDS settles to at every corner.
+
+Comparator clock stuck high through a power-down
+------------------------------------------------
+
+The first conversion after the discharged power-down gave code 16 for an input of code 5
+at ss_cold (converter bench, 11 LSB). The comparator clock had stayed high from the PD edge
+at 640 ns to the next conversion, 460 ns later, and the SR latch kept the decision that the
+comparator had made while the switches were still tracking.
+
+- Cause: PD rose right at a falling CLK edge, so the logic put out a COMP_CLK pulse of about
+  50 ps. The d_cosim wrapper delayed the output with the slow Liberty's 111 ps rise and
+  65 ps fall, and XSPICE delays are transport delays, so the pulse's fall was scheduled
+  before its rise and the output stayed high. The transistor logic would give a runt pulse
+  at most.
+- Fix: every output of the wrapper has one delay for both edges, the delay of the edge
+  that starts a settling, so no edge can overtake another.

@@ -124,7 +124,103 @@ Second review
        gate-source voltage at ss and -20 C.
      - Blocks comparator rows at ss
      - Confirmed: the full StrongARM took 6.5 ns at ss_cold. The PMOS cross pair was
-       removed instead of moving the latch to VDDD, so the NMOS pair regenerates in strong
-       inversion, and the latch headroom joined the table.
+       first removed, so the NMOS pair regenerated in strong inversion. Case L2 below later
+       restored the full StrongARM on a filtered VDDD, and the latch headroom joined the
+       table.
      - comparator.resolve_ns at ss_cold, comparator.headroom_latch_mv (own row
        latch_headroom)
+
+Review of the first landing
+---------------------------
+
+The first landing (the whole channel at three corners on schematics) was read as a design
+review: its netlists, its benches and the converter bench's waveforms from a CI run on a
+fresh clone. Nothing else was simulated for these cases. The covering runs below are the
+ones that now show each case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - PD opened the divider at its foot, so the tap floated up to VDDS and the first
+       comparisons after a release reported VDDS high. After power-on the channel converted
+       with VDDS at 0.985 V (tt), 0.912 V (ss_cold) and 1.087 V (ff_hot).
+     - Blocks vdds_min and wake
+     - PD opens the divider at its top through a PMOS from VDDS and grounds the top node, so
+       the compensated divider puts the tap at its share of VDDS at the instant of release.
+       The reference input of the StrongARM sees the same resistance and capacitance as
+       the tap, so its kick decays alike after a pause. The converter and wake benches judge
+       every converting stretch: power-on from the start-up diode level, a discharged VDDS,
+       a 1 us power-down with VDDS charged, and one with VDDS fallen part-way.
+     - converter.vdds_min_v, converter.wake_ns and converter.code_error_lsb (power-on and
+       discharged releases); own rows wake_function, wake_release, wake_vdds_min and
+       wake_vdds_max (power-on, charged and part-way releases)
+   * - L2
+     - The latch had no PMOS cross pair, so its losing side carried current until reset
+       (150 uA clocked against 104 uA static at tt).
+     - Not the specified topology
+     - A full StrongARM (both cross pairs and four reset switches) on a filtered VDDD, where
+       its pairs have the gate drive that VDDA lacks at ss and -20 C. It resolves 1 mV in
+       1.365 ns at ss_cold and draws 0.23 uA once decided.
+     - comparator.resolve_ns at every corner (row comparator_resolve)
+   * - L3
+     - The preamplifier tail had 10.8 mV of headroom at the MSB common mode at ss_cold, so
+       its current, gain and offset followed the top-plate common mode. The offset at the
+       extreme corners was known from four seeds only.
+     - Blocks a headroom row, costs offset margin
+     - The bias and the preamplifier tail moved to VDDD behind a local rppd and cap_cmim
+       filter, and the loads went to 5 kohm. Headroom is 130 mV at ss_cold.
+     - own rows preamp_headroom_msb and preamp_headroom_lsb; comparator_offset with 30
+       seeds at ss_cold and ff_hot (own row comparator_offset_extremes)
+   * - L4
+     - No figure showed how far a pump junction is forward biased. The flying nodes rise
+       above the output switches' wells at VDDS during a transfer.
+     - Substrate injection, unwatched
+     - The vdds_block bench prints the largest forward bias of every pump drain and source
+       junction over the wake-up and while converting.
+     - vdds_block.pump_junction_forward_converting_v (own row pump_junction, at most 0.3 V)
+   * - L5
+     - The vdds_block bench ran its own XSPICE copy of the control logic, without the
+       hold-off or the fresh-comparison guard.
+     - Figure measured on the wrong logic
+     - The bench runs rtl/lapwing_sar.sv through d_cosim, as every other channel bench does.
+     - vdds_block (own rows pump_stress and pump_junction)
+   * - L6
+     - The converter bench's wake-up time could end in an IndexError, it searched the same
+       edges twice and saved unused vectors.
+     - Bench robustness
+     - The judging of a converting stretch moved to lapwing/stretch.py with unit tests. A
+       stretch with too few conversions, no tracking edge or VDDS outside its window at the
+       last code ends the bench with a clear message. Edges are found once a record.
+     - tests/test_stretch.py; converter and wake benches
+   * - L7
+     - In power-down the comparator shorted the IBIAS diode, so the 10 uA of the chip's
+       reference still flowed. Counted as the power bench counts it, the power-down current
+       was 10.2 uA.
+     - Blocks powerdown
+     - The benches' bias source powers down with PD, as the chip's reference does, and both
+       power benches read the bias current from the source and count it at VDDA.
+     - powerdown.current_ua and power.power_uw (both print bias_ua)
+   * - L8
+     - The d_cosim wrapper gave every output the typical clock-to-output delay and no clock
+       gate delay at every corner. The comparator bench stepped its input 0.2 ns into the
+       reset half-period.
+     - Optimistic timing at ss
+     - The wrapper's output delays are the synthesised path's (clock gate, capture gate, flop
+       or reset, output gate) from the slow, typical or fast Liberty, picked by the corner's
+       logic rail. The comparator bench steps its input when the DAC moves at that corner.
+     - converter.code_error_lsb and sampler.thd_dbc at ss_cold; comparator.resolve_ns
+   * - L9
+     - The power bench averaged over a fixed window and never checked that the channel
+       converted in it.
+     - A dead channel could pass
+     - The window runs from the first to the third DVALID edge, so it holds exactly two whole
+       conversions, and the run stops there. A channel that never converts leaves the
+       window's measures empty, which fails the row.
+     - power.power_uw (prints window_ns and first_valid_ns)

@@ -1,0 +1,212 @@
+Crossed corners
+===============
+
+The locked corners pair slow transistors with cold, low supplies and worst-case passives, and
+fast transistors with hot, high supplies and best-case passives. The specification's ranges
+(0.85 to 0.95 V, -20 to 85 C) also allow the other pairings, so we ran the shortest bench of
+each block once at six of them, by hand and outside CI, to find a block that stops working
+there. The runs were made in a working tree on top of commit ab8d795 whose blocks, benches
+and d_cosim wrapper are those of the commit that adds this note. Every figure is from the schematic, and the DAC and regulator
+benches ran without mismatch (``--samples 0``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - Limit
+     - ss, 0.85 V, 85 C
+     - ff, 0.95 V, -20 C
+     - ff, 0.85 V, 85 C
+     - ss, 0.95 V, -20 C
+     - ss, passives bcs
+     - ff, passives wcs
+   * - comparator
+     - resolve_ns
+     - at most 2
+     - 1.25395
+     - 0.44017
+     - 0.49378
+     - 1.25247
+     - 1.3696
+     - 0.50168
+   * - comparator
+     - headroom_pre_msb_mv
+     - at least 50
+     - 131.479
+     - 438.597
+     - 453.138
+     - 130.388
+     - 147.104
+     - 425.797
+   * - comparator
+     - headroom_pre_lsb_mv
+     - at least 50
+     - 238.085
+     - 547.369
+     - 559.318
+     - 237.001
+     - 254.905
+     - 515.26
+   * - comparator
+     - headroom_latch_mv
+     - at least 50
+     - 253.215
+     - 496.645
+     - 444.693
+     - 340.837
+     - 406.561
+     - 375.325
+   * - dac
+     - dnl_lsb
+     - at most 0.5
+     - 0.0249
+     - 0.0296
+     - 0.0153
+     - 0.0358
+     - 0.0320
+     - 0.0275
+   * - dac
+     - inl_lsb
+     - at most 0.5
+     - 0.0268
+     - 0.0317
+     - 0.0179
+     - 0.0384
+     - 0.0343
+     - 0.0303
+   * - regulator
+     - trip_v
+     -
+     - 1.1886
+     - 1.19121
+     - 1.19023 (a)
+     - 1.18764 (a)
+     - 1.1905
+     - 1.18934
+   * - regulator
+     - trip_fall_v
+     -
+     - 1.18937
+     - 1.18919
+     - 1.19014 (a)
+     - 1.18746 (a)
+     - 1.18838
+     - 1.19026
+   * - regulator
+     - hysteresis_mv
+     -
+     - -0.771
+     - 2.021
+     - 0.095 (a)
+     - 0.178 (a)
+     - 2.117
+     - -0.921
+   * - regulator
+     - vdds_peak_v
+     - at most 1.26
+     - 1.20337
+     - 1.20521
+     - 1.20423 (a)
+     - 1.20164 (a)
+     - 1.2045
+     - 1.20426
+   * - regulator
+     - vdds_trough_v
+     - at least 1.12
+     - 1.1736
+     - 1.17419
+     - 1.17514 (a)
+     - 1.17246 (a)
+     - 1.17338
+     - 1.17434
+   * - vdds_block
+     - wake_ns
+     - (b)
+     - 351.496
+     - 235.656
+     - 315.814
+     - 251.499
+     - 356.501
+     - 215.808
+   * - vdds_block
+     - vdds_min_v
+     - at least 1.12
+     - 1.18324
+     - 1.17857
+     - 1.177
+     - 1.18248
+     - 1.17713
+     - 1.18398
+   * - vdds_block
+     - vdds_max_v
+     - at most 1.26
+     - 1.20142
+     - 1.20652
+     - 1.20127
+     - 1.20161
+     - 1.20199
+     - 1.20419
+   * - vdds_block
+     - pump_core_stress_v
+     - at most 1.2
+     - 0.972499
+     - 1.04036
+     - 0.92466
+     - 1.08929
+     - 0.994641
+     - 1.0457
+   * - vdds_block
+     - pump_junction_forward_converting_v
+     - at most 0.3
+     - 0.119047
+     - 0.134431
+     - 0.118537
+     - 0.174794
+     - 0.142479
+     - 0.124776
+   * - vdds_block
+     - ripple_mv
+     -
+     - 4.78731
+     - 9.8317
+     - 6.47646
+     - 8.67357
+     - 4.78769
+     - 10.7103
+
+Notes on the table:
+
+- VDDD stays at its corner's value in every column (1.08 V with ss, 1.32 V with ff). The
+  d_cosim wrapper therefore gives the logic its slow Liberty delays in the ss columns and its
+  fast ones in the ff columns, and so does the comparator bench for its DAC step.
+- The four columns on the left are ss_cold and ff_hot with one value moved (``--at temp=85``,
+  ``--at temp=-20``, ``--at vdd=0.85``, ``--at vdd=0.95``). The two passive columns are ss
+  transistors at the supplies and temperature of ss_cold with res, cap and hbt at bcs, and ff
+  transistors at those of ff_hot with res, cap and hbt at wcs. They come from a scratch
+  configuration with these two corners and the benches of signoff/lapwing.toml, which is not
+  part of the project.
+- (a) The regulator runs from VDDD alone and compares a bench VDDS, so its deck has no VDDA
+  and signoff refuses ``--at vdd``. These two columns are the same circuit as ff_hot and
+  ss_cold, and their figures come from runs at those corners.
+- (b) wake_ns of vdds_block runs from the power-down release to the first VDDS_HIGH and has
+  no row of its own. The 1 us of the specification applies to the whole channel (converter
+  bench).
+
+Missed limits and failed runs
+-----------------------------
+
+No figure missed its limit. The tightest margins are the preamplifier's MSB headroom at ss
+with 0.95 V (130.388 mV against 50 mV) and the pump core stress at the same setting (1.08929 V
+against 1.2 V).
+
+- regulator, ff at 0.85 V and 85 C, and ss at 0.95 V and -20 C: did not run, because signoff
+  stops with "the deck of bench regulator never uses {vdd}". Runs at ff_hot and ss_cold stand
+  in (note a).
+
+One figure without a row is worth watching. The forward bias of a pump junction over the
+whole run, wake-up included (pump_junction_forward_v), reached 0.351634 V at ss with 0.95 V,
+0.325704 V at ss with bcs passives and 0.319608 V at ff with -20 C. It is the output switches'
+well junction during the start-up from a discharged VDDS. Runs of the same tree at ss_cold and
+ff_hot read 0.314669 V and 0.300819 V, so the crossings add to a margin that is already thin
+at the locked corners rather than open a new one.

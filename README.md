@@ -80,13 +80,13 @@ the benches include.
 
 | Block | File | Contents |
 |---|---|---|
-| Charge pump | spice/lapwing_pump.sp | Cross-coupled doubler from VDDA with 2 x 0.22 pF flying and 12 pF hold capacitors (sharing ratio 0.018), a gate-boost doubler for the precharge switches, a gate-shift pair for the output switches, 1 ns phase edges |
-| Regulator | spice/lapwing_regulator.sp | Compensated rhigh divider (1.9 uA) opened by PD, NMOS StrongARM on VDDD with an 8 um2 pair, SR latch cleared by PD, VREF decoupling |
+| Charge pump | spice/lapwing_pump.sp | Cross-coupled doubler from VDDA with 2 x 0.22 pF flying and 12 pF hold capacitors (sharing ratio 0.018), a gate-boost doubler for the precharge switches, a gate-shift pair for the output switches, phase drivers behind input inverters on the opposite phase, output switches in wells switched to the higher of their flying node and VDDS, PMOS gate clamps |
+| Regulator | spice/lapwing_regulator.sp | Compensated rhigh divider (1.9 uA) opened at its top by PD with its top node grounded, so the tap is right at the first comparison after release; NMOS StrongARM on VDDD with an 8 um2 pair; reference input through the tap's resistance and capacitance; SR latch cleared by PD |
 | Shifter | spice/lapwing_shifter_up.sp | Cross-coupled VDDD to VDDS shifter for SAMPLE |
 | Driver | spice/lapwing_driver.sp | Two-stage driver on VDDS sized by `make sizing` |
 | Sampler | spice/lapwing_sampler.sp | Two 6.16/0.13 um NMOS switches sized by `make sizing` (tau_samp 0.18 ns at ss with 0.6 pF) |
 | DAC | spice/lapwing_dac.sp | Binary array of 10.3 fF cap_cmim units (8, 4, 2, 1 and a dummy a side), attenuation to 57.6 units, bottom-plate inverters on an rppd-filtered VDDA |
-| Comparator | spice/lapwing_comparator.sp | x10 bias mirror from IBIAS, 24/0.2 um PMOS pair with rsil loads (100 uA), PMOS-input latch with an NMOS cross pair, NAND SR latch |
+| Comparator | spice/lapwing_comparator.sp | x10 bias mirror from IBIAS and 24/0.2 um PMOS pair with 5 kohm rsil loads (100 uA tail) on an rppd-filtered VDDD, full StrongARM on its own filtered VDDD, NAND SR latch on VDDA |
 | Decision shifter | spice/lapwing_shifter_dec.sp | Cross-coupled VDDA to VDDD shifter for DECISION |
 | Logic | rtl/lapwing_sar.sv | Eight-period SAR sequencer on sg13g2_stdcell, pump regulation, PD clock gate and reset synchroniser |
 
@@ -105,7 +105,7 @@ VDDS with VREF before each allowed pump edge, and one comparison gates exactly o
 | VDDS | supply | 1.2 V boosted gate supply, regulated inside (decoupling pin) |
 | INP, INN | input | 0.5 Vpp differential at a 0.2 V common mode, full scale 2 x VDDA x 16/57.6 |
 | VREF | input | 0.6 V from the chip's reference, for the VDDS regulator |
-| IBIAS | input | 10 uA into the pin |
+| IBIAS | input | 10 uA into the pin from the chip's reference, which powers down with PD |
 | CLK | input | 200 MHz, eight periods a conversion |
 | PD | input | power-down, high active, logic rail |
 | DOUT[4:0] | output | offset-binary code, valid while DVALID is high |
@@ -115,7 +115,7 @@ VDDS with VREF before each allowed pump edge, and one comparison gates exactly o
 
 ```
 make all        # sizing, synthesis and the d_cosim build
-make wake       # release power-down at the typical corner and convert (converter bench, tt)
+make wake       # power-on, a discharged power-down and 32 conversions at the typical corner (converter bench, tt)
 make test       # unit tests of the measurements and the sizing script
 ```
 
@@ -130,7 +130,9 @@ CI prints.
 
 ## Documents
 
-- `doc/design_review.rst`: the findings of the two reviews of the plan, with the run that
-  covers each.
+- `doc/design_review.rst`: the findings of the two reviews of the plan and of the review of
+  the first landing, with the run that covers each.
+- `doc/crossed_corners.rst`: the block benches at the crossings of process, supply,
+  temperature and passives that the locked corners leave out, run once outside CI.
 - `doc/design_failures.rst`: each design failure met so far, with its cause and fix.
 - `signoff/pending`: every row not yet met and every part not yet built, with its reason.
