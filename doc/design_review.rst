@@ -183,7 +183,11 @@ ones that now show each case.
        above the output switches' wells at VDDS during a transfer.
      - Substrate injection, unwatched
      - The vdds_block bench prints the largest forward bias of every pump drain and source
-       junction over the wake-up and while converting.
+       junction over the wake-up and while converting. It read 0.39 V at tt, so the pump
+       was mended: input inverters on the opposite phase start each bottom plate after its
+       switch gate, the output switches sit in wells switched to the higher of their flying
+       node and VDDS, the kick NMOS is narrower and the gate clamps are PMOS. It now reads
+       0.13 to 0.14 V while converting and 0.29 to 0.31 V over the wake-up.
      - vdds_block.pump_junction_forward_converting_v (own row pump_junction, at most 0.3 V)
    * - L5
      - The vdds_block bench ran its own XSPICE copy of the control logic, without the

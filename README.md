@@ -21,56 +21,68 @@ rail to give the switches a constant overdrive.
 
 ## Results
 
-Every figure below comes from `.ci/run` on a fresh clone of commit e722a5c on 2026-12-19
+Every figure below comes from `.ci/run` on a fresh clone of commit 44a2666 on 2026-12-20
 (`signoff run signoff/lapwing.toml -j 8`, ending in SIGNOFF OPEN), on schematics with
 estimated wire loads, because no block is drawn yet. Rows marked open are on the pending
-list.
+list. Mismatch rows give the worst of 30 fixed seeds, or their sigma where the row is a sigma.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| converter.code_error_lsb (transistors) | at most 1 LSB | 1 | 1 | 1 | met |
-| converter.wake_ns, from a discharged VDDS (transistors) | at most 1000 ns | 322.7 | 402.7 | 282.7 | met |
-| converter.wake_ns, stretch | at most 300 ns | 322.7 | 402.7 | 282.7 | missed at tt and ss_cold |
-| converter.vdds_min_v while converting | at least 1.12 V | 1.1788 | 1.1699 | 1.1697 | met on the schematic, layout open |
-| converter.vdds_max_v while converting | at most 1.26 V | 1.2069 | 1.2005 | 1.2101 | met on the schematic, layout open |
-| converter.code_error_short_lsb, after a short power-down (own row) | at most 1 LSB | 1 | 1 | 0 | met |
-| sampler.thd_dbc, VDDS from the pump | at most -40 dBc | -66.09 | -69.33 | -68.25 | met on the schematic, layout open |
-| comparator.resolve_ns | at most 2 ns | 0.732 | 1.230 | 0.499 | met |
-| comparator_offset.offset_mv, sigma of 30 fixed seeds | at most 5 mV | 2.34 | | | met |
-| comparator.headroom_pre_msb_mv (own row) | at least 50 mV | 102.5 | 10.8 | 207.8 | open |
-| comparator.headroom_pre_lsb_mv (own row) | at least 50 mV | 213.2 | 120.0 | 318.5 | met |
-| comparator.headroom_latch_mv (own row) | at least 50 mV | 203.3 | 148.0 | 270.1 | met |
-| vdds_block.pump_core_stress_v, wake-up included (own row) | at most 1.2 V | 1.080 | 1.020 | 1.114 | met |
-| powerdown.current_ua at 0.95 V, 1.32 V and 85 C | at most 5 uA | 0.219 | | | met |
-| power.power_uw, converting | at most 600 uW | 362.2 | | | met |
+| converter.code_error_lsb, power-on and discharged releases (transistors) | at most 1 LSB | 1 | 1 | 0 | met |
+| converter.wake_ns, worst of power-on and discharged (transistors) | at most 1000 ns | 362.9 | 403.1 | 282.8 | met |
+| converter.wake_ns, stretch | at most 300 ns | 362.9 | 403.1 | 282.8 | missed at tt and ss_cold |
+| converter.vdds_min_v while converting | at least 1.12 V | 1.1806 | 1.1816 | 1.1773 | met on the schematic, layout open |
+| converter.vdds_max_v while converting | at most 1.26 V | 1.2034 | 1.1987 | 1.2058 | met on the schematic, layout open |
+| wake.code_error_lsb, power-on, charged and part-way releases (own row) | at most 1 LSB | 1 | 1 | 0 | met |
+| wake.wake_ns, the same releases (own row) | at most 1000 ns | 282.9 | 323.1 | 242.8 | met |
+| wake.vdds_min_v / vdds_max_v (own rows) | 1.12 to 1.26 V | 1.1821 / 1.2009 | 1.1805 / 1.1969 | 1.1784 / 1.2058 | met |
+| sampler.thd_dbc, VDDS from the pump | at most -40 dBc | -71.89 | -66.03 | -69.30 | met on the schematic, layout open |
+| comparator.resolve_ns | at most 2 ns | 0.700 | 1.365 | 0.461 | met |
+| comparator_offset.offset_mv, sigma of 30 seeds (tt locked, ss_cold and ff_hot own row) | at most 5 mV | 1.98 | 1.79 | 2.78 | met |
+| comparator.headroom_pre_msb_mv (own row) | at least 50 mV | 282.6 | 130.4 | 453.1 | met |
+| comparator.headroom_pre_lsb_mv (own row) | at least 50 mV | 390.8 | 237.0 | 559.3 | met |
+| comparator.headroom_latch_mv (own row) | at least 50 mV | 376.8 | 341.4 | 445.3 | met |
+| dac.dnl_lsb / inl_lsb, worst of 30 seeds (own rows) | at most 0.5 LSB | 0.053 / 0.054 | 0.059 / 0.058 | 0.044 / 0.047 | met |
+| regulator.vdds_peak_v, worst of 30 seeds (own row) | at most 1.26 V | 1.2154 | 1.2147 | 1.2253 | met |
+| regulator.vdds_trough_v, worst of 30 seeds (own row) | at least 1.12 V | 1.1593 | 1.1616 | 1.1502 | met |
+| vdds_block.pump_core_stress_v, wake-up included (own row) | at most 1.2 V | 1.013 | 1.000 | 1.019 | met |
+| vdds_block.pump_junction_forward_converting_v (own row) | at most 0.3 V | 0.128 | 0.141 | 0.126 | met |
+| power.power_uw, converting | at most 600 uW | 383.3 | | | met |
+| powerdown.current_ua at 0.95 V, 1.32 V and 85 C | at most 5 uA | 0.221 | | | met |
 | logic.failures, logic.reset_unknowns | 0 | 0, 0 | | | met |
 | model.sndr_db, converter.model_gap_db, converter.wake_code_error_lsb | | | | | open: no model yet |
 | flow slack and routing | | | | | open: no flow yet |
 
 The power and power-down rows are specified at the typical corner alone, so CI runs them
-there. Run by hand at the other corners (`signoff sim signoff/lapwing.toml power powerdown
---corner ...`), the power-down bench gave 0.033 uA at ss_cold and 1.33 uA at ff_hot (both
-with 0.95 V, 1.32 V and 85 C applied, as the row asks). The power bench gave 285.5 uW at ss_cold
-and stopped at ff_hot with "timestep too small" at 180 ns, so it has no figure there; this
-is on the pending list.
-The offset bench, run by hand with four fixed seeds, gave a sigma of 1.61 mV at ss_cold and
-3.73 mV at ff_hot.
+there. Run by hand at the other corners on the same blocks (`signoff sim
+signoff/lapwing.toml power --corner ss_cold,ff_hot`), the power bench gave 297.9 uW at
+ss_cold and 499.5 uW at ff_hot and ran to its end at both. Both power benches count the
+10 uA bias current at VDDA. The bench's bias source stands for the chip's reference and
+powers down with PD, so the power-down figure holds no bias current.
 
-The whole-channel benches cost the most CPU time. In the CI run eight simulations ran side
-by side on eight cores, and the whole run took 29 minutes. The times below are ngspice's
-analysis timer of that run, except for vdds_block, comparator and comparator_offset, whose
-times come from earlier runs of the same benches in this session.
+The regulator's trip point spreads by 6.3 to 8.3 mV (sigma) over the seeds, about 19 to
+25 mV at 3 sigma against the plan's 14 mV. The window rows add one pump step (14 mV) and the
+droop of one conversion (15 mV) from the plan's VDDS table, and every seed stays inside.
+
+The VDDS rows are judged over every converting stretch: after power-on from the start-up
+diode level and after a power-down with VDDS held at 0 V (converter bench), and after a 1 us
+power-down with VDDS charged and one with VDDS pulled down to 0.9 V (wake bench).
+
+The blocks' benches were also run once at the crossings of process, supply, temperature and
+passives that the locked corners leave out, outside CI; see `doc/crossed_corners.rst`. No
+figure missed its limit there.
+
+The whole run took 24 minutes (1438 s) on 8 cores. The times below are ngspice's analysis
+timer in that run.
 
 | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| converter (2.8 us, logic in d_cosim) | 1316 s | 1336 s | 1323 s |
-| sampler (1.85 us, logic in d_cosim) | 918 s | 929 s | 922 s |
-| powerdown (0.2 us, logic as kit cells) | 213 s | | |
-| power (0.44 us, logic as kit cells) | 1408 s | | |
-| vdds_block | about 180 s | about 185 s | about 180 s |
-| comparator | about 9 s | about 9 s | about 9 s |
-| comparator_offset, per sample | about 25 s | | |
-
+| converter (2.5 us, logic in d_cosim) | 744 s | 805 s | 748 s |
+| wake (2.45 us, logic in d_cosim) | 410 s | 482 s | 476 s |
+| sampler (1.85 us, logic in d_cosim) | 567 s | 592 s | 560 s |
+| power (to the third DVALID, about 0.34 us, logic as kit cells) | 828 s | | |
+| powerdown (0.2 us, logic as kit cells) | 151 s | | |
+| dac, 90 runs over the three corners | 201 s in all | | |
 
 ## Design
 
@@ -94,6 +106,13 @@ A conversion takes eight periods of the 200 MHz clock. The switches track for th
 open at the rising edge of the fourth, and the comparator gives one bit at each of the next
 five falling edges with monotonic switching of the DAC. The regulator compares the divided
 VDDS with VREF before each allowed pump edge, and one comparison gates exactly one edge.
+
+The schematics carry estimated wire loads as plain capacitors until they are drawn. The
+pump's two switched wells carry 20 fF each the same way, because the kit's models give a well
+no junction to the substrate. In the benches that run the logic through d_cosim, each output
+carries the delay of its synthesised path (clock gate, capture gate, flop and output gate)
+from the kit's slow, typical or fast Liberty, picked by the corner's logic rail, and enters
+the analog blocks through a transistor-level sg13g2_buf_2.
 
 ## Pins
 
