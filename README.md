@@ -56,9 +56,11 @@ list. Mismatch rows give the worst of 30 fixed seeds, or their sigma where the r
 The power and power-down rows are specified at the typical corner alone, so CI runs them
 there. Run by hand at the other corners on the same blocks (`signoff sim
 signoff/lapwing.toml power --corner ss_cold,ff_hot`), the power bench gave 297.9 uW at
-ss_cold and 499.5 uW at ff_hot and ran to its end at both. Both power benches count the
-10 uA bias current at VDDA. The bench's bias source stands for the chip's reference and
-powers down with PD, so the power-down figure holds no bias current.
+ss_cold and 499.5 uW at ff_hot and ran to its end at both, and the power-down bench gave
+0.033 uA at ss and 1.33 uA at ff (both with 0.95 V, 1.32 V and 85 C applied, as the row
+asks). Both power benches count the 10 uA bias current at VDDA. The bench's bias source
+stands for the chip's reference and powers down with PD, so the power-down figure holds no
+bias current.
 
 The regulator's trip point spreads by 6.3 to 8.3 mV (sigma) over the seeds, about 19 to
 25 mV at 3 sigma against the plan's 14 mV. The window rows add one pump step (14 mV) and the
