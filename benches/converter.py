@@ -131,13 +131,14 @@ def main():
         except ValueError as error:
             raise SystemExit(f"{bench} bench, {down.name} release: {error}") from None
 
-    rows = []
+    rows, errors = [], []
     for item, down in zip(stretches, downs):
         low, high = down.vdds_range
         if not low <= item.vdds_at_release <= high:
             raise SystemExit(f"{bench} bench, {down.name} release: VDDS is {item.vdds_at_release:.3f} V, "
                              f"outside the {low} to {high} V that this case needs")
         error = code_error_lsb(item.codes, item.inputs, vdda)
+        errors.append(error)
         print(f"vdds_release_{down.name}_v = {item.vdds_at_release:.4f}")
         print(f"wake_{down.name}_ns = {item.wake * 1e9:.1f}")
         print(f"code_error_{down.name}_lsb = {error}")
@@ -146,8 +147,7 @@ def main():
         rows += [(down.name, t, x, c) for t, x, c in zip(item.sampled, item.inputs, item.codes)]
 
     # WORST OF ALL
-    everything = [(s.codes, s.inputs) for s in stretches]
-    print(f"code_error_lsb = {max(code_error_lsb(c, x, vdda) for c, x in everything)}")
+    print(f"code_error_lsb = {max(errors)}")
     print(f"wake_ns = {max(s.wake for s in stretches) * 1e9:.1f}")
     print(f"vdds_min_v = {min(s.vdds_min for s in stretches):.4f}")
     print(f"vdds_max_v = {max(s.vdds_max for s in stretches):.4f}")
