@@ -3,7 +3,7 @@ CONFIG := signoff/lapwing.toml
 
 .PHONY: all sizing logic-bench synth cosim test wake sndr sweeps layout plots signoff clean
 
-all: sizing synth cosim
+all: sizing synth cosim layout
 
 # SIZING
 sizing:
@@ -27,6 +27,16 @@ $(COSIM)/lapwing_sar_cosim.vvp: rtl/lapwing_sar.sv rtl/lapwing_sar_cosim.sv
 
 $(COSIM)/lapwing_sar_cosim_model.sp: $(COSIM)/lapwing_sar_cosim.vvp
 	echo '.model lapwing_sar_logic d_cosim simulation="ivlng" sim_args=["$(abspath $<)"] delay=1p' > $@
+
+# LAYOUT
+# The drawn core blocks, one GDS a block in build/layout/
+CORE := lapwing_pump lapwing_shifter_up lapwing_driver lapwing_sampler lapwing_shifter_dec
+layout:
+	$(PYTHON) layout/draw.py
+
+# PLOTS
+plots: layout
+	$(PYTHON) layout/plot.py doc/core_layout.png $(patsubst %,build/layout/%.gds,$(CORE))
 
 # TESTS
 test:

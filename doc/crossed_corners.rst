@@ -210,3 +210,75 @@ whole run, wake-up included (pump_junction_forward_v), reached 0.351634 V at ss 
 well junction during the start-up from a discharged VDDS. Runs of the same tree at ss_cold and
 ff_hot read 0.314669 V and 0.300819 V, so the crossings add to a margin that is already thin
 at the locked corners rather than open a new one.
+
+Drawn blocks
+------------
+
+Once drawn, the pump, both shifters, the driver and the sampling switches were run the same
+way, each on its own bench and extracted netlist (``signoff sim signoff/CELL.toml BENCH``),
+in a working tree whose blocks are those of the commit that adds this section. The benches
+of the blocks with no VDDA do not use {vdd}, so signoff refuses ``--at vdd`` there (n/a),
+and the locked corners' VDDS of 1.12 V stands for them. The passive columns come from
+scratch copies of each block's configuration with the two crossed corners, which are not
+part of the project.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - Limit
+     - ss, 0.85 V, 85 C
+     - ff, 0.95 V, -20 C
+     - ff, 0.85 V, 85 C
+     - ss, 0.95 V, -20 C
+     - ss, passives bcs
+     - ff, passives wcs
+   * - lapwing_pump wake
+     - wake_ns
+     - at most 500
+     - 290.95
+     - 200.58
+     - 276.26
+     - 196.16
+     - 292.15
+     - 192.58
+   * - lapwing_shifter_up delay
+     - delay_ns
+     - at most 0.25
+     - 0.24408
+     - 0.12700
+     - n/a
+     - n/a
+     - 0.24574
+     - 0.12896
+   * - lapwing_driver delay
+     - delay_ns
+     - at most 0.25
+     - 0.15963
+     - 0.10168
+     - n/a
+     - n/a
+     - 0.15812
+     - 0.10235
+   * - lapwing_sampler tau
+     - tau_ns
+     - at most 0.2
+     - 0.19273
+     - 0.12905
+     - n/a
+     - n/a
+     - 0.19398
+     - 0.13649
+   * - lapwing_shifter_dec delay
+     - delay_ns
+     - at most 0.2
+     - 0.12585
+     - 0.06390
+     - 0.08190
+     - 0.09362
+     - 0.15018
+     - 0.05992
+
+No figure missed its limit. The gate shifter (0.24574 ns against 0.25 ns) and the sampling
+switches (0.19398 ns against 0.2 ns) have the least margin, both at the slow transistors.

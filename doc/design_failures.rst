@@ -267,3 +267,23 @@ comparator had made while the switches were still tracking.
   at most.
 - Fix: every output of the wrapper has one delay for both edges, the delay of the edge
   that starts a settling, so no edge can overtake another.
+
+Decision shifter slow on the falling edge
+-----------------------------------------
+
+The decision shifter took 0.353 ns (extracted) against its 0.2 ns share of the falling
+half-period at ss_cold (shifter_dec_delay bench of signoff/lapwing_shifter_dec.toml), and
+0.321 ns on the schematic. The rising edge took 0.159 ns.
+
+- Cause: OUT was an inverter on NB. When IN_B rises, NA is pulled down at once, but NB then
+  has to be lifted by the weak 0.5 um keeper before the inverter can pull OUT low.
+- Tried: sizing alone, on the schematic at ss_cold. Keepers at 1 um gave 0.947 ns, halved
+  output and dummy inverters 0.290 ns, and 4 um pull-downs with 1 um keepers 0.245 ns.
+- Fix: the output NMOS takes its gate from IN_B, so OUT falls without waiting for NB, and
+  it is sized (2 um) to overpower the 1.5 um output PMOS until NB has risen. The dummy stage
+  mirrors this (PMOS on NA, NMOS on IN), so NA and NB, and IN and IN_B, stay equally loaded.
+  The pull-downs went to 3 um, which took 40 to 50 ps off each edge.
+- After: 0.150 ns extracted at ss_cold (rise 0.117 ns), 0.086 ns at tt and 0.060 ns at
+  ff_hot. The comparator bench, which loads the comparator with this shifter, resolves in
+  0.633 ns at tt and 1.242 ns at ss_cold, against 0.700 ns and 1.365 ns before. Each input
+  now drives 5 um of NMOS gate instead of 2 um.

@@ -77,16 +77,12 @@ xpwa2 wella VDDS flya wella sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=
 xpwb1 wellb flyb VDDS wellb sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u   ; well to VDDS
 xpwb2 wellb VDDS flyb wellb sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u   ; well to flyb
 
-* Neither the kit's models nor the extraction give a well its junction to the substrate, so
-* each well carries an estimate (about 50 um2 and 30 um of edge). Without it the well would
-* follow its flying node too easily and flatter the forward-bias figures.
-cwa wella VSS 20f
-cwb wellb VSS 20f
+* The switched wells' junctions to the substrate are in neither the kit's models nor Magic's
+* extraction, so the simulated well follows its flying node a little more easily than the real one.
 
 * HOLD CAPACITOR
 * 12 pF keeps the droop of one conversion (about 120 fC of switch drive and divider) near 10 mV
-xch1 VDDS VSS cap_cmim w=51.6u l=51.6u          ; 4 pF
-xch2 VDDS VSS cap_cmim w=51.6u l=51.6u          ; 4 pF
-xch3 VDDS VSS cap_cmim w=51.6u l=51.6u          ; 4 pF
+xch1 VDDS VSS cap_cmim w=55.4u l=95.5u          ; 7.95 pF beside the core, under the 8 pF maximum
+xch2 VDDS VSS cap_cmim w=41.4u l=65.2u          ; 4.06 pF beneath the core
 
 .ends lapwing_pump

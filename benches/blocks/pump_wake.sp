@@ -1,0 +1,27 @@
+* lapwing-sar pump wake-up from the start-up level
+* The pump alone, one edge every 5 ns, into the hold capacitor and a 5 uA load.
+
+VVDDA vdda 0 {vdd}
+VPUMPA pump_a 0 pulse({vddd} 0 1n 50p 50p 4.95n 10n)
+VPUMPB pump_b 0 pulse(0 {vddd} 1n 50p 50p 4.95n 10n)
+XPUMP vdda 0 vdds pump_a pump_b lapwing_pump
+ILOAD vdds 0 5u
+.ic v(vdds)=0.6
+
+* At ss and -20 C the pump's nodes see only leakage before the first edge, and the operating
+* point fails without a path to ground.
+.option rshunt=1e12
+
+.tran 50p 600n
+
+.control
+set num_threads=1
+save v(vdds)
+stop when v(vdds) > 1.195
+run
+* A pump that never reaches the trip point leaves t_trip undefined and voids the run.
+meas tran t_trip when v(vdds)=1.19 rise=1
+let wake = (t_trip - 1n) * 1e9
+echo wake_ns = $&wake
+.endc
+.end

@@ -1,0 +1,126 @@
+Drawn core
+==========
+
+The pump, the gate shifter, the switch driver, the sampling switches and the decision
+shifter are drawn. Each block is one short script in ``layout/`` that places the kit's
+PCells (sg13_lv nmos and pmos, cap_cmim, via stacks) and hand-placed metal through the
+helpers of ``layout/common.py``, and ``make layout`` writes them to
+``build/layout/CELL.gds``. Every port is labelled on metal in the block's top cell. The
+widths and lengths that ``make sizing`` chooses (sampler and driver) are read from
+``spice/lapwing_sizing.inc``, so a new sizing redraws those blocks.
+
+Each block has a configuration of its own, ``signoff/CELL.toml`` (kind analog, the
+channel's three corners with their passives and logic rail), in which ``signoff`` runs the
+kit's KLayout DRC deck, LVS (Magic's extraction against the schematic, matched by netgen),
+a capacitance-only extraction and one row on the block alone. In ``signoff/lapwing.toml``
+each drawn block has its ``layout`` key, so every bench of the channel simulates its
+extracted netlist in place of its schematic. The DAC, the comparator and the regulator are
+not drawn and are simulated from their schematics.
+
+.. image:: core_layout.png
+
+The pump is drawn at its own scale, and the other four blocks beside it at four times
+theirs (from top to bottom: gate shifter, driver, sampling switches, decision shifter).
+``make plots`` draws the picture from the GDS files.
+
+Blocks
+------
+
+The figures are those of the CI run named in the README (areas are the bounding boxes).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Area (um2)
+     - Wiring (fF)
+     - Own row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - lapwing_pump
+     - 9662.5
+     - 87.52
+     - pump_wake: VDDS from 0.6 V to the 1.19 V trip point, pump alone, 5 uA load
+     - at most 500 ns
+     - 230.5
+     - 290.7
+     - 200.4
+   * - lapwing_shifter_up
+     - 41.26
+     - 4.58
+     - shifter_up_delay: SAMPLE to the driver's input, worst edge, VDDS at 1.12 V
+     - at most 0.25 ns
+     - 0.1740
+     - 0.2457
+     - 0.1290
+   * - lapwing_driver
+     - 14.33
+     - 2.16
+     - driver_delay: into 22 fF of switch gates and wire, worst edge, VDDS at 1.12 V
+     - at most 0.25 ns
+     - 0.1280
+     - 0.1581
+     - 0.1023
+   * - lapwing_sampler
+     - 48.29
+     - 4.94
+     - sampler_tau: tracking time constant into 600 fF, gate at 1.12 V, step to 0.325 V
+     - at most 0.2 ns
+     - 0.1555
+     - 0.1940
+     - 0.1365
+   * - lapwing_shifter_dec
+     - 53.21
+     - 8.46
+     - shifter_dec_delay: decision to the registers' D pins, worst edge, 10 fF
+     - at most 0.2 ns
+     - 0.0860
+     - 0.1502
+     - 0.0599
+
+The drawn core takes 9,820 um2, of which the pump's 12 pF hold capacitor is about 8,000.
+The delay limits split the timing budget's 0.5 ns of tracking between the gate shifter and
+the driver, and give the decision shifter its 0.2 ns of the falling half-period.
+
+Matching and placement
+----------------------
+
+- Pump: the B phase is drawn once in a cell of its own and the A phase is that cell mirrored
+  about the vertical axis, so both phases get the same wires. Only the cross-coupled pairs
+  (gatea with gateb, auxa with auxb) cross the axis, one on Metal3 and the other on Metal4.
+  The flying nodes carry 3.06 fF of wiring each. The transistors sit on the axis with each
+  phase's flying, boost and gate-shift capacitors in a column beside them, and the hold
+  capacitor (7.95 and 4.06 pF) fills the rest of the square. A substrate ring surrounds the
+  block and ties the hold capacitor's bottom plate. The four wells (VDDA, VDDS, wella,
+  wellb) each have their own ntap and keep 1.8 um apart.
+- Gate shifter: the cross-coupled pair and the output inverters are mirrored about the
+  axis; one crossing cannot be, so ``low`` runs on Metal1 and ``high`` over it on Metal2.
+  The shifter is ratioed, so OUT and OUT_B do not switch alike; only OUT drives the driver.
+- Sampling switches: the two switches are mirrored about the differential axis with equal
+  wires to TOPP and TOPN, and each top plate takes only the two inner drain strips of its
+  four fingers. The extracted TOPP and TOPN carry 0.25 fF each to VSS.
+- Decision shifter: the two halves are mirrored, and the input crossings are balanced so
+  that NA and NB carry 2.13 fF each and IN and IN_B 2.06 fF each.
+
+What the extraction leaves out
+------------------------------
+
+- Wire resistance: the extraction is capacitance only.
+- The switched wells' junctions to the substrate. Neither the kit's models nor Magic's
+  extraction give a well one, so the schematic's 20 fF estimates had to go (LVS refuses
+  ideal elements). The drawn wells are 19.8 um2 with 18.5 um of edge each. The simulated
+  well then follows its flying node a little more easily than the real one. With the
+  estimates on the schematic, the pump junction's largest forward bias over the whole run
+  (vdds_block bench, wake-up included) was about 0.29 to 0.31 V at the three corners, and
+  0.128 / 0.141 / 0.126 V while converting (CI run of 44a2666). A run of the first drawn
+  pump at tt, without them, read 0.116 V for both. The converting row (at most 0.3 V) holds
+  either way, but the whole-run figure on the extracted pump flatters the real circuit.
+
+Layout fault
+------------
+
+``tests/faults/sampler_via_left_out.patch`` leaves out the via from the first top-plate strip
+of each switch to its Metal2 bar, as a via dropped from a loop would be. Two of each switch's
+four fingers then lose their drain, and LVS in signoff/lapwing_sampler.toml fails on it.

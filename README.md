@@ -101,7 +101,7 @@ the benches include.
 | Sampler | spice/lapwing_sampler.sp | Two 6.16/0.13 um NMOS switches sized by `make sizing` (tau_samp 0.18 ns at ss with 0.6 pF) |
 | DAC | spice/lapwing_dac.sp | Binary array of 10.3 fF cap_cmim units (8, 4, 2, 1 and a dummy a side), attenuation to 57.6 units, bottom-plate inverters on an rppd-filtered VDDA |
 | Comparator | spice/lapwing_comparator.sp | x10 bias mirror from IBIAS and 24/0.2 um PMOS pair with 5 kohm rsil loads (100 uA tail) on an rppd-filtered VDDD, full StrongARM on its own filtered VDDD, NAND SR latch on VDDA |
-| Decision shifter | spice/lapwing_shifter_dec.sp | Cross-coupled VDDA to VDDD shifter for DECISION |
+| Decision shifter | spice/lapwing_shifter_dec.sp | Cross-coupled VDDA to VDDD shifter for DECISION, its output pulled down straight from IN_B so that neither edge waits for the keeper |
 | Logic | rtl/lapwing_sar.sv | Eight-period SAR sequencer on sg13g2_stdcell, pump regulation, PD clock gate and reset synchroniser |
 
 A conversion takes eight periods of the 200 MHz clock. The switches track for three periods,
@@ -109,12 +109,34 @@ open at the rising edge of the fourth, and the comparator gives one bit at each 
 five falling edges with monotonic switching of the DAC. The regulator compares the divided
 VDDS with VREF before each allowed pump edge, and one comparison gates exactly one edge.
 
-The schematics carry estimated wire loads as plain capacitors until they are drawn. The
-pump's two switched wells carry 20 fF each the same way, because the kit's models give a well
-no junction to the substrate. In the benches that run the logic through d_cosim, each output
+The pump, the gate shifter, the driver, the sampling switches and the decision shifter are
+drawn (see Layout below), and every bench simulates their extracted netlists. The DAC, the
+comparator and the regulator are simulated from their schematics, which carry estimated
+wire loads as plain capacitors. In the benches that run the logic through d_cosim, each output
 carries the delay of its synthesised path (clock gate, capture gate, flop and output gate)
 from the kit's slow, typical or fast Liberty, picked by the corner's logic rail, and enters
 the analog blocks through a transistor-level sg13g2_buf_2.
+
+## Layout
+
+![Drawn core: the pump, and at four times its scale the gate shifter, driver, sampling switches and decision shifter](doc/core_layout.png)
+
+Each drawn block is one short klayout.db script in `layout/` with the kit's PCells and
+hand-placed metal, and has its own configuration, `signoff/CELL.toml`, in which signoff
+runs DRC, LVS, a capacitance-only extraction and one row on the block alone. The pump's two
+phases, the shifters' halves and the two sampling switches are mirrored about their axes.
+
+| Block | Area (um2) | Wiring (fF) | Own row | Limit |
+|---|---|---|---|---|
+| lapwing_pump | 9662.5 | 87.52 | pump_wake: VDDS from 0.6 V to the trip point, pump alone | at most 500 ns |
+| lapwing_shifter_up | 41.26 | 4.58 | shifter_up_delay: SAMPLE to the driver input at VDDS 1.12 V | at most 0.25 ns |
+| lapwing_driver | 14.33 | 2.16 | driver_delay: into 22 fF at VDDS 1.12 V | at most 0.25 ns |
+| lapwing_sampler | 48.29 | 4.94 | sampler_tau: into 600 fF, gate at 1.12 V | at most 0.2 ns |
+| lapwing_shifter_dec | 53.21 | 8.46 | shifter_dec_delay: decision to the D pins, 10 fF | at most 0.2 ns |
+
+The drawn core takes 9,820 um2, most of it the pump's 12 pF hold capacitor. The extraction
+gives no well a junction to the substrate, so the pump's switched wells follow their flying
+nodes a little more easily in simulation than on silicon (see `doc/layout.rst`).
 
 ## Pins
 
@@ -135,17 +157,21 @@ the analog blocks through a transistor-level sg13g2_buf_2.
 ## Running it
 
 ```
-make all        # sizing, synthesis and the d_cosim build
+make all        # sizing, synthesis, the d_cosim build and the layout
+make layout     # the drawn core blocks into build/layout/CELL.gds
+make plots      # doc/core_layout.png from the drawn blocks
 make wake       # power-on, a discharged power-down and 32 conversions at the typical corner (converter bench, tt)
-make test       # unit tests of the measurements and the sizing script
+make test       # unit tests of the measurements, the sizing script and the layout's sizing reader
 ```
 
 The machine must have ngspice 45 with d_cosim, Icarus Verilog 13, Yosys with read_slang,
-Python 3 with numpy and pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off
-command `signoff`. `.ci/run` installs the Python packages and checks for the rest.
+Python 3 with numpy, pytest and the klayout module (0.30), the IHP SG13G2 kit under
+`$PDK_ROOT`, and the sign-off command `signoff`. `.ci/run` installs the Python packages and
+checks for the rest.
 
 The sign-off command `signoff` is a required tool, installed on the machine. `make signoff`
-runs `signoff run signoff/lapwing.toml`. Only a run whose last line is SIGNOFF PASS is signed
+runs `signoff run signoff/lapwing.toml`, and `.ci/run` runs every configuration in
+`signoff/`: the channel's and one for each drawn block. Only a run whose last line is SIGNOFF PASS is signed
 off; SIGNOFF OPEN means that every failure is on the pending list, `signoff/pending`, which
 CI prints.
 
@@ -155,5 +181,7 @@ CI prints.
   the first landing, with the run that covers each.
 - `doc/crossed_corners.rst`: the block benches at the crossings of process, supply,
   temperature and passives that the locked corners leave out, run once outside CI.
+- `doc/layout.rst`: the drawn core, its blocks' areas, own rows and matching, and what the
+  extraction leaves out.
 - `doc/design_failures.rst`: each design failure met so far, with its cause and fix.
 - `signoff/pending`: every row not yet met and every part not yet built, with its reason.
