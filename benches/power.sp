@@ -19,6 +19,12 @@ CCOUNT dvalid_count 0 1p
 RCOUNT dvalid_count 0 1g
 .ic v(dvalid_count)=0
 
+* With the drawn pump, gate shifter, driver and switches extracted together, the operating
+* point with PD high found no solution from its default start and the run stopped. VDDS is
+* held there only by the start-up diode and leakage, so the search starts it at the diode's
+* level.
+.nodeset v(vdds)=0.6
+
 * A channel that never converts runs to the end and fails the window's measures.
 .tran 100p 700n
 .control

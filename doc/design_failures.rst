@@ -287,3 +287,20 @@ half-period at ss_cold (shifter_dec_delay bench of signoff/lapwing_shifter_dec.t
   ff_hot. The comparator bench, which loads the comparator with this shifter, resolves in
   0.633 ns at tt and 1.242 ns at ss_cold, against 0.700 ns and 1.365 ns before. Each input
   now drives 5 um of NMOS gate instead of 2 um.
+
+Power bench operating point with the drawn core
+-----------------------------------------------
+
+With the pump, gate shifter, driver and sampling switches all extracted, the power bench
+stopped at tt before its first step (CI run of 2bd5cc8): gmin stepping, source stepping and
+the transient operating point all failed, with every node at NaN. The converter, wake and
+sampler benches, which run the logic through d_cosim, found their operating points, and so
+did the power bench with any one of those four blocks put back to its schematic.
+
+- Cause: with PD high, VDDS is held only by the start-up diode and leakage through
+  1e12 ohm shunts, and the search from all nodes at zero did not find that level once the
+  four blocks' wiring capacitance and finger splits were in (a fragile start, not a fault of
+  one block).
+- Fix: ``.nodeset v(vdds)=0.6`` in the power bench, the start-up diode's level, as a
+  starting guess for the search. The bench then ran at tt on the drawn core and gave
+  379.6 uW.

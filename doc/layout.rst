@@ -114,9 +114,11 @@ What the extraction leaves out
   well then follows its flying node a little more easily than the real one. With the
   estimates on the schematic, the pump junction's largest forward bias over the whole run
   (vdds_block bench, wake-up included) was about 0.29 to 0.31 V at the three corners, and
-  0.128 / 0.141 / 0.126 V while converting (CI run of 44a2666). A run of the first drawn
-  pump at tt, without them, read 0.116 V for both. The converting row (at most 0.3 V) holds
-  either way, but the whole-run figure on the extracted pump flatters the real circuit.
+  0.128 / 0.141 / 0.126 V while converting (CI run of 44a2666). On the drawn pump, without
+  them, it is 0.114 / 0.154 / 0.114 V over the whole run and 0.114 / 0.132 / 0.102 V while
+  converting (tt / ss_cold / ff_hot, CI run named in the README). The converting row (at
+  most 0.3 V) holds either way, but the figures on the extracted pump flatter the real
+  circuit, most of all during the wake-up.
 
 Layout fault
 ------------

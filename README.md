@@ -21,46 +21,47 @@ rail to give the switches a constant overdrive.
 
 ## Results
 
-Every figure below comes from `.ci/run` on a fresh clone of commit 44a2666 on 2026-12-20
-(`signoff run signoff/lapwing.toml -j 8`, ending in SIGNOFF OPEN), on schematics with
-estimated wire loads, because no block is drawn yet. Rows marked open are on the pending
-list. Mismatch rows give the worst of 30 fixed seeds, or their sigma where the row is a sigma.
+Every figure below comes from `.ci/run` on a fresh clone of commit RUNCOMMIT on 2026-12-20,
+ending in SIGNOFF OPEN for `signoff/lapwing.toml` and SIGNOFF PASS for each drawn block's
+configuration. "Extracted" means that the bench simulates the drawn pump, gate shifter,
+driver, sampling switches and decision shifter from their extracted netlists, with the DAC,
+the comparator and the regulator still schematics (signoff's own table therefore calls these
+rows "met on the schematic"). Rows marked open are on the pending list. Mismatch rows give
+the worst of 30 fixed seeds, or their sigma where the row is a sigma.
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| converter.code_error_lsb, power-on and discharged releases (transistors) | at most 1 LSB | 1 | 1 | 0 | met |
-| converter.wake_ns, worst of power-on and discharged (transistors) | at most 1000 ns | 362.9 | 403.1 | 282.8 | met |
-| converter.wake_ns, stretch | at most 300 ns | 362.9 | 403.1 | 282.8 | missed at tt and ss_cold |
-| converter.vdds_min_v while converting | at least 1.12 V | 1.1806 | 1.1816 | 1.1773 | met on the schematic, layout open |
-| converter.vdds_max_v while converting | at most 1.26 V | 1.2034 | 1.1987 | 1.2058 | met on the schematic, layout open |
-| wake.code_error_lsb, power-on, charged and part-way releases (own row) | at most 1 LSB | 1 | 1 | 0 | met |
-| wake.wake_ns, the same releases (own row) | at most 1000 ns | 282.9 | 323.1 | 242.8 | met |
-| wake.vdds_min_v / vdds_max_v (own rows) | 1.12 to 1.26 V | 1.1821 / 1.2009 | 1.1805 / 1.1969 | 1.1784 / 1.2058 | met |
-| sampler.thd_dbc, VDDS from the pump | at most -40 dBc | -71.89 | -66.03 | -69.30 | met on the schematic, layout open |
-| comparator.resolve_ns | at most 2 ns | 0.700 | 1.365 | 0.461 | met |
-| comparator_offset.offset_mv, sigma of 30 seeds (tt locked, ss_cold and ff_hot own row) | at most 5 mV | 1.98 | 1.79 | 2.78 | met |
-| comparator.headroom_pre_msb_mv (own row) | at least 50 mV | 282.6 | 130.4 | 453.1 | met |
-| comparator.headroom_pre_lsb_mv (own row) | at least 50 mV | 390.8 | 237.0 | 559.3 | met |
-| comparator.headroom_latch_mv (own row) | at least 50 mV | 376.8 | 341.4 | 445.3 | met |
-| dac.dnl_lsb / inl_lsb, worst of 30 seeds (own rows) | at most 0.5 LSB | 0.053 / 0.054 | 0.059 / 0.058 | 0.044 / 0.047 | met |
-| regulator.vdds_peak_v, worst of 30 seeds (own row) | at most 1.26 V | 1.2154 | 1.2147 | 1.2253 | met |
-| regulator.vdds_trough_v, worst of 30 seeds (own row) | at least 1.12 V | 1.1593 | 1.1616 | 1.1502 | met |
-| vdds_block.pump_core_stress_v, wake-up included (own row) | at most 1.2 V | 1.013 | 1.000 | 1.019 | met |
-| vdds_block.pump_junction_forward_converting_v (own row) | at most 0.3 V | 0.128 | 0.141 | 0.126 | met |
-| power.power_uw, converting | at most 600 uW | 383.3 | | | met |
-| powerdown.current_ua at 0.95 V, 1.32 V and 85 C | at most 5 uA | 0.221 | | | met |
-| logic.failures, logic.reset_unknowns | 0 | 0, 0 | | | met |
-| model.sndr_db, converter.model_gap_db, converter.wake_code_error_lsb | | | | | open: no model yet |
-| flow slack and routing | | | | | open: no flow yet |
+| Row | Netlist | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|---|
+| converter.code_error_lsb, power-on and discharged releases | extracted | at most 1 LSB | 1 | 1 | 1 | met |
+| converter.wake_ns, worst of power-on and discharged | extracted | at most 1000 ns | 362.9 | 443.1 | 282.8 | met |
+| converter.wake_ns, stretch | extracted | at most 300 ns | 362.9 | 443.1 | 282.8 | missed at tt and ss_cold |
+| converter.vdds_min_v while converting | extracted | at least 1.12 V | 1.1815 | 1.1824 | 1.1770 | met |
+| converter.vdds_max_v while converting | extracted | at most 1.26 V | 1.2061 | 1.1972 | 1.2066 | met |
+| wake.code_error_lsb, power-on, charged and part-way releases (own row) | extracted | at most 1 LSB | 1 | 1 | 1 | met |
+| wake.wake_ns, the same releases (own row) | extracted | at most 1000 ns | 282.9 | 323.1 | 242.8 | met |
+| wake.vdds_min_v / vdds_max_v (own rows) | extracted | 1.12 to 1.26 V | 1.1842 / 1.1999 | 1.1814 / 1.1961 | 1.1792 / 1.2066 | met |
+| sampler.thd_dbc, VDDS from the pump | extracted | at most -40 dBc | -66.92 | -67.96 | -68.27 | met |
+| comparator.resolve_ns | schematic, decision shifter extracted | at most 2 ns | 0.647 | 1.269 | 0.425 | met |
+| comparator_offset.offset_mv, sigma of 30 seeds (tt locked, ss_cold and ff_hot own row) | schematic | at most 5 mV | 1.98 | 1.80 | 2.78 | met |
+| comparator.headroom_pre_msb_mv (own row) | schematic | at least 50 mV | 282.6 | 130.4 | 453.1 | met |
+| comparator.headroom_pre_lsb_mv (own row) | schematic | at least 50 mV | 390.8 | 237.0 | 559.3 | met |
+| comparator.headroom_latch_mv (own row) | schematic | at least 50 mV | 376.8 | 341.4 | 445.3 | met |
+| dac.dnl_lsb / inl_lsb, worst of 30 seeds (own rows) | schematic, switches extracted | at most 0.5 LSB | 0.045 / 0.043 | 0.051 / 0.048 | 0.040 / 0.037 | met |
+| regulator.vdds_peak_v, worst of 30 seeds (own row) | schematic | at most 1.26 V | 1.2154 | 1.2147 | 1.2253 | met |
+| regulator.vdds_trough_v, worst of 30 seeds (own row) | schematic | at least 1.12 V | 1.1593 | 1.1616 | 1.1502 | met |
+| vdds_block.pump_core_stress_v, wake-up included (own row) | pump extracted | at most 1.2 V | 0.949 | 0.913 | 0.952 | met |
+| vdds_block.pump_junction_forward_converting_v (own row) | pump extracted | at most 0.3 V | 0.114 | 0.132 | 0.102 | met |
+| power.power_uw, converting | extracted | at most 600 uW | POWERTT | | | POWERSTATUS |
+| powerdown.current_ua at 0.95 V, 1.32 V and 85 C | extracted | at most 5 uA | 0.221 | | | met |
+| logic.failures, logic.reset_unknowns | RTL | 0 | 0, 0 | | | met |
+| pump_wake, shifter_up_delay, driver_delay, sampler_tau, shifter_dec_delay (drawn blocks' own rows) | extracted | see Layout | | | | met |
+| model.sndr_db, converter.model_gap_db, converter.wake_code_error_lsb | | | | | | open: no model yet |
+| flow slack and routing | | | | | | open: no flow yet |
 
 The power and power-down rows are specified at the typical corner alone, so CI runs them
-there. Run by hand at the other corners on the same blocks (`signoff sim
-signoff/lapwing.toml power --corner ss_cold,ff_hot`), the power bench gave 297.9 uW at
-ss_cold and 499.5 uW at ff_hot and ran to its end at both, and the power-down bench gave
-0.033 uA at ss and 1.33 uA at ff (both with 0.95 V, 1.32 V and 85 C applied, as the row
-asks). Both power benches count the 10 uA bias current at VDDA. The bench's bias source
+there. Both power benches count the 10 uA bias current at VDDA. The bench's bias source
 stands for the chip's reference and powers down with PD, so the power-down figure holds no
-bias current.
+bias current. The power bench was last run at ss_cold and ff_hot on the schematic blocks of
+commit 44a2666 (297.9 and 499.5 uW); it was not run there on the drawn core.
 
 The regulator's trip point spreads by 6.3 to 8.3 mV (sigma) over the seeds, about 19 to
 25 mV at 3 sigma against the plan's 14 mV. The window rows add one pump step (14 mV) and the
@@ -70,21 +71,25 @@ The VDDS rows are judged over every converting stretch: after power-on from the 
 diode level and after a power-down with VDDS held at 0 V (converter bench), and after a 1 us
 power-down with VDDS charged and one with VDDS pulled down to 0.9 V (wake bench).
 
+The pump stress figure covers the devices that see the boosted nodes (boost pair,
+precharge, gate-shift pair, output switches). It leaves out the gate clamps and the well
+switches. The gate clamps' gate-source voltage, which the bench prints as
+vgs_gate_clamp_v, reached 1.243 / 1.241 / 1.257 V in the same run, about VDDS, with a short
+kick above it at each edge.
+
 The blocks' benches were also run once at the crossings of process, supply, temperature and
 passives that the locked corners leave out, outside CI; see `doc/crossed_corners.rst`. No
 figure missed its limit there.
 
-The whole run took 24 minutes (1438 s) on 8 cores. The times below are ngspice's analysis
+The whole run took TOTALMIN minutes on 8 cores. The times below are ngspice's analysis
 timer in that run.
 
 | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| converter (2.5 us, logic in d_cosim) | 744 s | 805 s | 748 s |
-| wake (2.45 us, logic in d_cosim) | 410 s | 482 s | 476 s |
-| sampler (1.85 us, logic in d_cosim) | 567 s | 592 s | 560 s |
-| power (to the third DVALID, about 0.34 us, logic as kit cells) | 828 s | | |
-| powerdown (0.2 us, logic as kit cells) | 151 s | | |
-| dac, 90 runs over the three corners | 201 s in all | | |
+| converter (2.5 us, logic in d_cosim) | 993 s | 1005 s | 1006 s |
+| wake (2.45 us, logic in d_cosim) | 595 s | 607 s | 562 s |
+| sampler (1.85 us, logic in d_cosim) | 763 s | 791 s | 755 s |
+| power (to the third DVALID, about 0.34 us, logic as kit cells) | POWERS | | |
 
 ## Design
 
