@@ -304,3 +304,36 @@ did the power bench with any one of those four blocks put back to its schematic.
 - Fix: ``.nodeset v(vdds)=0.6`` in the power bench, the start-up diode's level, as a
   starting guess for the search. The bench then ran at tt on the drawn core and gave
   379.6 uW.
+- Missed again with a real input drive: once its bench fed IN and IN_B from inverters as
+  strong as the SR latch's NAND outputs (2 um PMOS, two 2 um NMOS in series) in place of
+  ideal 50 ps edges, the same drawing gave 0.218 ns at ss_cold (rise 0.197 ns), 0.068 ns at
+  tt and 0.114 ns at ff_hot, and 0.191 ns on the schematic. The slow input edge at the
+  0.85 V rail now sets both edges.
+- Third attempt, on the schematic at ss_cold with this drive: 4 um pull-downs, 3 um output
+  and dummy NMOS and 0.3 um keepers gave 0.165 / 0.176 ns (rise / fall), the best of fifteen
+  sizings tried (2 to 4 um pull-downs, 1.5 to 3 um output NMOS, 1 to 2 um output PMOS, 0.3
+  or 0.5 um keepers, one to four fingers). The drawing adds about 27 ps at ss_cold, so none of them clears 0.2 ns
+  once drawn, and the row stays on the pending list with its best drawn figure (0.218 ns).
+  The falling half-period still closes at ss_cold: 0.25 ns of clock gate, 1.269 ns of
+  comparator (which carries this shifter as its load), 0.218 ns of shifter and 0.27 ns of
+  flop setup make 2.0 ns of the 2.5 ns.
+
+Sampling switches weaker at ss once split into fingers
+------------------------------------------------------
+
+The first drawing split each 6.16 um switch into four 1.54 um fingers. Its on-resistance at
+0.325 V with the gate at 1.12 V was 428 ohm at ss_cold and 320 ohm at ff_hot, against 332
+and 228 ohm for the schematic's single 6.16 um device, while tt agreed (264 against 263 ohm;
+sampler_tau bench of signoff/lapwing_sampler.toml). tau_samp at ss_cold was 0.257 ns against
+its 0.2 ns target.
+
+- Cause: the kit's slow and fast corners shift a narrow device more than a wide one, so
+  four 1.54 um devices are weaker at ss than one 6.16 um device. The same four devices
+  written as one with ng=4 or m=4 simulate alike, so it is the finger width that counts.
+  make sizing measures a single finger. Two 3.08 um fingers gave 376 ohm.
+- Fix: each switch is drawn as one 6.16 um finger, as sized, mirrored about the axis with
+  its top plate on the inner strip. tau_samp is 0.199 ns at ss_cold.
+- The first form of the bench, a step through the channel's 50 ohm source, read 0.194 ns at
+  ss_cold on the four-finger drawing and hid this, because the step's average resistance
+  over the swing is lower than at its top. The bench now measures the on-resistance at the
+  top of the range, which is what make sizing sizes.

@@ -66,7 +66,7 @@ The figures are those of the CI run named in the README (areas are the bounding 
    * - lapwing_sampler
      - 48.29
      - 4.94
-     - sampler_tau: tracking time constant into 600 fF, gate at 1.12 V, step to 0.325 V
+     - sampler_tau: on-resistance at 0.325 V with the gate at 1.12 V, times 600 fF
      - at most 0.2 ns
      - 0.1555
      - 0.1940
@@ -79,6 +79,13 @@ The figures are those of the CI run named in the README (areas are the bounding 
      - 0.0860
      - 0.1502
      - 0.0599
+
+Each bench feeds its block from a real source and loads it with its next stage: the gate
+shifter from the logic's sg13g2_buf_2 into the driver's first stage, the driver from an
+inverter the size of the shifter's output into the two switch gates and 5 fF of wire, the
+decision shifter from inverters as strong as the SR latch's NAND outputs into 10 fF, and the
+pump from two sg13g2_buf_2. The sampling switches are judged by their on-resistance at the
+top of the range, as make sizing defines tau_samp.
 
 The drawn core takes 9,820 um2, of which the pump's 12 pF hold capacitor is about 8,000.
 The delay limits split the timing budget's 0.5 ns of tracking between the gate shifter and
@@ -98,9 +105,10 @@ Matching and placement
 - Gate shifter: the cross-coupled pair and the output inverters are mirrored about the
   axis; one crossing cannot be, so ``low`` runs on Metal1 and ``high`` over it on Metal2.
   The shifter is ratioed, so OUT and OUT_B do not switch alike; only OUT drives the driver.
-- Sampling switches: the two switches are mirrored about the differential axis with equal
-  wires to TOPP and TOPN, and each top plate takes only the two inner drain strips of its
-  four fingers. The extracted TOPP and TOPN carry 0.25 fF each to VSS.
+- Sampling switches: each switch is one 6.16 um finger, as make sizing sizes it, because
+  split fingers simulate weaker at the slow and fast corners (see the design failures).
+  The two are mirrored about the differential axis with equal wires to TOPP and TOPN, and
+  each top plate takes the inner strip through a column of vias.
 - Decision shifter: the two halves are mirrored, and the input crossings are balanced so
   that NA and NB carry 2.13 fF each and IN and IN_B 2.06 fF each.
 
@@ -123,6 +131,6 @@ What the extraction leaves out
 Layout fault
 ------------
 
-``tests/faults/sampler_via_left_out.patch`` leaves out the via from the first top-plate strip
-of each switch to its Metal2 bar, as a via dropped from a loop would be. Two of each switch's
-four fingers then lose their drain, and LVS in signoff/lapwing_sampler.toml fails on it.
+``tests/faults/sampler_via_left_out.patch`` leaves out the via column from each switch's
+inner strip to its Metal2 bar, as a line dropped in an edit would be. The top plates are
+then no longer joined to the switches, and LVS in signoff/lapwing_sampler.toml fails on it.

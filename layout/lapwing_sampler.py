@@ -3,7 +3,7 @@ from common import Block, TIE_WIDTH, sizing
 
 W = sizing("sampler_w")
 L = sizing("sampler_l")
-FINGERS = 4       # 1.54 um fingers; the top plate takes the two inner drains only
+FINGERS = 1       # the sized width in one finger: split fingers simulate weaker at ss (narrow-width shift)
 GAP = 1.2         # between the two switches, across the axis
 
 
@@ -13,32 +13,28 @@ def draw():
     axis = width + GAP / 2
 
     ports = {}
-    for side, (input_net, top_net) in (( -1, ("INP", "TOPP")), (1, ("INN", "TOPN"))):
+    for side, (input_net, top_net) in ((-1, ("INP", "TOPP")), (1, ("INN", "TOPN"))):
         x0 = 0 if side < 0 else 2 * axis - width
         device = block.mos("nmos", x0, 0, W, L, FINGERS)
         finger = device["finger"]
+        strips = sorted(device["source"] + device["drain"])
+        outer, inner = (strips[0], strips[-1]) if side < 0 else (strips[-1], strips[0])
 
-        # input on the outer strips, joined below the active
+        # input on the outer strip, leaving downwards on Metal2 over the substrate ring
         below = -0.6
-        for left, bottom, right, top in device["source"]:
-            block.box("Metal1", left, below, right, bottom)
-        xs = [(s[0] + s[2]) / 2 for s in device["source"]]
-        block.wire("Metal1", [(min(xs), below), (max(xs), below)], 0.16)
+        input_x = (outer[0] + outer[2]) / 2
+        block.box("Metal1", outer[0], below - 0.15, outer[2], outer[1])
+        block.via(input_x, below, "Metal1", "Metal2")
+        block.wire("Metal2", [(input_x, below), (input_x, below - 1.4)], 0.3)
+        ports[input_net] = (input_x, below - 1.4)
 
-        # top plate on the inner strips, through Metal2 to the outer side
+        # top plate on the inner strip, through a via column and Metal2 to the outer side
         ys = finger / 2
-        for left, bottom, right, top in device["drain"]:
-            block.via((left + right) / 2, ys, "Metal1", "Metal2")
-        inner = [(s[0] + s[2]) / 2 for s in device["drain"]]
+        top_x = (inner[0] + inner[2]) / 2
+        block.via(top_x, ys, "Metal1", "Metal2", rows=8)
         outer_x = (x0 - 1.3) if side < 0 else (x0 + width + 1.3)
-        block.wire("Metal2", [(min(inner + [outer_x]), ys), (max(inner + [outer_x]), ys)], 0.3)
+        block.wire("Metal2", [(min(top_x, outer_x), ys), (max(top_x, outer_x), ys)], 0.3)
         ports[top_net] = (outer_x, ys)
-
-        # input leaves downwards on Metal2, over the substrate ring
-        mid = (x0 + width / 2)
-        block.via(mid, below, "Metal1", "Metal2")
-        block.wire("Metal2", [(mid, below), (mid, below - 1.4)], 0.3)
-        ports[input_net] = (mid, below - 1.4)
 
         ports.setdefault("gate_bars", []).append(device["gate"])
 

@@ -1,21 +1,25 @@
-* lapwing-sar sampling switch settling
-* Both switches track a 0.2 V step to the top of one side's range into the DAC's 600 fF,
-* with the gate at the bottom of the VDDS window.
+* lapwing-sar sampling switch time constant
+* On-resistance of each drawn switch at the top of one side's range (0.325 V), with the gate
+* at the bottom of the VDDS window, times the DAC's 600 fF, as make sizing defines tau_samp.
+* A step through the channel bench's 50 ohm source would add that source's 30 ps to the
+* switch's own time constant.
 
 VGATE gate 0 1.12
-VINP inp 0 pwl(0 0.125 1n 0.125 1.01n 0.325)
-VINN inn 0 pwl(0 0.125 1n 0.125 1.01n 0.325)
+VINP inp 0 0.325
+VINN inn 0 0.325
+VTOPP topp 0 0.324
+VTOPN topn 0 0.324
 XSW 0 gate inp inn topp topn lapwing_sampler
-CTOPP topp 0 600f
-CTOPN topn 0 600f
-.ic v(topp)=0.125 v(topn)=0.125
 
-.tran 2p 4n
 .control
-run
-meas tran t_p when v(topp)=0.25142 rise=1
-meas tran t_n when v(topn)=0.25142 rise=1
-let tau_ns = (max(t_p, t_n) - 1.005n) * 1e9
-print tau_ns
+op
+let ron_p = 1m / abs(i(vtopp))
+let ron_n = 1m / abs(i(vtopn))
+let tau_ns = max(ron_p, ron_n) * 600f * 1e9
+let ron_p_ohm = ron_p
+let ron_n_ohm = ron_n
+echo "ron_p_ohm = $&ron_p_ohm"
+echo "ron_n_ohm = $&ron_n_ohm"
+echo "tau_ns = $&tau_ns"
 .endc
 .end

@@ -5,8 +5,14 @@ lapwing decision shifter: delay from the SR latch's complementary outputs to OUT
 * The inputs swing to VDDA, the supply of the comparator's SR latch
 VVDDA vdda 0 {vdd}
 VVDDD vddd 0 {vddd}
-VIN in 0 PULSE(0 {vdd} 1n 50p 50p 1.95n 4n)
-VINB in_b 0 PULSE({vdd} 0 1n 50p 50p 1.95n 4n)
+* Each input comes from an inverter as strong as the latch's NAND output (2 um PMOS, two
+* 2 um NMOS in series).
+VSET set 0 PULSE({vdd} 0 1n 50p 50p 1.95n 4n)
+VRESET reset 0 PULSE(0 {vdd} 1n 50p 50p 1.95n 4n)
+XSP in set vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XSN in set 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XRP in_b reset vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XRN in_b reset 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XDEC vdda vddd 0 in in_b out lapwing_shifter_dec
 * a flop's D pin and its wire
 COUT out 0 10f

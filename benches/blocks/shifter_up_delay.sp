@@ -1,14 +1,18 @@
 * lapwing-sar gate shifter delay
-* SAMPLE at the logic rail into the shifter, VDDS at the bottom of its window,
-* each output loaded by the first driver stage.
+* SAMPLE from the logic's output buffer into the shifter, VDDS at the bottom of its window,
+* OUT loaded by the driver's first stage and OUT_B left open, as in the channel.
+.include spice/lapwing_sizing.inc
 
 .param vdds=1.12
 VDDD vddd 0 {vddd}
 VDDS vdds 0 {vdds}
-VIN in 0 pulse(0 {vddd} 0.5n 50p 50p 1.95n 4n)
+VSAMPLE sample 0 pulse(0 {vddd} 0.5n 50p 50p 1.95n 4n)
+XBUF in sample vddd 0 sg13g2_buf_2
 XSH vddd vdds 0 in out out_b lapwing_shifter_up
-COUT out 0 2f
-COUTB out_b 0 2f
+
+* DRIVER FIRST STAGE
+XLP load out vdds vdds sg13_lv_pmos w={driver_wp1} l={driver_l} ng=1 as={driver_wp1*0.29u} ad={driver_wp1*0.29u} ps={2*driver_wp1+0.58u} pd={2*driver_wp1+0.58u}
+XLN load out 0 0 sg13_lv_nmos w={driver_wn1} l={driver_l} ng=1 as={driver_wn1*0.29u} ad={driver_wn1*0.29u} ps={2*driver_wn1+0.58u} pd={2*driver_wn1+0.58u}
 
 .tran 1p 4.6n
 .control
