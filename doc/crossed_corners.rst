@@ -216,11 +216,11 @@ Drawn blocks
 
 Once drawn, the pump, both shifters, the driver and the sampling switches were run the same
 way, each on its own bench and extracted netlist (``signoff sim signoff/CELL.toml BENCH``),
-in a working tree whose blocks are those of the commit that adds this section. The benches
-of the blocks with no VDDA do not use {vdd}, so signoff refuses ``--at vdd`` there (n/a),
-and the locked corners' VDDS of 1.12 V stands for them. The passive columns come from
-scratch copies of each block's configuration with the two crossed corners, which are not
-part of the project.
+in a working tree whose blocks and benches are those of commit d8ff714. The benches of the
+blocks with no VDDA do not use {vdd}, so signoff refuses ``--at vdd`` there (n/a), and the
+locked corners' VDDS of 1.12 V stands for them. The passive columns come from scratch
+copies of each block's configuration with the two crossed corners, which are not part of
+the project.
 
 .. list-table::
    :header-rows: 1
@@ -237,48 +237,50 @@ part of the project.
    * - lapwing_pump wake
      - wake_ns
      - at most 500
-     - 290.95
-     - 200.58
-     - 276.26
-     - 196.16
-     - 292.15
-     - 192.58
+     - 291.35
+     - 200.65
+     - 276.44
+     - 196.47
+     - 295.88
+     - 195.38
    * - lapwing_shifter_up delay
      - delay_ns
      - at most 0.25
-     - 0.24408
-     - 0.12700
+     - 0.23488
+     - 0.11745
      - n/a
      - n/a
-     - 0.24574
-     - 0.12896
+     - 0.2364
+     - 0.1204
    * - lapwing_driver delay
      - delay_ns
      - at most 0.25
-     - 0.15963
-     - 0.10168
+     - 0.17143
+     - 0.10737
      - n/a
      - n/a
-     - 0.15812
-     - 0.10235
+     - 0.1684
+     - 0.10979
    * - lapwing_sampler tau
      - tau_ns
      - at most 0.2
-     - 0.19273
-     - 0.12905
+     - 0.19276
+     - 0.13121
      - n/a
      - n/a
-     - 0.19398
-     - 0.13649
+     - 0.1992
+     - 0.13672
    * - lapwing_shifter_dec delay
      - delay_ns
      - at most 0.2
-     - 0.12585
-     - 0.06390
-     - 0.08190
-     - 0.09362
-     - 0.15018
-     - 0.05992
+     - 0.17899
+     - 0.074364
+     - 0.096894
+     - 0.13242
+     - 0.21766
+     - 0.068212
 
-No figure missed its limit. The gate shifter (0.24574 ns against 0.25 ns) and the sampling
-switches (0.19398 ns against 0.2 ns) have the least margin, both at the slow transistors.
+The decision shifter misses its row at ss with bcs passives (0.21766 ns), as it does at
+ss_cold, where it is on the pending list; the passives do not move it. No other figure
+missed its limit. The gate shifter (0.2364 ns against 0.25 ns) and the sampling switches
+(0.1992 ns against 0.2 ns) have the least margin, both at the slow transistors.

@@ -306,8 +306,8 @@ did the power bench with any one of those four blocks put back to its schematic.
   379.6 uW.
 - Missed again with a real input drive: once its bench fed IN and IN_B from inverters as
   strong as the SR latch's NAND outputs (2 um PMOS, two 2 um NMOS in series) in place of
-  ideal 50 ps edges, the same drawing gave 0.218 ns at ss_cold (rise 0.197 ns), 0.068 ns at
-  tt and 0.114 ns at ff_hot, and 0.191 ns on the schematic. The slow input edge at the
+  ideal 50 ps edges, the same drawing gave 0.218 ns at ss_cold (rise 0.197 ns), 0.114 ns at
+  tt and 0.068 ns at ff_hot, and 0.191 ns on the schematic at ss_cold. The slow input edge at the
   0.85 V rail now sets both edges.
 - Third attempt, on the schematic at ss_cold with this drive: 4 um pull-downs, 3 um output
   and dummy NMOS and 0.3 um keepers gave 0.165 / 0.176 ns (rise / fall), the best of fifteen

@@ -27,6 +27,8 @@ Blocks
 ------
 
 The figures are those of the CI run named in the README (areas are the bounding boxes).
+The decision shifter misses its row at ss_cold by 18 ps and is on the pending list, with
+its three attempts in the design failures note.
 
 .. list-table::
    :header-rows: 1
@@ -44,41 +46,41 @@ The figures are those of the CI run named in the README (areas are the bounding 
      - 87.52
      - pump_wake: VDDS from 0.6 V to the 1.19 V trip point, pump alone, 5 uA load
      - at most 500 ns
-     - 230.5
-     - 290.7
-     - 200.4
+     - 230.7
+     - 291.1
+     - 200.5
    * - lapwing_shifter_up
      - 41.26
      - 4.58
      - shifter_up_delay: SAMPLE to the driver's input, worst edge, VDDS at 1.12 V
      - at most 0.25 ns
-     - 0.1740
-     - 0.2457
-     - 0.1290
+     - 0.1639
+     - 0.2364
+     - 0.1204
    * - lapwing_driver
      - 14.33
      - 2.16
-     - driver_delay: into 22 fF of switch gates and wire, worst edge, VDDS at 1.12 V
+     - driver_delay: into the two switch gates and 5 fF of wire, worst edge, VDDS at 1.12 V
      - at most 0.25 ns
-     - 0.1280
-     - 0.1581
-     - 0.1023
+     - 0.1359
+     - 0.1684
+     - 0.1098
    * - lapwing_sampler
-     - 48.29
-     - 4.94
+     - 57.89
+     - 4.76
      - sampler_tau: on-resistance at 0.325 V with the gate at 1.12 V, times 600 fF
      - at most 0.2 ns
-     - 0.1555
-     - 0.1940
-     - 0.1365
+     - 0.1576
+     - 0.1992
+     - 0.1367
    * - lapwing_shifter_dec
      - 53.21
      - 8.46
      - shifter_dec_delay: decision to the registers' D pins, worst edge, 10 fF
      - at most 0.2 ns
-     - 0.0860
-     - 0.1502
-     - 0.0599
+     - 0.1143
+     - 0.2177 (missed, pending)
+     - 0.0682
 
 Each bench feeds its block from a real source and loads it with its next stage: the gate
 shifter from the logic's sg13g2_buf_2 into the driver's first stage, the driver from an
@@ -87,7 +89,7 @@ decision shifter from inverters as strong as the SR latch's NAND outputs into 10
 pump from two sg13g2_buf_2. The sampling switches are judged by their on-resistance at the
 top of the range, as make sizing defines tau_samp.
 
-The drawn core takes 9,820 um2, of which the pump's 12 pF hold capacitor is about 8,000.
+The drawn core takes 9,829 um2, of which the pump's 12 pF hold capacitor is about 8,000.
 The delay limits split the timing budget's 0.5 ns of tracking between the gate shifter and
 the driver, and give the decision shifter its 0.2 ns of the falling half-period.
 
@@ -123,7 +125,7 @@ What the extraction leaves out
   estimates on the schematic, the pump junction's largest forward bias over the whole run
   (vdds_block bench, wake-up included) was about 0.29 to 0.31 V at the three corners, and
   0.128 / 0.141 / 0.126 V while converting (CI run of 44a2666). On the drawn pump, without
-  them, it is 0.114 / 0.154 / 0.114 V over the whole run and 0.114 / 0.132 / 0.102 V while
+  them, it is 0.114 / 0.155 / 0.114 V over the whole run and 0.114 / 0.132 / 0.102 V while
   converting (tt / ss_cold / ff_hot, CI run named in the README). The converting row (at
   most 0.3 V) holds either way, but the figures on the extracted pump flatter the real
   circuit, most of all during the wake-up.

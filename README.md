@@ -21,9 +21,10 @@ rail to give the switches a constant overdrive.
 
 ## Results
 
-Every figure below comes from `.ci/run` on a fresh clone of commit RUNCOMMIT on 2026-12-20,
-ending in SIGNOFF OPEN for `signoff/lapwing.toml` and SIGNOFF PASS for each drawn block's
-configuration. "Extracted" means that the bench simulates the drawn pump, gate shifter,
+Every figure below comes from `.ci/run` on a fresh clone of commit d8ff714 on 2026-12-20,
+ending in SIGNOFF OPEN for `signoff/lapwing.toml` and for `signoff/lapwing_shifter_dec.toml`
+(its delay row is on the pending list), and SIGNOFF PASS for the other four drawn blocks'
+configurations. "Extracted" means that the bench simulates the drawn pump, gate shifter,
 driver, sampling switches and decision shifter from their extracted netlists, with the DAC,
 the comparator and the regulator still schematics (signoff's own table therefore calls these
 rows "met on the schematic"). Rows marked open are on the pending list. Mismatch rows give
@@ -34,26 +35,26 @@ the worst of 30 fixed seeds, or their sigma where the row is a sigma.
 | converter.code_error_lsb, power-on and discharged releases | extracted | at most 1 LSB | 1 | 1 | 1 | met |
 | converter.wake_ns, worst of power-on and discharged | extracted | at most 1000 ns | 362.9 | 443.1 | 282.8 | met |
 | converter.wake_ns, stretch | extracted | at most 300 ns | 362.9 | 443.1 | 282.8 | missed at tt and ss_cold |
-| converter.vdds_min_v while converting | extracted | at least 1.12 V | 1.1815 | 1.1824 | 1.1770 | met |
-| converter.vdds_max_v while converting | extracted | at most 1.26 V | 1.2061 | 1.1972 | 1.2066 | met |
+| converter.vdds_min_v while converting | extracted | at least 1.12 V | 1.1812 | 1.1831 | 1.1771 | met |
+| converter.vdds_max_v while converting | extracted | at most 1.26 V | 1.2062 | 1.1979 | 1.2067 | met |
 | wake.code_error_lsb, power-on, charged and part-way releases (own row) | extracted | at most 1 LSB | 1 | 1 | 1 | met |
 | wake.wake_ns, the same releases (own row) | extracted | at most 1000 ns | 282.9 | 323.1 | 242.8 | met |
-| wake.vdds_min_v / vdds_max_v (own rows) | extracted | 1.12 to 1.26 V | 1.1842 / 1.1999 | 1.1814 / 1.1961 | 1.1792 / 1.2066 | met |
-| sampler.thd_dbc, VDDS from the pump | extracted | at most -40 dBc | -66.92 | -67.96 | -68.27 | met |
+| wake.vdds_min_v / vdds_max_v (own rows) | extracted | 1.12 to 1.26 V | 1.1847 / 1.1999 | 1.1820 / 1.1952 | 1.1799 / 1.2067 | met |
+| sampler.thd_dbc, VDDS from the pump | extracted | at most -40 dBc | -68.45 | -64.85 | -69.00 | met |
 | comparator.resolve_ns | schematic, decision shifter extracted | at most 2 ns | 0.647 | 1.269 | 0.425 | met |
 | comparator_offset.offset_mv, sigma of 30 seeds (tt locked, ss_cold and ff_hot own row) | schematic | at most 5 mV | 1.98 | 1.80 | 2.78 | met |
 | comparator.headroom_pre_msb_mv (own row) | schematic | at least 50 mV | 282.6 | 130.4 | 453.1 | met |
 | comparator.headroom_pre_lsb_mv (own row) | schematic | at least 50 mV | 390.8 | 237.0 | 559.3 | met |
 | comparator.headroom_latch_mv (own row) | schematic | at least 50 mV | 376.8 | 341.4 | 445.3 | met |
-| dac.dnl_lsb / inl_lsb, worst of 30 seeds (own rows) | schematic, switches extracted | at most 0.5 LSB | 0.045 / 0.043 | 0.051 / 0.048 | 0.040 / 0.037 | met |
+| dac.dnl_lsb / inl_lsb, worst of 30 seeds (own rows) | schematic, switches extracted | at most 0.5 LSB | 0.053 / 0.054 | 0.059 / 0.058 | 0.045 / 0.048 | met |
 | regulator.vdds_peak_v, worst of 30 seeds (own row) | schematic | at most 1.26 V | 1.2154 | 1.2147 | 1.2253 | met |
 | regulator.vdds_trough_v, worst of 30 seeds (own row) | schematic | at least 1.12 V | 1.1593 | 1.1616 | 1.1502 | met |
-| vdds_block.pump_core_stress_v, wake-up included (own row) | pump extracted | at most 1.2 V | 0.949 | 0.913 | 0.952 | met |
+| vdds_block.pump_core_stress_v, wake-up included (own row) | pump extracted | at most 1.2 V | 0.949 | 0.914 | 0.952 | met |
 | vdds_block.pump_junction_forward_converting_v (own row) | pump extracted | at most 0.3 V | 0.114 | 0.132 | 0.102 | met |
-| power.power_uw, converting | extracted | at most 600 uW | POWERTT | | | POWERSTATUS |
+| power.power_uw, converting | extracted | at most 600 uW | 379.3 | | | met |
 | powerdown.current_ua at 0.95 V, 1.32 V and 85 C | extracted | at most 5 uA | 0.221 | | | met |
 | logic.failures, logic.reset_unknowns | RTL | 0 | 0, 0 | | | met |
-| pump_wake, shifter_up_delay, driver_delay, sampler_tau, shifter_dec_delay (drawn blocks' own rows) | extracted | see Layout | | | | met |
+| drawn blocks' own rows (pump_wake, shifter_up_delay, driver_delay, sampler_tau, shifter_dec_delay) | extracted | see Layout | | | | met, except shifter_dec_delay at ss_cold (open) |
 | model.sndr_db, converter.model_gap_db, converter.wake_code_error_lsb | | | | | | open: no model yet |
 | flow slack and routing | | | | | | open: no flow yet |
 
@@ -74,22 +75,23 @@ power-down with VDDS charged and one with VDDS pulled down to 0.9 V (wake bench)
 The pump stress figure covers the devices that see the boosted nodes (boost pair,
 precharge, gate-shift pair, output switches). It leaves out the gate clamps and the well
 switches. The gate clamps' gate-source voltage, which the bench prints as
-vgs_gate_clamp_v, reached 1.243 / 1.241 / 1.257 V in the same run, about VDDS, with a short
+vgs_gate_clamp_v, reached 1.244 / 1.241 / 1.256 V in the same run, about VDDS, with a short
 kick above it at each edge.
 
 The blocks' benches were also run once at the crossings of process, supply, temperature and
-passives that the locked corners leave out, outside CI; see `doc/crossed_corners.rst`. No
-figure missed its limit there.
+passives that the locked corners leave out, outside CI; see `doc/crossed_corners.rst`. Only
+the decision shifter's delay missed there, at ss with best-case passives, as at ss_cold.
 
-The whole run took TOTALMIN minutes on 8 cores. The times below are ngspice's analysis
+The whole of `.ci/run` took 24 minutes (1457 s) on 8 cores. The times below are ngspice's analysis
 timer in that run.
 
 | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| converter (2.5 us, logic in d_cosim) | 993 s | 1005 s | 1006 s |
-| wake (2.45 us, logic in d_cosim) | 595 s | 607 s | 562 s |
-| sampler (1.85 us, logic in d_cosim) | 763 s | 791 s | 755 s |
-| power (to the third DVALID, about 0.34 us, logic as kit cells) | POWERS | | |
+| converter (2.5 us, logic in d_cosim) | 784 s | 880 s | 810 s |
+| wake (2.45 us, logic in d_cosim) | 465 s | 462 s | 439 s |
+| sampler (1.85 us, logic in d_cosim) | 659 s | 670 s | 639 s |
+| power (to the third DVALID, about 0.34 us, logic as kit cells) | 882 s | | |
+| powerdown (0.2 us, logic as kit cells) | 135 s | | |
 
 ## Design
 
@@ -131,15 +133,20 @@ hand-placed metal, and has its own configuration, `signoff/CELL.toml`, in which 
 runs DRC, LVS, a capacitance-only extraction and one row on the block alone. The pump's two
 phases, the shifters' halves and the two sampling switches are mirrored about their axes.
 
-| Block | Area (um2) | Wiring (fF) | Own row | Limit |
-|---|---|---|---|---|
-| lapwing_pump | 9662.5 | 87.52 | pump_wake: VDDS from 0.6 V to the trip point, pump alone | at most 500 ns |
-| lapwing_shifter_up | 41.26 | 4.58 | shifter_up_delay: SAMPLE to the driver input at VDDS 1.12 V | at most 0.25 ns |
-| lapwing_driver | 14.33 | 2.16 | driver_delay: into 22 fF at VDDS 1.12 V | at most 0.25 ns |
-| lapwing_sampler | 48.29 | 4.94 | sampler_tau: into 600 fF, gate at 1.12 V | at most 0.2 ns |
-| lapwing_shifter_dec | 53.21 | 8.46 | shifter_dec_delay: decision to the D pins, 10 fF | at most 0.2 ns |
+| Block | Area (um2) | Wiring (fF) | Own row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|---|
+| lapwing_pump | 9662.5 | 87.52 | pump_wake: VDDS from 0.6 V to the trip point, pump alone | at most 500 ns | 230.7 | 291.1 | 200.5 |
+| lapwing_shifter_up | 41.26 | 4.58 | shifter_up_delay: SAMPLE to the driver input at VDDS 1.12 V | at most 0.25 ns | 0.164 | 0.236 | 0.120 |
+| lapwing_driver | 14.33 | 2.16 | driver_delay: into the switch gates at VDDS 1.12 V | at most 0.25 ns | 0.136 | 0.168 | 0.110 |
+| lapwing_sampler | 57.89 | 4.76 | sampler_tau: on-resistance at 0.325 V times 600 fF | at most 0.2 ns | 0.158 | 0.199 | 0.137 |
+| lapwing_shifter_dec | 53.21 | 8.46 | shifter_dec_delay: decision to the D pins, 10 fF | at most 0.2 ns | 0.114 | 0.218, open | 0.068 |
 
-The drawn core takes 9,820 um2, most of it the pump's 12 pF hold capacitor. The extraction
+The figures are from the same CI run. Each block bench drives its block from a real source
+and loads it with its next stage. The decision shifter misses its row at ss_cold by 18 ps
+with the SR latch driving it; it is on the pending list after three recorded attempts, and
+the falling half-period still closes there at 2.0 ns of 2.5 ns (`doc/design_failures.rst`).
+
+The drawn core takes 9,829 um2, most of it the pump's 12 pF hold capacitor. The extraction
 gives no well a junction to the substrate, so the pump's switched wells follow their flying
 nodes a little more easily in simulation than on silicon (see `doc/layout.rst`).
 
