@@ -337,3 +337,17 @@ its 0.2 ns target.
   ss_cold on the four-finger drawing and hid this, because the step's average resistance
   over the swing is lower than at its top. The bench now measures the on-resistance at the
   top of the range, which is what make sizing sizes.
+
+DRC slips while drawing
+-----------------------
+
+The first drawings failed the kit's DRC deck in three ways, each mended in the drawing
+scripts before any block was signed off.
+
+- Two tie pieces that meet each inset their Metal1 by 0.02 um, which left a 0.04 um notch
+  at each corner of the sampler's ring (M1.b). The ring now draws its Metal1 as four whole
+  sides, and blocks that join tie pieces draw one Metal1 box over the joint.
+- A via stack from Metal1 to Metal5 leaves pads below the minimum area on Metal2 to Metal4
+  (M2.d to M4.d). The pump pads each metal that a stack passes.
+- Ties and via stacks placed at coordinates off the 10 nm grid put their contacts off the
+  5 nm grid (cont_drw_Offgrid). Their places are rounded to 10 nm.

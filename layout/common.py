@@ -47,6 +47,11 @@ def sizing(name, path=SIZING):
     raise KeyError(f"{path}: no parameter {name} in um")
 
 
+def centre(box):
+    """Middle of a box in x."""
+    return (box[0] + box[2]) / 2
+
+
 class Block:
     """One cell drawn into its own layout."""
 
@@ -105,10 +110,13 @@ class Block:
             iterator.next()
         return sorted(set(boxes))
 
-    def via(self, x, y, bottom, top, columns=1, rows=1):
-        """A stack of vias from one metal to another, centred at x, y."""
-        self.pcell("via_stack", x, y, b_layer=bottom, t_layer=top, vn_columns=columns, vn_rows=rows,
-                   vt1_columns=1, vt1_rows=1, vt2_columns=1, vt2_rows=1)
+    def via(self, x, y, bottom, top, columns=1, rows=1, rotation=0):
+        """A stack of vias from one metal to another, centred at x, y.
+
+        A rotation of 90 turns the pads' long side along a vertical strip.
+        """
+        self.pcell("via_stack", x, y, rotation=rotation, b_layer=bottom, t_layer=top, vn_columns=columns,
+                   vn_rows=rows, vt1_columns=1, vt1_rows=1, vt2_columns=1, vt2_rows=1)
 
     # TRANSISTORS
     def mos(self, kind, x, y, w, l, ng=1, gate="top"):

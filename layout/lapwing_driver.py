@@ -1,5 +1,5 @@
 """Switch driver: two inverters on VDDS, gates meeting between the NMOS and PMOS rows."""
-from common import Block, TIE_WIDTH, sizing
+from common import Block, TIE_WIDTH, centre, sizing
 
 L = sizing("driver_l")
 WN1, WP1 = sizing("driver_wn1"), sizing("driver_wp1")
@@ -7,15 +7,6 @@ WN2, WP2 = sizing("driver_wn2"), sizing("driver_wp2")
 FINGERS2 = 2
 GAP = 0.86                # NMOS to PMOS active; gate bars meet in it, contacts 0.18 apart
 SECOND_X = 1.02           # second stage, clear of the first stage's drain jog
-
-
-def via(block, x, y, rows=1):
-    block.pcell("via_stack", x, y, rotation=90, b_layer="Metal1", t_layer="Metal2",
-                vn_columns=rows, vn_rows=1, vt1_columns=1, vt1_rows=1, vt2_columns=1, vt2_rows=1)
-
-
-def centre(box):
-    return (box[0] + box[2]) / 2
 
 
 def draw():
@@ -59,14 +50,14 @@ def draw():
 
     # OUTPUT on Metal2 over the second stage's gate bar
     out_x = centre(n2["drain"][0])
-    via(block, out_x, -finger_n / 2)
-    via(block, out_x, GAP + finger_p / 2, 2)
+    block.via(out_x, -finger_n / 2, "Metal1", "Metal2", rotation=90)
+    block.via(out_x, GAP + finger_p / 2, "Metal1", "Metal2", columns=2, rotation=90)
     block.wire("Metal2", [(out_x, -finger_n / 2), (out_x, GAP + finger_p / 2)], 0.21)
 
     # INPUT from the left on Metal2
     in_x = -0.35
     block.box("Metal1", in_x - 0.08, middle_y - 0.08, centre(n1["gate"]), middle_y + 0.08)
-    via(block, in_x, middle_y)
+    block.via(in_x, middle_y, "Metal1", "Metal2", rotation=90)
     block.box("Metal2", in_x - 0.1, middle_y - 0.38, in_x + 0.1, middle_y + 0.38)    # Metal2 area
 
     block.label("IN", "Metal2", in_x, middle_y)

@@ -1,5 +1,5 @@
 """Decision shifter: pull-downs, cross-coupled keepers and the output and dummy stages mirrored about x = 0."""
-from common import Block, TIE_WIDTH
+from common import Block, TIE_WIDTH, centre
 
 L = 0.13
 PMOS_Y = 2.2           # bottom of the PMOS row; the NMOS row starts at y = 0
@@ -21,13 +21,9 @@ def place(block, kind, side, offset, y, w, ng, gate):
     return block.mos(kind, x, y, w, L, ng, gate)
 
 
-def middle(box):
-    return (box[0] + box[2]) / 2
-
-
 def gate_down(block, device):
     """Bottom gate bar down to a Metal1-Metal2 via below the device; returns the via's x."""
-    x = middle(device["gate"])
+    x = centre(device["gate"])
     block.box("Metal1", x - 0.145, -0.6, x + 0.145, device["gate"][3])
     block.via(x, -0.6, "Metal1", "Metal2")
     return x
@@ -58,8 +54,8 @@ def draw():
 
         # pull-down drain straight up to the keeper drain
         trunk = pull["drain"][0]
-        keeper_drain = outer(keeper["source"] + keeper["drain"], key=middle)
-        keeper_source = inner(keeper["source"] + keeper["drain"], key=middle)
+        keeper_drain = outer(keeper["source"] + keeper["drain"], key=centre)
+        keeper_source = inner(keeper["source"] + keeper["drain"], key=centre)
         block.box("Metal1", trunk[0], trunk[1], trunk[2], keeper_drain[3])
 
         # keeper source to the ntap on the axis
@@ -69,7 +65,7 @@ def draw():
         # cross-coupling over the axis to the other keeper's gate
         # Both verticals and both gate stubs reach the upper track, so NA and NB see the same wiring.
         track_y = CROSS_Y[side]
-        drain_x = middle(keeper_drain)
+        drain_x = centre(keeper_drain)
         top_y = max(CROSS_Y.values())
         block.via(drain_x, PMOS_Y + 0.25, "Metal1", "Metal2")
         block.wire("Metal2", [(drain_x, PMOS_Y + 0.25), (drain_x, top_y)])
@@ -81,7 +77,7 @@ def draw():
 
         # node out to the stage PMOS gate on Metal2, over its supply strip
         # The via sits above the gate bar, clear of the middle strip.
-        gate_x = middle(stage_p["gate"])
+        gate_x = centre(stage_p["gate"])
         gate_y = stage_p["gate"][3] + 0.16
         block.box("Metal1", gate_x - 0.145, stage_p["gate"][1], gate_x + 0.145, gate_y + 0.145)
         block.via(gate_x, gate_y, "Metal1", "Metal2")
@@ -95,7 +91,7 @@ def draw():
         n_middle, p_middle = stage_n["drain"][0], stage_p["drain"][0]
         block.box("Metal1", n_middle[0], n_middle[1], n_middle[2], p_middle[3])
         if side < 0:
-            ports["OUT"] = (middle(n_middle), (n_middle[3] + p_middle[1]) / 2)
+            ports["OUT"] = (centre(n_middle), (n_middle[3] + p_middle[1]) / 2)
         edge = max(abs(stage_n["active"][0]), abs(stage_n["active"][2]))
 
     # inputs: each to its own pull-down and, over the axis on Metal3, to the far stage NMOS

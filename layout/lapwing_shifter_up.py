@@ -1,7 +1,7 @@
 """Gate shifter: cross-coupled pair and output inverters mirrored about the axis, input inverter below."""
 import math
 
-from common import Block, TIE_WIDTH
+from common import Block, TIE_WIDTH, centre
 
 L = 0.13
 DEVICE = 0.81     # active width of a one-finger device
@@ -19,12 +19,7 @@ PTAP_Y = -2.03    # VSS ptap, under the vias on the pull-down gates
 
 def via(block, x, y, vertical=True):
     """Metal1 to Metal2, the long side of the pads along a vertical strip when vertical."""
-    block.pcell("via_stack", x, y, rotation=90 if vertical else 0, b_layer="Metal1", t_layer="Metal2",
-                vn_columns=1, vn_rows=1, vt1_columns=1, vt1_rows=1, vt2_columns=1, vt2_rows=1)
-
-
-def centre(box):
-    return (box[0] + box[2]) / 2
+    block.via(x, y, "Metal1", "Metal2", rotation=90 if vertical else 0)
 
 
 def draw():
