@@ -6,8 +6,10 @@ RVDDD vddd_pin vddd 1
 
 * REFERENCE AND BIAS
 * The chip's bias reference powers down with the channel, so its 10 uA follows PD at the
-* pin. VIBIAS reads the current for the power figures.
-VVREF vref_pin 0 0.6
+* pin. VIBIAS reads the current for the power figures. A deck can raise VREF by vref_step
+* at vref_step_time to move the regulator's set point, and by default never does.
+.param vref_step = 0 vref_step_time = 1
+VVREF vref_pin 0 pwl(0 0.6 {vref_step_time} 0.6 {vref_step_time + 1n} {0.6 + vref_step})
 RVREF vref_pin vref 10k
 BIBIAS 0 ibias_source I={10u} * max(0, min(1, 1 - v(pd_pin) / {vddd}))
 VIBIAS ibias_source ibias 0

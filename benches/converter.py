@@ -6,15 +6,21 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from lapwing.agreement import first_code_errors, sndr_gap_db  # noqa: E402
+from lapwing.characterise import characterise  # noqa: E402
 from lapwing.codes import code_error_lsb  # noqa: E402
+from lapwing.model import run_model, write_parameters  # noqa: E402
 from lapwing.run import ngspice  # noqa: E402
 from lapwing.stretch import edges, stretch  # noqa: E402
 from lapwing.waveform import read_wrdata  # noqa: E402
 
 EDGE = 0.1  # ns, PD and switch edges
+CYCLES = 15  # of the 11.72 MHz tone in 32 conversions
 SIGNALS = ["v(inp)", "v(inn)", "v(xadc.gate)", "v(vdds)", "v(dvalid)"] + [f"v(dout{b})" for b in range(4, -1, -1)]
 
 
@@ -38,12 +44,12 @@ SEQUENCES = {
     "converter": dict(
         power_downs=[PowerDown("power_on", 0, 20, vdds_range=(0.3, 0.8)),
                      PowerDown("discharged", 640, 720, ("full", 650, 720), (0.0, 0.1))],
-        conversions=32, stop=2500),
+        conversions=32, stop=2500, model=True),
     "wake": dict(
         power_downs=[PowerDown("power_on", 0, 20, vdds_range=(0.3, 0.8)),
                      PowerDown("charged", 560, 1560, vdds_range=(1.12, 1.26)),
                      PowerDown("part_way", 1860, 2060, ("part", 1870, 2010), (0.85, 0.95))],
-        conversions=3, stop=2450),
+        conversions=3, stop=2450, model=False),
 }
 
 DECK = """* lapwing-sar {bench} bench
@@ -155,6 +161,45 @@ def main():
         table.write("# release, sampling instant (s), vinp - vinn (V), code\n")
         for name, instant, differential, code in rows:
             table.write(f"{name} {instant:.6e} {differential:.6f} {code}\n")
+
+    if sequence["model"]:
+        against_model(run_dir, wave, stretches, downs, vdda, vddd)
+
+
+def against_model(run_dir, wave, stretches, downs, vdda, vddd):
+    """The model at this corner, characterised as the transistors above ran, on their very samples.
+
+    The blocks run without mismatch, as the transistor run does, and the model runs without noise,
+    because the transistors in a transient make none.
+    """
+    parameters, _ = characterise(run_dir / "blocks", os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                                 vdda, vddd, mismatch=False)
+    write_parameters(run_dir / "model.params", parameters,
+                     [f"Model parameters at {os.environ.get('SIGNOFF_CORNER', '')} without mismatch, "
+                      f"from the block runs in {run_dir / 'blocks'}"])
+    inputs = np.concatenate([item.inputs for item in stretches])
+    supplies = np.concatenate([np.interp(item.sampled, wave["time"], wave["v(vdds)"]) for item in stretches])
+    codes = run_model(parameters, inputs, supplies, run_dir / "model", noise=False)
+    model_codes = np.split(codes, np.cumsum([item.codes.size for item in stretches])[:-1])
+
+    # FIRST CODE AFTER EACH RELEASE
+    first = first_code_errors([item.codes for item in stretches], model_codes)
+    for down, error in zip(downs, first):
+        print(f"wake_code_error_{down.name}_lsb = {error}")
+    print(f"wake_code_error_lsb = {max(first)}")
+
+    # SNDR OF THE 32 CONVERSIONS OF THE TONE
+    count = SEQUENCES["converter"]["conversions"]
+    transistors, model, gap = sndr_gap_db(stretches[-1].codes[:count], model_codes[-1][:count], CYCLES)
+    print(f"transistor_sndr_db = {transistors:.3f}")
+    print(f"model_sndr_db = {model:.3f}")
+    print(f"model_gap_db = {gap:.3f}")
+    with open(run_dir / "model_codes.txt", "w") as table:
+        table.write("# release, vinp - vinn (V), VDDS (V), transistor code, model code\n")
+        for down, item, model_row in zip(downs, stretches, model_codes):
+            for differential, vdds, code, expected in zip(item.inputs, np.interp(item.sampled, wave["time"],
+                                                          wave["v(vdds)"]), item.codes, model_row):
+                table.write(f"{down.name} {differential:.6f} {vdds:.4f} {code} {expected}\n")
 
 
 if __name__ == "__main__":

@@ -42,11 +42,17 @@ meas tran vd avg v(vddd_pin) from=$&first_valid to=$&third_valid
 meas tran vdds_low min v(vdds) from=$&first_valid to=$&third_valid
 * bias current counted at VDDA, as the chip's reference would draw it
 let power_uw = (-ia * va - id * vd + ib * va) * 1e6
+let vdda_uw = -ia * va * 1e6
+let vddd_uw = -id * vd * 1e6
+let bias_uw = ib * va * 1e6
 let bias_ua = ib * 1e6
 let window_ns = (third_valid - first_valid) * 1e9
 let first_valid_ns = first_valid * 1e9
 echo "power_uw = $&power_uw"
 echo "bias_ua = $&bias_ua"
+echo "vdda_uw = $&vdda_uw"
+echo "vddd_uw = $&vddd_uw"
+echo "bias_uw = $&bias_uw"
 echo "window_ns = $&window_ns"
 echo "first_valid_ns = $&first_valid_ns"
 echo "vdds_low_v = $&vdds_low"

@@ -351,3 +351,33 @@ scripts before any block was signed off.
   (M2.d to M4.d). The pump pads each metal that a stack passes.
 - Ties and via stacks placed at coordinates off the 10 nm grid put their contacts off the
   5 nm grid (cont_drw_Offgrid). Their places are rounded to 10 nm.
+
+Sampler transfer fitted without its lag
+---------------------------------------
+
+The first fit of the held top plates against the input (model characterisation, transfer run
+at tt) gave a gain of 0.98 and a dependence on VDDS of 0.3 per volt, with 1.6 mV rms left
+over, while the sampler bench showed -68 dBc of THD.
+
+- Cause: the top plates follow the input through the switches' time constant, so each held
+  sample lags its input by about 0.15 ns, up to 2.6 mV at the tone's steepest point. A
+  polynomial in the input alone cannot take that up, and with sixteen samples the leftover
+  leaked into the gain and the VDDS terms.
+- Fix: the fit carries the input's slope as one more term and reports the lag apart
+  (sampler_lag_ns). The slope was first taken from the sampled waveform at the opening, where
+  the switches' kick on the pins made it up to twice the tone's steepest slope. It is now the
+  difference across 1 ns on each side of the opening. The residual fell to 0.03 mV, the lag
+  to 0.156 ns (the sampler's own tau is 0.158 ns at tt), and the gain to 0.997.
+
+Stock clock tree too deep for the DAC registers
+-----------------------------------------------
+
+With the flow's own clock tree the DAC switch registers sat behind two or three buffer
+levels and DP missed its 1.1 ns output bound by 0.74 ns (flow bench, slow Liberty).
+
+- Cause: the tree builder treats the gated clock as an ordinary net and builds an H-tree for
+  its 27 sinks, which puts the capture gates far down the tree.
+- Fix: the tree is built ahead of that step in `flow/clock_tree.tcl`. The five capture gates
+  hang directly off the clock gate, and the other 22 clock pins share three sg13g2_buf_8. The
+  stock step then finds the net buffered and leaves it. DP now meets its bound with 0.107 ns
+  to spare.

@@ -2,8 +2,6 @@
 
 module lapwing_sar_tb;
 
-  localparam real VDDA = 0.9;
-  localparam real LSB = VDDA / 57.6;
   localparam real TRIP = 1.19;  // regulator set point on VDDS
   localparam real SHARE = 0.02;  // pump charge sharing ratio
   localparam real DROOP = 0.5e-3;  // VDDS load per clock
@@ -14,16 +12,41 @@ module lapwing_sar_tb;
   localparam real REGULATOR_DELAY = 0.8;
   localparam int HOLDOFF = 24;
   localparam int MIN_CODES = 220;
+  localparam real GUARD_SIGMAS = 4.0;  // noise sigmas between a checked residue and its threshold
+  localparam real GUARD_LSB = 0.01;
 
   logic CLK = 1'b0;
   logic PD = 1'b0;
-  logic DECISION = 1'b0;
+  logic DECISION;
   logic VDDS_HIGH = 1'b0;
   logic SAMPLE, COMP_CLK, PUMP_A, PUMP_B, REG_CLK, DVALID;
   logic [3:0] DP, DN;
   logic [4:0] DOUT;
 
   lapwing_sar dut (.*);
+
+  lapwing_front_end #(
+      .DECISION_DELAY(COMPARATOR_DELAY)
+  ) front_end (
+      .SAMPLE  (SAMPLE),
+      .COMP_CLK(COMP_CLK),
+      .PD      (PD),
+      .DP      (DP),
+      .DN      (DN),
+      .DECISION(DECISION)
+  );
+
+  // FRONT END PARAMETERS
+  string parameters_path;
+  real lsb = 1.0;
+
+  initial begin
+    if (!$value$plusargs("params=%s", parameters_path)) $fatal(1, "no +params=FILE");
+    front_end.load(parameters_path);
+    front_end.noise_on = 1'b1;
+    front_end.seed = 23;
+    lsb = front_end.vdda / 57.6;
+  end
 
   always #(PERIOD / 2) CLK = ~CLK;
 
@@ -38,55 +61,6 @@ module lapwing_sar_tb;
     end
   endtask
 
-  function automatic int ideal_code(input real vd);
-    int code;
-    code = $floor(vd / LSB) + 16;
-    if (code < 0) code = 0;
-    if (code > 31) code = 31;
-    return code;
-  endfunction
-
-  function automatic bit near_threshold(input real vd);
-    real x;
-    x = vd / LSB - $floor(vd / LSB);
-    return x < 1e-3 || x > 1.0 - 1e-3;
-  endfunction
-
-  // INPUT
-  int sample_index = 0;
-  real vin = 0.0;
-  real held = 0.0;
-  int expected = -1;
-  bit expected_checkable = 1'b0;
-
-  // Ramp from below to above full scale, then a sine near full scale.
-  function automatic real stimulus(input int n);
-    if (n < 120) return (-18.0 + 36.0 * n / 120.0 + 0.137) * LSB;
-    return 15.8 * LSB * $sin(2.0 * 3.14159265358979 * 13.0 * n / 64.0) + 0.071 * LSB;
-  endfunction
-
-  always @(posedge SAMPLE) begin
-    vin = stimulus(sample_index);
-    sample_index++;
-  end
-
-  always @(negedge SAMPLE)
-    if (!PD) begin
-      held = vin;
-      expected = ideal_code(held);
-      expected_checkable = !near_threshold(held);
-    end
-
-  // DAC AND COMPARATOR
-  function automatic real residue();
-    real r;
-    r = held;
-    for (int j = 0; j < 4; j++) r -= ((DP[j] ? 1.0 : 0.0) - (DN[j] ? 1.0 : 0.0)) * (1 << j) * LSB;
-    return r;
-  endfunction
-
-  always @(posedge COMP_CLK) DECISION <= #(COMPARATOR_DELAY) (residue() > 0.0);
-
   // PUMP AND REGULATOR
   real vdds = 0.0;
   bit stale_latch = 1'b0;  // PD leaves VDDS_HIGH as it was
@@ -94,8 +68,23 @@ module lapwing_sar_tb;
   always @(posedge REG_CLK) VDDS_HIGH <= #(REGULATOR_DELAY) (vdds > TRIP);
   always @(posedge PD) if (!stale_latch) VDDS_HIGH <= 1'b0;
 
-  always @(PUMP_A) if (!PD && !$isunknown(PUMP_A)) vdds += (2.0 * VDDA - vdds) * SHARE;
+  always @(PUMP_A) if (!PD && !$isunknown(PUMP_A)) vdds += (2.0 * front_end.vdda - vdds) * SHARE;
   always @(posedge CLK) if (!PD && vdds > DROOP) vdds -= DROOP;
+
+  // INPUT
+  int sample_index = 0;
+
+  // Ramp from below to above full scale, then a sine near full scale.
+  function automatic real stimulus(input int n);
+    if (n < 120) return (-18.0 + 36.0 * n / 120.0 + 0.137) * lsb;
+    return 15.8 * lsb * $sin(2.0 * 3.14159265358979 * 13.0 * n / 64.0) + 0.071 * lsb;
+  endfunction
+
+  always @(posedge SAMPLE) begin
+    front_end.vin = stimulus(sample_index);
+    front_end.vdds = vdds;
+    sample_index++;
+  end
 
   // MONITOR
   // State seen by the bench since the last release of PD.
@@ -127,6 +116,8 @@ module lapwing_sar_tb;
     bit toggled;
     bit sample_rose;
     bit sample_before;
+    int expected;
+    real margin;
 
     pump_before = PUMP_A;
     vdds_high_before = VDDS_HIGH;
@@ -197,10 +188,12 @@ module lapwing_sar_tb;
         check(DVALID == (phase == 7 && edge_count > start_edge), $sformatf("DVALID wrong at k = %0d", phase));
       end
 
-      // Codes
+      // Codes, against the noiseless code of the held sample where noise cannot move a decision
       if (DVALID) begin
-        if (expected_checkable) begin
-          check(DOUT == expected[4:0], $sformatf("code %0d for %0.3f LSB, expected %0d", DOUT, held / LSB, expected));
+        front_end.convert(front_end.held, expected, margin);
+        if (margin > GUARD_SIGMAS * front_end.noise + GUARD_LSB * lsb) begin
+          check(DOUT == expected[4:0],
+                $sformatf("code %0d for %0.3f LSB held, expected %0d", DOUT, front_end.held / lsb, expected));
           codes_checked++;
         end
       end
@@ -269,7 +262,7 @@ module lapwing_sar_tb;
     wait (start_edge > 0);
     $display("short power-down: first conversion at clock %0d, first fresh high at clock %0d",
              start_edge, high_edge);
-    repeat (60) @(posedge DVALID);
+    repeat (120) @(posedge DVALID);
     clocks(2);
 
     check(codes_checked >= MIN_CODES, $sformatf("only %0d codes checked", codes_checked));

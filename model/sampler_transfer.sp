@@ -1,0 +1,29 @@
+* lapwing-sar sampler transfer: held top plates against the input, with VDDS from the pump at two set points
+.include "spice/lapwing_adc.sp"
+.include "rtl/lapwing_sar_cosim.sp"
+.include "benches/channel_sources.inc"
+
+* SET POINTS
+* VREF rises by 30 mV once five or more conversions have been held, which moves the regulated
+* VDDS from about 1.19 V towards 1.25 V at one pump step a conversion. The samples before and
+* after the step give the transfer's dependence on VDDS.
+.param vref_step = 0.03 vref_step_time = 500n
+
+* POWER-DOWN
+VPD pd_pin 0 pwl(0 {vddd} 20n {vddd} 20.1n 0)
+RPD pd_pin pd 50
+
+* LOGIC
+XSAR vddd 0 clk pd decision vdds_high sample comp_clk dp3 dp2 dp1 dp0 dn3 dn2 dn1 dn0
++ pump_a pump_b reg_clk dout4 dout3 dout2 dout1 dout0 dvalid lapwing_sar_cosim
+
+.tran 100p 820n
+.control
+save v(inp) v(inn) v(xadc.topp) v(xadc.topn) v(xadc.gate) v(comp_clk) v(vdds)
+run
+set wr_singlescale
+set wr_vecnames
+wrdata transfer.txt v(inp) v(inn) v(xadc.topp) v(xadc.topn) v(xadc.gate) v(comp_clk) v(vdds)
+rusage time
+.endc
+.end
