@@ -21,17 +21,23 @@ rail to give the switches a constant overdrive.
 
 ## Results
 
-Every figure below comes from `.ci/run` on a fresh clone of commit d8ff714 on 2026-12-20,
-ending in SIGNOFF OPEN for `signoff/lapwing.toml` and for `signoff/lapwing_shifter_dec.toml`
-(its delay row is on the pending list), and SIGNOFF PASS for the other four drawn blocks'
-configurations. "Extracted" means that the bench simulates the drawn pump, gate shifter,
+Every figure below comes from `.ci/run` on a fresh clone of commit 82e2496 on 2026-12-20,
+ending in SIGNOFF PASS for `signoff/lapwing.toml` and for four of the five drawn blocks'
+configurations, and SIGNOFF OPEN for `signoff/lapwing_shifter_dec.toml` (its delay row is on
+the pending list). "Extracted" means that the bench simulates the drawn pump, gate shifter,
 driver, sampling switches and decision shifter from their extracted netlists, with the DAC,
 the comparator and the regulator still schematics (signoff's own table therefore calls these
-rows "met on the schematic"). Rows marked open are on the pending list. Mismatch rows give
-the worst of 30 fixed seeds, or their sigma where the row is a sigma.
+rows "met on the schematic"). "Model" rows come from the real-number model, characterised at
+the same corner from block runs on the extracted core. Mismatch rows give the worst of 30
+fixed seeds, or their sigma where the row is a sigma. `doc/datasheet.rst` has the same rows
+with the model's parameters, power, headroom and the logic's timing.
 
 | Row | Netlist | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
+| model.sndr_db, -0.5 dBFS at 12.08 MHz, 4,096 samples | model | at least 28 dB | 30.78 | 31.33 | 31.44 | met |
+| model.sndr_db, stretch | model | at least 29.5 dB | 30.78 | 31.33 | 31.44 | met |
+| converter.model_gap_db, 32 samples at 11.72 MHz | model and extracted | at most 1.5 dB | 0.053 | 0.851 | 0.031 | met |
+| converter.wake_code_error_lsb, first code after each release | model and extracted | at most 1 LSB | 0 | 0 | 0 | met |
 | converter.code_error_lsb, power-on and discharged releases | extracted | at most 1 LSB | 1 | 1 | 1 | met |
 | converter.wake_ns, worst of power-on and discharged | extracted | at most 1000 ns | 362.9 | 443.1 | 282.8 | met |
 | converter.wake_ns, stretch | extracted | at most 300 ns | 362.9 | 443.1 | 282.8 | missed at tt and ss_cold |
@@ -53,10 +59,15 @@ the worst of 30 fixed seeds, or their sigma where the row is a sigma.
 | vdds_block.pump_junction_forward_converting_v (own row) | pump extracted | at most 0.3 V | 0.114 | 0.132 | 0.102 | met |
 | power.power_uw, converting | extracted | at most 600 uW | 379.3 | | | met |
 | powerdown.current_ua at 0.95 V, 1.32 V and 85 C | extracted | at most 5 uA | 0.221 | | | met |
-| logic.failures, logic.reset_unknowns | RTL | 0 | 0, 0 | | | met |
+| logic.failures, logic.reset_unknowns, around the model at tt | RTL and gate netlist | 0 | 0, 0 | | | met |
+| flow.setup_slack_ns (slow Liberty) / hold_slack_ns (fast Liberty), 5% derate | routed | at least 0 ns | 0.040 / 0.077 | | | met |
+| flow.route_violations | routed | 0 | 0 | | | met |
 | drawn blocks' own rows (pump_wake, shifter_up_delay, driver_delay, sampler_tau, shifter_dec_delay) | extracted | see Layout | | | | met, except shifter_dec_delay at ss_cold (open) |
-| model.sndr_db, converter.model_gap_db, converter.wake_code_error_lsb | | | | | | open: no model yet |
-| flow slack and routing | | | | | | open: no flow yet |
+
+The planted faults are all caught in the same run: the dropped wake-up guard in the logic
+(logic bench), a DAC unit on the wrong bit (dac_dnl), a missing via in the sampling switches
+(LVS of the sampler's configuration), and a fifth unit in the P side's 4-unit DAC group, which
+takes the model's SNDR to 25.9 to 26.8 dB at the three corners (sndr).
 
 The power and power-down rows are specified at the typical corner alone, so CI runs them
 there. Both power benches count the 10 uA bias current at VDDA. The bench's bias source
@@ -150,6 +161,40 @@ The drawn core takes 9,829 um2, most of it the pump's 12 pF hold capacitor. The 
 gives no well a junction to the substrate, so the pump's switched wells follow their flying
 nodes a little more easily in simulation than on silicon (see `doc/layout.rst`).
 
+## Model
+
+`model/lapwing_adc_model.sv` is a real-number front end (sampler, DAC and comparator) around
+`rtl/lapwing_sar.sv` itself, run in Icarus. It holds
+held = a0 + a1 x + a2 x^2 + a3 x^3 + (VDDS - VDDS0)(b0 + b1 x), takes the DAC's measured
+steps MSB first, each grown by g |r|/2 with the residue r before it, and decides against an
+offset interpolated in the plates' common mode, with the comparator's input-referred noise
+from `.noise` (an estimate) as a seeded normal draw.
+
+The model bench (`benches/model.py`) characterises its corner through
+`lapwing/characterise.py` with the kit's mismatch sections at a fixed seed: the comparator's
+offset deck and `.noise` deck, the DAC deck, and `model/sampler_transfer.sp`, a run of the
+whole channel with VDDS from the pump in which VREF steps up by 30 mV to give a second VDDS
+set point. It writes the parameters into its run folder, prints them, and converts 4,096
+samples of 12.08 MHz. The converter bench characterises its corner the same way without
+mismatch and feeds the model its own inputs and VDDS at its sampling instants, for
+model_gap_db and wake_code_error_lsb. The logic bench runs its checks around the same front
+end with `model/lapwing_tt.params`, which `make model-params` generates from the model bench
+at tt.
+
+## Logic flow
+
+`flow/run.sh` runs the kit's stock OpenROAD-flow-scripts on `rtl/lapwing_sar.sv` with
+`flow/config.mk` and `flow/lapwing_sar.sdc`, and `lapwing/flow_report.py` reads the flow's
+own reports into setup_slack_ns (slow Liberty), hold_slack_ns (fast Liberty) and
+route_violations. DECISION is constrained as an input 1.79 ns after the falling clock edge
+(comparator clock path, the comparator's slow-corner resolve time and the decision shifter),
+and the analog outputs carry their loads behind sg13g2_buf_2. The clock tree is built in one
+level by `flow/clock_tree.tcl`, because the stock tree put the DAC registers too far from the
+clock to meet their 1.1 ns output bound. The bench also prints the two named paths: DECISION
+into the DP registers and through an inverter into the DN registers (setup 0.726 ns, hold
+2.406 ns at worst, so the two registers of a bit never disagree), and the clear of DP racing
+the output register at the k = 7 edge (hold 0.370 ns).
+
 ## Pins
 
 | Pin | Direction | Function |
@@ -169,17 +214,22 @@ nodes a little more easily in simulation than on silicon (see `doc/layout.rst`).
 ## Running it
 
 ```
-make all        # sizing, synthesis, the d_cosim build and the layout
-make layout     # the drawn core blocks into build/layout/CELL.gds
-make plots      # doc/core_layout.png from the drawn blocks
-make wake       # power-on, a discharged power-down and 32 conversions at the typical corner (converter bench, tt)
-make test       # unit tests of the measurements, the sizing script and the layout's sizing reader
+make all           # sizing, synthesis, the d_cosim build and the layout
+make layout        # the drawn core blocks into build/layout/CELL.gds
+make wake          # power-on, a discharged power-down and 32 conversions at tt, against the model (converter bench)
+make sndr          # the model's 4,096-sample record at tt (model bench) and doc/model_spectrum.png
+make plots         # doc/core_layout.png, and doc/wake_up.png and doc/vdds_ripple.png from the run of make wake
+make sweeps        # the longer recorded sweeps into doc/sweeps.rst and doc/sndr_sweeps.png (about half an hour on 8 cores)
+make model-params  # model/lapwing_tt.params, the logic bench's front end, from the model bench at tt
+make logic-bench   # the self-checking logic bench around the model and the reset test
+make test          # unit tests of the measurements, the model and its characterisation, the sizing and layout readers
 ```
 
 The machine must have ngspice 45 with d_cosim, Icarus Verilog 13, Yosys with read_slang,
-Python 3 with numpy, pytest and the klayout module (0.30), the IHP SG13G2 kit under
-`$PDK_ROOT`, and the sign-off command `signoff`. `.ci/run` installs the Python packages and
-checks for the rest.
+OpenROAD with the stock OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow),
+Python 3 with numpy, pytest, matplotlib and the klayout module (0.30), the IHP SG13G2 kit
+under `$PDK_ROOT`, and the sign-off command `signoff`. `.ci/run` installs the Python
+packages and checks for the rest.
 
 The sign-off command `signoff` is a required tool, installed on the machine. `make signoff`
 runs `signoff run signoff/lapwing.toml`, and `.ci/run` runs every configuration in
@@ -189,6 +239,10 @@ CI prints.
 
 ## Documents
 
+- `doc/datasheet.rst`: the channel's datasheet, with every row at every corner, areas, power,
+  headroom, the logic's timing and the model's parameters.
+- `doc/sweeps.rst`: the longer sweeps of `make sweeps` (model SNDR against frequency and
+  amplitude, comparator offset and regulator trip point over 300 seeds, wake-up at each corner).
 - `doc/design_review.rst`: the findings of the two reviews of the plan and of the review of
   the first landing, with the run that covers each.
 - `doc/crossed_corners.rst`: the block benches at the crossings of process, supply,
