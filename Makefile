@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/lapwing.toml
 
-.PHONY: all sizing logic-bench synth cosim test wake model-params sndr sweeps layout plots signoff clean
+.PHONY: all sizing logic-bench synth cosim test wake model-params sndr sweeps flow layout plots signoff clean
 
 all: sizing synth cosim layout
 
@@ -34,12 +34,21 @@ CORE := lapwing_pump lapwing_shifter_up lapwing_driver lapwing_sampler lapwing_s
 layout:
 	$(PYTHON) layout/draw.py
 
+# LOGIC FLOW
+# The stock OpenROAD flow on the logic, into build/flow
+FLOW_GDS := build/flow/results/ihp-sg13g2/lapwing_sar/base/6_final.gds
+flow:
+	bash flow/run.sh
+
 # PLOTS
-# The wake-up and ripple plots read the converter bench's run at tt, which `make wake` leaves.
+# The wake-up and ripple plots read the converter bench's run at tt, which `make wake` leaves,
+# and the routed logic is the one that `make flow` leaves.
 plots: layout
 	$(PYTHON) layout/plot.py doc/core_layout.png $(patsubst %,build/layout/%.gds,$(CORE))
 	$(PYTHON) -m lapwing.plots converter build/signoff/lapwing.sim.converter/spec/converter/tt \
 		doc/wake_up.png doc/vdds_ripple.png
+	@test -f $(FLOW_GDS) || { echo "plots: no $(FLOW_GDS); make flow makes it" >&2; exit 1; }
+	$(PYTHON) layout/plot.py doc/logic_layout.png $(FLOW_GDS)
 
 # TESTS
 test:

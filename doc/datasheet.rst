@@ -20,7 +20,6 @@ Every figure below comes from ``.ci/run`` on a fresh clone of commit 82e2496 on 
 - schematic: the named block from its schematic.
 - routed: the logic after the kit's stock OpenROAD flow.
 
-
 Pins
 ----
 
@@ -560,6 +559,11 @@ The model's SNDR against input frequency and amplitude at each corner (``make sw
 see ``sweeps.rst``). The model holds each sample as a function of its input alone, with no
 lag, so its SNDR cannot fall with frequency. The transistors' sampled-signal THD is measured
 at 11.72 MHz only, at -64.9 dBc or better.
+
+.. image:: logic_layout.png
+
+The routed logic from the stock OpenROAD flow, 123 cells in a 120.7 um square die
+(``make flow``, then ``make plots``).
 
 .. image:: core_layout.png
 

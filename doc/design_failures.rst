@@ -381,3 +381,23 @@ levels and DP missed its 1.1 ns output bound by 0.74 ns (flow bench, slow Libert
   hang directly off the clock gate, and the other 22 clock pins share three sg13g2_buf_8. The
   stock step then finds the net buffered and leaves it. DP now meets its bound with 0.107 ns
   to spare.
+
+Model codes apart from the transistors near full scale
+------------------------------------------------------
+
+With the DAC weights from the DAC deck alone, the model gave 7 of 47 codes one LSB apart from
+the transistors at ff_hot, all near full scale, and its 32-sample SNDR came out 4.07 dB above
+theirs (converter bench, ff_hot; the row allows 1.5 dB).
+
+- Cause: the DAC deck measures the steps near balance with the comparator held in reset. In
+  the running channel the plate that a step pulls down starts |r|/2 above the common mode,
+  where the switch junctions and the preamplifier's gates load it less, so its step grows
+  with the residue r. Reading the plates at every comparison of the transfer run showed the
+  MSB step 2 to 6 % larger at full scale than near balance, and every step 0.3 to 0.8 % smaller
+  near balance than in the DAC deck. The transistors' codes matched a model with its input
+  gain taken 1.0 to 2.0 % lower.
+- Fix: the characterisation fits step = nominal (scale + g |r|/2) over every step of the
+  transfer run, and the model takes the DAC deck's weights times the scale and grows each
+  step by g |r|/2 (g = 0.29, 0.37 and 0.14 per volt at tt, ss_cold and ff_hot in the model
+  bench). Replayed on the same ff_hot run the model then missed one code of 47, and the CI run
+  of 82e2496 gave gaps of 0.053, 0.851 and 0.031 dB.

@@ -93,16 +93,24 @@ The blocks' benches were also run once at the crossings of process, supply, temp
 passives that the locked corners leave out, outside CI; see `doc/crossed_corners.rst`. Only
 the decision shifter's delay missed there, at ss with best-case passives, as at ss_cold.
 
-The whole of `.ci/run` took 24 minutes (1457 s) on 8 cores. The times below are ngspice's analysis
-timer in that run.
+The whole of `.ci/run` took 72.6 minutes in the CI run of 82e2496 (spec group 3388 s, faults
+865 s), and 73.7 minutes on a fresh clone of 4d184eb, but in both `make sweeps` ran on the
+same 8 cores all the while, and ngspice's analysis timer read about twice the figures of an
+earlier quiet run (converter at tt 1567 s against 784 s). The second run used 273 minutes of
+CPU time, 34 minutes of 8 cores, and the planted model fault then adds two rounds of the
+model bench one after the other. No run of `.ci/run` on a quiet machine has been timed since
+the model bench, the converter bench's characterisation, the flow and the model fault were
+added, so the 45-minute bound is not shown. The times below are the wall time of each job in
+the loaded run of 82e2496.
 
 | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| converter (2.5 us, logic in d_cosim) | 784 s | 880 s | 810 s |
-| wake (2.45 us, logic in d_cosim) | 465 s | 462 s | 439 s |
-| sampler (1.85 us, logic in d_cosim) | 659 s | 670 s | 639 s |
-| power (to the third DVALID, about 0.34 us, logic as kit cells) | 882 s | | |
-| powerdown (0.2 us, logic as kit cells) | 135 s | | |
+| converter (2.5 us, logic in d_cosim, then the model's characterisation) | 2136 s | 2240 s | 2175 s |
+| model (characterisation and 4,096 model conversions) | 646 s | 659 s | 637 s |
+| wake (2.45 us, logic in d_cosim) | 947 s | 945 s | 885 s |
+| sampler (1.85 us, logic in d_cosim) | 1257 s | 1258 s | 1152 s |
+| power (to the third DVALID, about 0.34 us, logic as kit cells) | 2001 s | | |
+| flow (stock OpenROAD flow) | 231 s | | |
 
 ## Design
 
@@ -195,6 +203,8 @@ into the DP registers and through an inverter into the DN registers (setup 0.726
 2.406 ns at worst, so the two registers of a bit never disagree), and the clear of DP racing
 the output register at the k = 7 edge (hold 0.370 ns).
 
+![Routed logic: 123 kit cells in a 120.7 um square die](doc/logic_layout.png)
+
 ## Pins
 
 | Pin | Direction | Function |
@@ -218,8 +228,10 @@ make all           # sizing, synthesis, the d_cosim build and the layout
 make layout        # the drawn core blocks into build/layout/CELL.gds
 make wake          # power-on, a discharged power-down and 32 conversions at tt, against the model (converter bench)
 make sndr          # the model's 4,096-sample record at tt (model bench) and doc/model_spectrum.png
-make plots         # doc/core_layout.png, and doc/wake_up.png and doc/vdds_ripple.png from the run of make wake
-make sweeps        # the longer recorded sweeps into doc/sweeps.rst and doc/sndr_sweeps.png (about half an hour on 8 cores)
+make flow          # the logic through the stock OpenROAD flow into build/flow (about a minute)
+make plots         # doc/core_layout.png, doc/wake_up.png and doc/vdds_ripple.png from the run of make wake,
+                   # and doc/logic_layout.png from the run of make flow
+make sweeps        # the longer recorded sweeps into doc/sweeps.rst and doc/sndr_sweeps.png (about an hour on 8 cores)
 make model-params  # model/lapwing_tt.params, the logic bench's front end, from the model bench at tt
 make logic-bench   # the self-checking logic bench around the model and the reset test
 make test          # unit tests of the measurements, the model and its characterisation, the sizing and layout readers
