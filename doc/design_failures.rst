@@ -379,8 +379,8 @@ levels and DP missed its 1.1 ns output bound by 0.74 ns (flow bench, slow Libert
   its 27 sinks, which puts the capture gates far down the tree.
 - Fix: the tree is built ahead of that step in `flow/clock_tree.tcl`. The five capture gates
   hang directly off the clock gate, and the other 22 clock pins share three sg13g2_buf_8. The
-  stock step then finds the net buffered and leaves it. DP now meets its bound with 0.107 ns
-  to spare.
+  stock step then finds the net buffered and leaves it. Every DP and DN output now meets its
+  bound, and the block's worst setup slack is 0.040 ns (flow bench, CI run of 82e2496).
 
 Model codes apart from the transistors near full scale
 ------------------------------------------------------

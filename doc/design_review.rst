@@ -54,13 +54,14 @@ First review
      - Comparator designed to 1.5 ns at ss, no gate between DECISION and the D pins, the
        flow constrains DECISION and the analog outputs, and the transistor benches carry
        clock-to-output delays.
-     - comparator.resolve_ns at ss_cold, converter.code_error_lsb at ss_cold; flow slack
-       (not built yet)
+     - comparator.resolve_ns at ss_cold, converter.code_error_lsb at ss_cold; flow bench
+       setup_slack_ns (0.040 ns, DECISION to DN 0.726 ns)
    * - R6
      - The slow clock-to-output of 0.45 to 0.53 ns left the 8-unit step at 0.32 LSB.
      - Costs margin
      - Rising half-period rebudgeted from the slow Liberty, 1.93 ns of 2.5 ns.
-     - converter.code_error_lsb at ss_cold; flow slack on DP and DN (not built yet)
+     - converter.code_error_lsb at ss_cold; flow bench, every DP and DN output within its
+       1.1 ns bound at the slow corner (worst setup slack of the block 0.040 ns)
    * - R7
      - PMOS input pairs at ss and -20 C had 0 to 30 mV left for their tails.
      - Blocks comparator rows at ss
@@ -78,7 +79,8 @@ First review
        20 mV budget.
      - Costs margin
      - rhigh at least 1 um wide and a pair of at least 8 um2 a device (14 mV at 3 sigma).
-     - trip-point mismatch run in make sweeps (not built yet)
+     - regulator trip point over 300 seeds in make sweeps (sigma 6.8 mV at tt, 20 mV at
+       3 sigma, so the 14 mV plan figure is not met; every seed stays in the window)
 
 Second review
 -------------
