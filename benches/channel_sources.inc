@@ -5,15 +5,11 @@ VVDDD vddd_pin 0 {vddd}
 RVDDD vddd_pin vddd 1
 
 * REFERENCE AND BIAS
-* The chip's bias reference powers down with the channel, so its 10 uA follows PD at the
-* pin. VIBIAS reads the current for the power figures. A deck can raise VREF by vref_step
-* at vref_step_time to move the regulator's set point, and by default never does.
+* The reference is live through power-down. VIBIAS reads the pin current for the power figures.
+.include reference.inc
 .param vref_step = 0 vref_step_time = 1
-VVREF vref_pin 0 pwl(0 0.6 {vref_step_time} 0.6 {vref_step_time + 1n} {0.6 + vref_step})
-RVREF vref_pin vref 10k
-BIBIAS 0 ibias_source I={10u} * max(0, min(1, 1 - v(pd_pin) / {vddd}))
+XREF vddd_pin 0 vref ibias_source chip_reference vref_step={vref_step} vref_step_time={vref_step_time}
 VIBIAS ibias_source ibias 0
-RBIAS ibias 0 1meg
 
 * CLOCK
 * 200 MHz with 50 ps edges, first rising edge at 2.5 ns

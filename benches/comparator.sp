@@ -15,9 +15,9 @@ RVDDD vddd_s vddd 1
 VVDDC vdddc_s 0 {vddd}
 RVDDC vdddc_s vdddc 1
 VVSS vss 0 0
-* Bias: 10 uA pushed into IBIAS, 1 Mohm in parallel; PD = 0
-IBIAS 0 ibias 10u
-RIBIAS ibias 0 1Meg
+* Reference and bias from the chip's reference model; PD = 0
+.include "benches/reference.inc"
+XREF vddd_s vss vref ibias chip_reference
 VPD pd 0 0
 * Clock: 200 MHz, 50 ps edges through 50 ohm into a kit buffer on VDDD; its output is the comparator CLK
 VCK ck_s 0 PULSE(0 {vddd} 2.5n 50p 50p 2.45n 5n)

@@ -4,8 +4,8 @@ lapwing comparator: input-referred noise estimate (.noise of the preamplifier, 1
 VVDDA vdda 0 {vdd}
 VVDDD vddd 0 {vddd}
 VVSS vss 0 0
-IBIAS 0 ibias 10u
-RIBIAS ibias 0 1Meg
+.include "benches/reference.inc"
+XREF vddd vss vref ibias chip_reference
 VPD pd 0 0
 * CLK held at 0 (reset): the latch input pair then loads the preamp as in the reset half-period
 VCK ck 0 0

@@ -16,8 +16,8 @@ RVDDA vdda_s vdda 1
 VVDDD vddd_s 0 {vddd}
 RVDDD vddd_s vddd 1
 VVSS vss 0 0
-IBIAS 0 ibias 10u
-RIBIAS ibias 0 1Meg
+.include "benches/reference.inc"
+XREF vddd_s vss vref ibias chip_reference
 VPD pd 0 0
 VCK ck_s 0 PULSE(0 {vddd} 2.5n 50p 50p 2.45n 5n)
 RCK ck_s ck_in 50

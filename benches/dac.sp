@@ -7,9 +7,9 @@ RVDDA vdda_pin vdda 1
 VVDDD vddd_pin 0 {vddd}
 RVDDD vddd_pin vddd 1
 
-* BIAS
-IBIAS 0 ibias 10u
-RBIAS ibias 0 1meg
+* REFERENCE AND BIAS
+.include "benches/reference.inc"
+XREF vddd_pin 0 vref ibias chip_reference
 
 * CLOCK
 * Stands for the logic's 200 MHz clock and loads nothing. The switch and DAC sources below follow its

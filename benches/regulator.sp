@@ -7,8 +7,8 @@ lapwing regulator: VDDS trip points on a slow rising and falling ramp
 vvddd vddd_pin 0 {vddd}
 rvddd vddd_pin vddd 1
 cvddd vddd 0 20p                         ; on-chip decoupling
-vvref vref_pin 0 0.6
-rvref vref_pin vref 10k
+.include "benches/reference.inc"
+xref vddd 0 vref ibias chip_reference
 
 * VDDS RAMP
 * 1 mV per comparison, up and back down, so each trip point is found to within 1 mV

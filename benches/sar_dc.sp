@@ -3,7 +3,8 @@
 VVDDA vdda 0 {vdd}
 VVDDD vddd 0 {vddd}
 VVDDS vdds 0 1.19
-IBIAS 0 ibias 10u
+.include "benches/reference.inc"
+XREF vddd 0 vref ibias chip_reference
 VCLK clk_pin 0 pulse(0 {vddd} 2.5n 50p 50p 2.45n 5n)
 RCLK clk_pin clk 50
 VPD pd 0 pwl(0 {vddd} 20n {vddd} 20.1n 0)

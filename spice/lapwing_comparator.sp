@@ -7,13 +7,17 @@ XRFP VDDD VDDP VSS rppd w=2u l=7u  $ about 1 kohm, 0.1 V drop at 100 uA
 XCFP VDDP VSS cap_cmim w=50u l=50u  $ 3.7 pF, 3.7 ns with the resistor against logic noise on VDDD
 
 * BIAS
-XMNB0 IBIAS IBIAS VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ IBIAS diode; long L for mirror accuracy
-XMNB1 VBP IBIAS VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 1:1 copy into the PMOS diode
+* The pin reaches the mirror through a PMOS switch, which PD opens, so the chip's reference
+* (live through power-down) delivers nothing there. Its source is the pin, which rises to the
+* switch's Vsg at 10 uA, about 0.7 V at ss_cold, within the reference's compliance.
+XMBSW BIASN PD IBIAS IBIAS sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ own well on the pin; off once PD reaches VDDD
+XMNB0 BIASN BIASN VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ IBIAS diode; long L for mirror accuracy
+XMNB1 VBP BIASN VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 1:1 copy into the PMOS diode
 XMPB0 VBP VBP VDDP VDDP sg13_lv_pmos w=15u l=0.3u ng=3 as=3.6p ad=3.6p ps=21.44u pd=21.44u  $ same L and 5 um fingers as the tail, 1:10
 XMPT TAIL VBP VDDP VDDP sg13_lv_pmos w=150u l=0.3u ng=30 as=30p ad=28.5p ps=172u pd=161.4u  $ 100 uA; wide and short for a low Vsd,sat
 
 * POWER-DOWN
-XMPDN IBIAS PD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ takes the bias current to VSS
+XMPDN BIASN PD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ mirror gate to VSS
 XMPDIN PDB PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMPDIP PDB PD VDDP VDDP sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMPDP VBP PDB VDDP VDDP sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ lifts the mirror gate, tail off
