@@ -1,7 +1,10 @@
 lapwing comparator: resolve time for +-1 mV after a full-scale decision of the other sign, MSB and LSB common mode
 * Defaults for a run by hand; signoff's own .param lines come later and win.
 .param vdd=0.9 vddd=1.2
-.param cm_msb=0.2 cm_lsb=0.083 dfs=0.1 dsmall=0.001
+.param cm_msb=0.2 dfs=0.1 dsmall=0.001
+* In the running channel the plates' common mode falls by 0.152 to 0.155 VDDA from the input's
+* 0.2 V by the LSB comparison (model bench transfer runs at tt, ss_cold and ff_hot).
+.param cm_lsb = {cm_msb - 0.153 * vdd}
 * The DAC bottom plates move t_dac after the comparator clock falls: clock gate, capture
 * gate and flop from the kit's Liberty at the corner's logic rail, plus the output buffer
 * and the DAC inverter. The kit buffer below adds about 0.1 ns to the source edge.
@@ -27,6 +30,8 @@ XCKBUF ck ck_in vddd vss sg13g2_buf_2
 * VCMOFF moves the common mode for the operating points. Each top plate: 125 ohm source (the DAC switches), 600 fF.
 VCM cm cmx PWL(0 {cm_msb} {25n+t_step} {cm_msb} {25.05n+t_step} {cm_lsb})
 VCMOFF cmx 0 DC 0
+VLSBSHIFT lsb_shift 0 DC {cm_lsb - cm_msb}
+RLSBSHIFT lsb_shift 0 1meg
 VDIF dd 0 PWL(0 0 {t_step} 0 {0.05n+t_step} {dfs} {5n+t_step} {dfs} {5.05n+t_step} {-dfs}
 + {10n+t_step} {-dfs} {10.05n+t_step} {dsmall} {15n+t_step} {dsmall} {15.05n+t_step} {dfs}
 + {20n+t_step} {dfs} {20.05n+t_step} {-dsmall} {25n+t_step} {-dsmall} {25.05n+t_step} {-dfs}
@@ -68,8 +73,11 @@ set s_vthli_mv = "$&vthli_mv"
 set s_vthcn = "$&vthcn"
 set s_vddp = "$&vddp"
 
-* ---- operating point at the LSB common mode (0.083 V)
-alter vcmoff dc = -0.117
+* ---- operating point at the LSB common mode
+let lsb_shift = v(lsb_shift)
+let cm_lsb_mv = 1000*(v(cm) + lsb_shift)
+set s_cm_lsb = "$&cm_lsb_mv"
+alter vcmoff dc = $&lsb_shift
 op
 let hpl = 1000*(v(xdut.vddp) - v(xdut.tail) - @n.xdut.xmpt.nsg13_lv_pmos[vdss])
 let vsgl = 1000*(v(xdut.tail) - v(topp))
@@ -173,6 +181,7 @@ echo "vsg_pre_msb_mv = $s_vsgm"
 echo "vsg_pre_lsb_mv = $s_vsgl"
 echo "preamp_out_cm_mv = $s_vocm"
 echo "preamp_out_cm_lsb_mv = $s_vocml"
+echo "cm_lsb_mv = $s_cm_lsb"
 echo "itail_ua = $s_itail"
 echo "idda_static_ua = $&idop"
 echo "iddd_static_ua = $&iddop"

@@ -5,7 +5,10 @@ lapwing comparator: input-referred offset by a converging servo (geometric steps
 * input sits at the comparator's trip point: offset_mv is v(TOPP) - v(TOPN) where OUT flips.
 * Defaults for a run by hand; signoff's own .param lines come later and win.
 .param vdd=0.9 vddd=1.2
-.param cm_msb=0.2 cm_lsb=0.083 s0=0.01 ratio=0.75 tper=5n thalf=110n t_win=0.5n
+.param cm_msb=0.2 s0=0.01 ratio=0.75 tper=5n thalf=110n t_win=0.5n
+* In the running channel the plates' common mode falls by 0.152 to 0.155 VDDA from the input's
+* 0.2 V by the LSB comparison (model bench transfer runs at tt, ss_cold and ff_hot).
+.param cm_lsb = {cm_msb - 0.153 * vdd}
 * The DAC bottom plates move t_dac after the comparator clock falls: clock gate, capture
 * gate and flop from the kit's Liberty at the corner's logic rail, plus the output buffer
 * and the DAC inverter. The kit buffer below adds about 0.1 ns to the source edge.
@@ -50,11 +53,17 @@ meas tran os_msb avg v(dd) from=96n to=110n
 meas tran os_lsb avg v(dd) from=206n to=220n
 meas tran st_msb pp v(dd) from=96n to=110n
 meas tran st_lsb pp v(dd) from=206n to=220n
+meas tran cm_msb_read find v(cm) at=100n
+meas tran cm_lsb_read find v(cm) at=200n
+let cm_msb_mv = 1000*cm_msb_read
+let cm_lsb_mv = 1000*cm_lsb_read
 let offset_mv = 1000*os_msb
 let offset_lsb_mv = 1000*os_lsb
 let offset_cm_shift_mv = offset_lsb_mv - offset_mv
 let settle_uv = 1e6*max(st_msb, st_lsb)
 echo "offset_mv = $&offset_mv"
+echo "cm_msb_mv = $&cm_msb_mv"
+echo "cm_lsb_mv = $&cm_lsb_mv"
 echo "offset_lsb_mv = $&offset_lsb_mv"
 echo "offset_cm_shift_mv = $&offset_cm_shift_mv"
 echo "offset_ripple_uv = $&settle_uv"

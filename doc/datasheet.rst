@@ -46,16 +46,19 @@ Pins
      - differential input at a 0.2 V common mode, full scale 2 x VDDA x 16/57.6
    * - VREF
      - input
-     - 0.6 V from the chip's reference, for the VDDS regulator
+     - 0.6 V from the chip's reference, for the VDDS regulator; must stay valid through
+       power-down
    * - IBIAS
      - input
-     - 10 uA into the pin from the chip's reference, which powers down with PD
+     - 10 uA into the pin from the chip's reference; must stay valid through power-down,
+       where PD opens the pin and the channel draws nothing from it
    * - CLK
      - input
      - 200 MHz, eight periods a conversion
    * - PD
      - input
-     - power-down, high active, logic rail
+     - power-down, high active, logic rail; must be high while the supplies ramp, because
+       the logic has no power-on reset
    * - DOUT[4:0]
      - output
      - offset-binary code, valid while DVALID is high

@@ -5,8 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
-from lapwing.codes import crossings
-from lapwing.linearity import SWITCHED, conversion_steps
+from lapwing.codes import crossings, lsb
+from lapwing.linearity import SWITCHED, conversion_steps, gain_corrected, running_transitions
 from lapwing.run import ngspice
 from lapwing.waveform import read_wrdata
 
@@ -18,7 +18,6 @@ MISMATCH_SEED = 1
 DEVICE_LIBRARIES = ("cornerMOSlv.lib", "cornerMOShv.lib", "cornerRES.lib", "cornerCAP.lib", "cornerHBT.lib")
 
 INPUT_CM = 0.2  # V, the tone's common mode in every bench
-CM_MSB, CM_LSB = 0.2, 0.083  # V, the offset deck's two common modes
 SERVO_RANGE = 0.04  # V, the offset servo's reach; a figure outside it is a failed measure
 
 AHEAD = 50e-12  # read the plates this long before the comparator clock rises
@@ -95,12 +94,15 @@ def _run(folder, name, text):
 
 # COMPARATOR
 def comparator_offset(log_text):
-    """Offsets at the MSB and LSB common modes (V), from the servo deck's log."""
-    values = figures(log_text, ["offset_mv", "offset_lsb_mv"])
+    """Offsets (V) at the MSB and LSB common modes, and those two common modes (V), from the servo deck's log."""
+    values = figures(log_text, ["offset_mv", "offset_lsb_mv", "cm_msb_mv", "cm_lsb_mv"])
     msb, lsb = 1e-3 * values["offset_mv"], 1e-3 * values["offset_lsb_mv"]
     if max(abs(msb), abs(lsb)) >= SERVO_RANGE:
         raise ValueError(f"offsets {msb:.4g} and {lsb:.4g} V lie outside the servo's reach")
-    return msb, lsb
+    cm_msb, cm_lsb = 1e-3 * values["cm_msb_mv"], 1e-3 * values["cm_lsb_mv"]
+    if not 0 < cm_lsb < cm_msb:
+        raise ValueError(f"common modes {cm_msb:.4g} and {cm_lsb:.4g} V are not an MSB one above an LSB one")
+    return msb, lsb, cm_msb, cm_lsb
 
 
 def comparator_noise(log_text):
@@ -267,7 +269,8 @@ def characterise(folder, header, netlist, vdd, vddd, mismatch):
     def deck(source):
         return corner_deck(ROOT / source, header, netlist, vdd, vddd)
 
-    offset_msb, offset_lsb = comparator_offset(_run(folder / "offset", "offset", deck("benches/comparator_offset.sp")))
+    offset_log = _run(folder / "offset", "offset", deck("benches/comparator_offset.sp"))
+    offset_msb, offset_lsb, cm_msb, cm_lsb = comparator_offset(offset_log)
     noise = comparator_noise(_run(folder / "noise", "noise", deck("benches/comparator_noise.sp")))
 
     _run(folder / "dac", "dac", deck("benches/dac.sp"))
@@ -301,7 +304,19 @@ def characterise(folder, header, netlist, vdd, vddd, mismatch):
             parameters[f"dac_weight_{side}{bit}"] = float(weight)
     parameters["dac_step_growth_per_v"] = growth / scale
     parameters.update({"comparator_offset_msb_v": offset_msb, "comparator_offset_lsb_v": offset_lsb,
-                       "comparator_cm_msb_v": CM_MSB, "comparator_cm_lsb_v": CM_LSB,
+                       "comparator_cm_msb_v": cm_msb, "comparator_cm_lsb_v": cm_lsb,
                        "comparator_noise_v": noise})
     return parameters, {"sampler_lag_s": lag, "transfer_residual_v": residual, "transfer_samples": int(inputs.size),
-                        "step_scale": scale, "step_misfit": misfit}
+                        "step_scale": scale, "step_misfit": misfit, **running_dac(topp, topn, vdd)}
+
+
+def running_dac(topp, topn, vdd):
+    """The running channel's DAC: its transition errors and the plates' common mode at the LSB comparison."""
+    ideal, errors = running_transitions(topp, topn, lsb(vdd))
+    corrected, gain = gain_corrected(ideal, errors)
+    common = (topp[:, -1] + topn[:, -1]) / 2
+    return {"running_transitions": int(np.unique(ideal).size),
+            "running_transition_error_lsb": float(np.max(np.abs(errors))),
+            "running_inl_lsb": float(np.max(np.abs(corrected))), "running_gain": gain,
+            "lsb_cm_min_v": float(common.min()), "lsb_cm_mean_v": float(common.mean()),
+            "lsb_cm_max_v": float(common.max())}

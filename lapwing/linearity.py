@@ -114,3 +114,48 @@ def weights(steps_p, steps_n):
     steps_n = _side(steps_n, "N")
     unit = (steps_p.sum() + steps_n.sum()) / (2 * (2 ** SWITCHED - 1))
     return steps_p / unit, steps_n / unit, unit
+
+
+def running_transitions(topp, topn, lsb):
+    """Transition levels that the running channel's conversions reached, and their errors, in LSB.
+
+    topp and topn hold both plates at the SWITCHED + 1 comparisons of each conversion (one row
+    each). Comparison i of a conversion decides the input against the sum of the steps before it,
+    r0 - ri, with r the residue vtopp - vtopn, and its ideal is the signed sum of the nominal steps
+    8, 4, 2 and 1 LSB on the sides that were switched. The plate that fell more between two
+    comparisons is the one switched. Returns, for comparisons 1 to SWITCHED of every conversion,
+    the ideal level and the error of the reached level, both in LSB. The MSB comparison, at zero
+    by construction, is left out.
+    """
+    topp, topn = np.asarray(topp, dtype=float), np.asarray(topn, dtype=float)
+    if topp.shape != topn.shape or topp.ndim != 2 or topp.shape[1] != SWITCHED + 1 or topp.shape[0] == 0:
+        raise ValueError(f"need both plates at {SWITCHED + 1} comparisons of at least one conversion")
+    if not np.all(np.isfinite(np.concatenate([topp, topn]))):
+        raise ValueError("a plate voltage is not finite")
+    if not np.isfinite(lsb) or lsb <= 0:
+        raise ValueError(f"the LSB must be positive, got {lsb}")
+    nominal = 2.0 ** np.arange(SWITCHED - 1, -1, -1)
+    residue = topp - topn
+    fall_p, fall_n = -np.diff(topp, axis=1), -np.diff(topn, axis=1)
+    if np.any(np.maximum(fall_p, fall_n) <= 0):
+        raise ValueError("a step pulled neither top plate down")
+    sign = np.where(fall_p > fall_n, 1.0, -1.0)
+    ideal = np.cumsum(sign * nominal, axis=1)
+    reached = (residue[:, :1] - residue[:, 1:]) / lsb
+    return ideal.ravel(), (reached - ideal).ravel()
+
+
+def gain_corrected(ideal, errors):
+    """Errors left once the levels' best gain through zero is taken out, and that gain.
+
+    The levels are differential and the DAC switches no common-mode reference, so a running
+    channel's levels scale about zero; the gain is the least-squares fit of reached on ideal.
+    """
+    ideal, errors = np.asarray(ideal, dtype=float), np.asarray(errors, dtype=float)
+    if ideal.shape != errors.shape or ideal.ndim != 1 or not np.any(ideal != 0):
+        raise ValueError("need equal records of levels with at least one away from zero")
+    if not np.all(np.isfinite(np.concatenate([ideal, errors]))):
+        raise ValueError("a level or an error is not finite")
+    reached = ideal + errors
+    gain = float(np.dot(ideal, reached) / np.dot(ideal, ideal))
+    return reached - gain * ideal, gain

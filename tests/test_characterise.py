@@ -65,14 +65,25 @@ def test_missing_or_garbled_figure_fails(text):
         figures(text, ["offset_mv"])
 
 
-def test_offsets_in_volts_with_their_signs():
-    assert comparator_offset("offset_mv = 1.5\noffset_lsb_mv = -2.0\n") == pytest.approx((1.5e-3, -2.0e-3))
+COMMON_MODES = "cm_msb_mv = 200\ncm_lsb_mv = 62.3\n"
+
+
+def test_offsets_and_common_modes_in_volts_with_their_signs():
+    assert comparator_offset("offset_mv = 1.5\noffset_lsb_mv = -2.0\n" + COMMON_MODES) == pytest.approx(
+        (1.5e-3, -2.0e-3, 0.2, 0.0623))
 
 
 def test_offset_outside_the_servo_reach_fails():
     # A failed measure keeps the deck's starting value of 10 V
     with pytest.raises(ValueError):
-        comparator_offset("offset_mv = 10000\noffset_lsb_mv = 0.1\n")
+        comparator_offset("offset_mv = 10000\noffset_lsb_mv = 0.1\n" + COMMON_MODES)
+
+
+@pytest.mark.parametrize("common_modes", ["cm_msb_mv = 200\n", "cm_msb_mv = 62.3\ncm_lsb_mv = 200\n",
+                                          "cm_msb_mv = 200\ncm_lsb_mv = -5\n", "cm_msb_mv = 200\ncm_lsb_mv = x\n"])
+def test_missing_swapped_or_garbled_common_mode_fails(common_modes):
+    with pytest.raises(ValueError):
+        comparator_offset("offset_mv = 1.5\noffset_lsb_mv = -2.0\n" + common_modes)
 
 
 def test_noise_in_volts_and_implausible_noise_fails():

@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from lapwing.linearity import conversion_steps, convert, largest, linearity, transition_levels, weights
+from lapwing.linearity import (conversion_steps, convert, gain_corrected, largest, linearity, running_transitions,
+                               transition_levels, weights)
 
 IDEAL = [8.0, 4.0, 2.0, 1.0]
 
@@ -142,3 +143,75 @@ def test_largest_of_nothing_fails():
         largest([])
     with pytest.raises(ValueError):
         largest([0.1, np.nan])
+
+
+# RUNNING CHANNEL
+def plates(decisions, steps_p, steps_n, start=0.0, cm=0.2):
+    """Both plates at each comparison of one conversion with the given decisions (True switches P)."""
+    topp, topn = [cm + start / 2], [cm - start / 2]
+    for bit, decision in enumerate(decisions):
+        topp.append(topp[-1] - (steps_p[bit] if decision else 0.0))
+        topn.append(topn[-1] - (0.0 if decision else steps_n[bit]))
+    return topp, topn
+
+
+def test_running_transitions_of_an_ideal_array_are_exact():
+    lsb = 0.9 / 57.6
+    nominal = [8 * lsb, 4 * lsb, 2 * lsb, 1 * lsb]
+    topp, topn = plates([True, False, True, True], nominal, nominal, start=5.3 * lsb)
+    ideal, errors = running_transitions([topp], [topn], lsb)
+    assert ideal.tolist() == [8, 4, 6, 7]
+    assert np.allclose(errors, 0, atol=1e-12)
+
+
+def test_a_large_p_msb_moves_every_later_level_on_that_path():
+    lsb = 0.9 / 57.6
+    nominal = [8 * lsb, 4 * lsb, 2 * lsb, 1 * lsb]
+    wide = [8.5 * lsb, 4 * lsb, 2 * lsb, 1 * lsb]
+    topp, topn = plates([True, False, False, True], wide, nominal, start=2 * lsb)
+    ideal, errors = running_transitions([topp], [topn], lsb)
+    assert ideal.tolist() == [8, 4, 2, 3]
+    assert np.allclose(errors, [0.5, 0.5, 0.5, 0.5])
+    # the same error on the N side has the other sign, and a P path never sees it
+    topp, topn = plates([False, True, True, False], nominal, wide, start=-2 * lsb)
+    ideal, errors = running_transitions([topp], [topn], lsb)
+    assert ideal.tolist() == [-8, -4, -2, -3]
+    assert np.allclose(errors, [-0.5, -0.5, -0.5, -0.5])
+
+
+def test_the_lsb_scales_the_errors():
+    lsb = 0.9 / 57.6
+    nominal = [8 * lsb, 4 * lsb, 2 * lsb, 1 * lsb]
+    topp, topn = plates([True, True, False, False], [8.25 * lsb, 4 * lsb, 2 * lsb, 1 * lsb], nominal)
+    _, errors = running_transitions([topp], [topn], lsb)
+    _, doubled = running_transitions([topp], [topn], lsb / 2)
+    assert np.allclose(errors, 0.25)
+    assert np.allclose(doubled[0], 2 * errors[0] + 8)
+
+
+def test_gain_corrected_takes_out_a_pure_gain_only():
+    ideal = np.array([8.0, -4.0, 6.0, -7.0, 1.0])
+    left, gain = gain_corrected(ideal, 0.02 * ideal)
+    assert gain == pytest.approx(1.02)
+    assert np.allclose(left, 0, atol=1e-12)
+    bent = 0.02 * ideal + np.array([0, 0, 0.3, 0, 0])
+    left, _ = gain_corrected(ideal, bent)
+    assert np.argmax(np.abs(left)) == 2
+
+
+@pytest.mark.parametrize("topp, topn, lsb", [
+    ([[0.2, 0.1, 0.1, 0.1]], [[0.2, 0.2, 0.1, 0.1]], 0.015),          # four comparisons
+    ([[0.2, 0.1, 0.05, 0.03, 0.02]], [[0.2, 0.2, 0.2, 0.2]], 0.015),  # sides differ
+    ([[0.2, 0.1, 0.05, 0.03, np.nan]], [[0.2] * 5], 0.015),          # not finite
+    ([[0.2, 0.1, 0.1, 0.08, 0.07]], [[0.2, 0.2, 0.2, 0.2, 0.2]], 0.015),  # a step moved no plate
+    ([[0.2, 0.1, 0.05, 0.03, 0.02]], [[0.2] * 5], 0.0),              # no LSB
+    ([], [], 0.015),
+])
+def test_garbled_running_plates_fail(topp, topn, lsb):
+    with pytest.raises(ValueError):
+        running_transitions(topp, topn, lsb)
+
+
+def test_gain_of_levels_all_at_zero_fails():
+    with pytest.raises(ValueError):
+        gain_corrected([0.0, 0.0], [0.1, 0.2])

@@ -212,10 +212,10 @@ the output register at the k = 7 edge (hold 0.370 ns).
 | VSS | supply | ground |
 | VDDS | supply | 1.2 V boosted gate supply, regulated inside (decoupling pin) |
 | INP, INN | input | 0.5 Vpp differential at a 0.2 V common mode, full scale 2 x VDDA x 16/57.6 |
-| VREF | input | 0.6 V from the chip's reference, for the VDDS regulator |
-| IBIAS | input | 10 uA into the pin from the chip's reference, which powers down with PD |
+| VREF | input | 0.6 V from the chip's reference, for the VDDS regulator; must stay valid through power-down |
+| IBIAS | input | 10 uA into the pin from the chip's reference; must stay valid through power-down, where PD opens the pin and the channel draws nothing from it |
 | CLK | input | 200 MHz, eight periods a conversion |
-| PD | input | power-down, high active, logic rail |
+| PD | input | power-down, high active, logic rail; must be high while the supplies ramp, because the logic has no power-on reset |
 | DOUT[4:0] | output | offset-binary code, valid while DVALID is high |
 | DVALID | output | high for one clock period after each conversion |
 
