@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from lapwing.agreement import first_code_errors, sndr_gap_db  # noqa: E402
-from lapwing.characterise import characterise  # noqa: E402
+from lapwing.characterise import characterise, running_dac_lines  # noqa: E402
 from lapwing.codes import code_error_lsb  # noqa: E402
 from lapwing.model import run_model, write_parameters  # noqa: E402
 from lapwing.run import ngspice  # noqa: E402
@@ -172,8 +172,9 @@ def against_model(run_dir, wave, stretches, downs, vdda, vddd):
     The blocks run without mismatch, as the transistor run does, and the model runs without noise,
     because the transistors in a transient make none.
     """
-    parameters, _ = characterise(run_dir / "blocks", os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                                 vdda, vddd, mismatch=False)
+    parameters, runs = characterise(run_dir / "blocks", os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                                    vdda, vddd, mismatch=False)
+    print(*running_dac_lines(runs), sep="\n")
     write_parameters(run_dir / "model.params", parameters,
                      [f"Model parameters at {os.environ.get('SIGNOFF_CORNER', '')} without mismatch, "
                       f"from the block runs in {run_dir / 'blocks'}"])

@@ -10,7 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from lapwing.characterise import characterise  # noqa: E402
+from lapwing.characterise import characterise, running_dac_lines  # noqa: E402
 from lapwing.codes import UNITS_PER_SIDE  # noqa: E402
 from lapwing.model import run_model, write_parameters  # noqa: E402
 from lapwing.spectrum import power_bins, sndr_db  # noqa: E402
@@ -34,16 +34,6 @@ def supply(parameters, samples, seed=SEED):
     return generator.uniform(parameters["vdds_min_v"], parameters["vdds_max_v"], samples)
 
 
-def print_running_dac(runs):
-    """The running channel's DAC beside the DAC bench's rows, and the LSB comparison's common mode."""
-    print(f"running_transitions = {runs['running_transitions']}")
-    print(f"running_transition_error_lsb = {runs['running_transition_error_lsb']:.4f}")
-    print(f"running_inl_lsb = {runs['running_inl_lsb']:.4f}")
-    print(f"running_gain = {runs['running_gain']:.5f}")
-    for name in ("min", "mean", "max"):
-        print(f"lsb_cm_{name}_v = {runs[f'lsb_cm_{name}_v']:.4f}")
-
-
 def main():
     run_dir = Path(os.environ["SIGNOFF_DIR"])
     vdda, vddd = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDD"])
@@ -63,7 +53,7 @@ def main():
     print(f"transfer_residual_mv = {1e3 * runs['transfer_residual_v']:.4f}")
     print(f"dac_step_scale = {runs['step_scale']:.5f}")
     print(f"dac_step_misfit_pct = {100 * runs['step_misfit']:.3f}")
-    print_running_dac(runs)
+    print(*running_dac_lines(runs), sep="\n")
 
     # RECORD
     inputs = record(vdda)

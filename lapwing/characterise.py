@@ -320,3 +320,12 @@ def running_dac(topp, topn, vdd):
             "running_inl_lsb": float(np.max(np.abs(corrected))), "running_gain": gain,
             "lsb_cm_min_v": float(common.min()), "lsb_cm_mean_v": float(common.mean()),
             "lsb_cm_max_v": float(common.max())}
+
+
+def running_dac_lines(runs):
+    """The running channel's DAC figures of a characterisation, as a bench prints them."""
+    lines = [f"running_transitions = {runs['running_transitions']}",
+             f"running_transition_error_lsb = {runs['running_transition_error_lsb']:.4f}",
+             f"running_inl_lsb = {runs['running_inl_lsb']:.4f}",
+             f"running_gain = {runs['running_gain']:.5f}"]
+    return lines + [f"lsb_cm_{name}_v = {runs[f'lsb_cm_{name}_v']:.4f}" for name in ("min", "mean", "max")]
