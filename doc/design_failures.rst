@@ -401,3 +401,22 @@ theirs (converter bench, ff_hot; the row allows 1.5 dB).
   step by g |r|/2 (g = 0.29, 0.37 and 0.14 per volt at tt, ss_cold and ff_hot in the model
   bench). Replayed on the same ff_hot run the model then missed one code of 47, and the CI run
   of 82e2496 gave gaps of 0.053, 0.851 and 0.031 dB.
+
+Bias pin shorted in power-down
+------------------------------
+
+With the chip's reference live through power-down, the power-down bench read 10.22 uA at
+tt, 0.95 V, 1.32 V and 85 C, against 5 uA. The benches had switched their bias source off
+with PD, so no bench showed it, and a reference that really restarts at each release makes
+the regulator's reference input lag (about 131 ns), which let VDDS_HIGH fire with VDDS at
+0.64 V.
+
+- Cause: the comparator took the IBIAS diode to VSS in power-down, so the reference's
+  10 uA kept flowing into VSS. The benches' ideal 10 uA source with 1 Mohm would also have
+  lifted an opened pin to 10 V, so opening the pin could not be shown either.
+- Fix: the pin reaches the mirror through a PMOS switch whose gate is PD, and PD pulls only
+  the mirror's gate to VSS. The pin table requires VREF and IBIAS to stay valid through
+  power-down. Every bench takes VREF and IBIAS from one reference model that stays on, with
+  its current output's compliance at the reference's own supply. The power-down bench then
+  reads 0.224 uA with 1.6 nA through the opened pin (`signoff sim signoff/lapwing.toml
+  powerdown --corner tt` on commit 1573cad).
