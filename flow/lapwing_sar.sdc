@@ -34,12 +34,18 @@ set_false_path -fall_through [get_pins {release_sync[1]*/Q}]
 
 # DECISION
 # Launched by the falling edge of CLK, through the comparator clock gate and its
-# output cell, then the comparator's resolve time at ss_cold (1.27 ns) and the
-# decision level shifter (0.22 ns), both from the CI run of d8ff714. The gate
-# and output cell take 0.26 ns in the routed flow at the slow corner with the
-# derate, so 0.3 ns is counted, and COMP_CLK is held to it below. Captured by
-# the bit registers at the next rising edge.
-set_input_delay -clock clk -clock_fall -max [expr {0.3 + 1.27 + 0.22}] [get_ports DECISION]
+# output cell, then the comparator and the decision level shifter. The gate and
+# output cell take 0.26 ns in the routed flow at the slow corner with the
+# derate, so 0.3 ns is counted, and COMP_CLK is held to it below. The rest is
+# the comparator bench's resolve time at ss_cold, which runs from the
+# comparator's clock pin to the shifter's output and so already holds the
+# shifter. flow/run.sh simulates it and passes it in LAPWING_RESOLVE_NS.
+# Captured by the bit registers at the next rising edge.
+if {![info exists ::env(LAPWING_RESOLVE_NS)]
+    || ![string is double -strict $::env(LAPWING_RESOLVE_NS)]} {
+  error "lapwing_sar.sdc: LAPWING_RESOLVE_NS must hold the comparator's simulated resolve time in ns"
+}
+set_input_delay -clock clk -clock_fall -max [expr {0.3 + $::env(LAPWING_RESOLVE_NS)}] [get_ports DECISION]
 
 # The SR latch holds the decision until the next falling edge, plus the gate and
 # output cell (0.09 ns in the flow at the fast corner, 0.05 ns counted). The

@@ -1,4 +1,4 @@
-"""Worst slacks, routing violations and named paths from the OpenROAD flow's own reports."""
+"""Worst slacks, routing violations, named paths and DECISION's arrival from the OpenROAD flow's own reports."""
 
 import json
 import re
@@ -18,6 +18,8 @@ SLACK = re.compile(r"^\s*(-?\d+\.\d+)\s+slack \((MET|VIOLATED)\)\s*$")
 CHECKS_TITLE = re.compile(r"^finish report_checks -path_delay (max|min)\b")
 VIOLATION = re.compile(r"^violation type: \S.*$")
 VIOLATION_DETAIL = re.compile(r"^\t(srcs: .*|bbox = \(.*\) - \(.*\) on Layer \S+|congestion information: .*|comment: .*)$")
+EXTERNAL_DELAY = re.compile(r"(-?\d+\.\d+)\s+-?\d+\.\d+\s+[\^v]\s+input external delay\s*$", re.MULTILINE)
+ARRIVAL_SECTION = "decision to DP, setup, slow"
 
 
 class FlowReportError(ValueError):
@@ -148,6 +150,25 @@ def named_paths(report):
     return found
 
 
+def decision_arrival(report):
+    """DECISION's arrival after the falling clock edge, as the flow timed its setup paths (ns)."""
+    for title, body in sections(read_text(report)):
+        if title != ARRIVAL_SECTION:
+            continue
+        arrivals = set()
+        for block in re.split(r"^(?=Startpoint: )", body, flags=re.MULTILINE):
+            if not block.startswith("Startpoint: "):
+                continue
+            found = EXTERNAL_DELAY.findall(block)
+            if len(found) != 1:
+                raise FlowReportError(f"{report}: a path under '{title}' has {len(found)} input external delays")
+            arrivals.add(float(found[0]))
+        if len(arrivals) != 1:
+            raise FlowReportError(f"{report}: {len(arrivals)} different arrivals under '{title}'")
+        return arrivals.pop()
+    raise FlowReportError(f"{report}: no section '{ARRIVAL_SECTION}'")
+
+
 def run_paths(work):
     work = Path(work)
     reports = work / "reports" / PLATFORM / DESIGN / VARIANT
@@ -167,6 +188,7 @@ def main(argv):
     files = run_paths(argv[1])
     try:
         named = named_paths(files["named"])
+        arrival = decision_arrival(files["named"])
         setup, hold = worst_slacks(files["finish"])
         violations = route_violations(files["drc"], files["route_metrics"])
     except FlowReportError as error:
@@ -175,6 +197,7 @@ def main(argv):
 
     for title, slack, endpoint, count in named:
         print(f"{title}: worst slack {slack:.4f} ns at {endpoint} ({count} paths)")
+    print(f"decision_arrival_ns = {arrival:.4f}")
     print(f"setup_slack_ns = {setup:.4f}")
     print(f"hold_slack_ns = {hold:.4f}")
     print(f"route_violations = {violations}")

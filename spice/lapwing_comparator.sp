@@ -66,4 +66,30 @@ XMQBP2 OUT_B OUT VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2
 XMQBN1 OUT_B RB QS2 VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMQBN2 QS2 OUT VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
+* WIRE LOADS
+* Estimated from the route each net will take once drawn, at about 0.15 fF per um of Metal1
+* or Metal2 with its vias: 1 fF inside a stack, 2 fF within a group of devices (about 15 um),
+* 3 fF across the block (about 20 um) and 5 fF for the outputs' run to the decision shifter.
+* Both nets of a pair get the same.
+CWVDDP VDDP VSS 3f
+CWVDDL VDDL VSS 3f
+CWBIASN BIASN VSS 2f
+CWVBP VBP VSS 3f
+CWTAIL TAIL VSS 3f
+CWPDB PDB VSS 2f
+CWDP DP VSS 3f
+CWDN DN VSS 3f
+CWCLKB CLKB VSS 3f
+CWT T VSS 2f
+CWXP XP VSS 2f
+CWXN XN VSS 2f
+CWLP LP VSS 3f
+CWLN LN VSS 3f
+CWSB SB VSS 2f
+CWRB RB VSS 2f
+CWQS1 QS1 VSS 1f
+CWQS2 QS2 VSS 1f
+CWOUT OUT VSS 5f
+CWOUTB OUT_B VSS 5f
+
 .ends lapwing_comparator

@@ -78,4 +78,26 @@ xno1 q_b q VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u
 xpo2 VDDS_HIGH q_b VDDD VDDD sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.348p ad=0.348p ps=2.98u pd=2.98u  ; flop D pin and wire
 xno2 VDDS_HIGH q_b VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u    ; flop D pin and wire
 
+* WIRE LOADS
+* Estimated from the route each net will take once drawn, at about 0.15 fF per um of Metal1
+* or Metal2 with its vias: 1 fF inside a stack, 2 fF within a group of devices (about 15 um)
+* and 3 fF for the tap and the reference input, which cross from the divider and the filter
+* to the input pair. Both nets of a pair get the same.
+cwtop top VSS 2f
+cwtap tap VSS 3f
+cwref vref_in VSS 3f
+cwtail tail VSS 2f
+cwside1 side1 VSS 2f
+cwside2 side2 VSS 2f
+cwout1 out1 VSS 3f
+cwout2 out2 VSS 3f
+cwset set VSS 2f
+cwreset reset VSS 2f
+cwq q VSS 2f
+cwqb qb VSS 2f
+cwq1 q1 VSS 1f
+cwq2 q2 VSS 1f
+cwqb1 qb1 VSS 1f
+cwqbuf q_b VSS 2f
+
 .ends lapwing_regulator

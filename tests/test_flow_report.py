@@ -3,8 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from lapwing.flow_report import (FlowReportError, main, named_paths, route_violations, run_paths,
-                                 worst_slacks)
+from lapwing.flow_report import (FlowReportError, decision_arrival, main, named_paths,
+                                 route_violations, run_paths, worst_slacks)
 
 CASES = Path(__file__).parent / "cases" / "flow"
 
@@ -85,6 +85,15 @@ def test_named_paths():
     ]
 
 
+def test_decision_arrival():
+    assert decision_arrival(CASES / "named_paths.rpt") == 1.79
+
+
+def test_decision_arrival_must_be_in_the_report():
+    with pytest.raises(FlowReportError, match="0 input external delays"):
+        decision_arrival(CASES / "named_paths_no_arrival.rpt")
+
+
 def flow_folder(root, finish):
     files = run_paths(root)
     for key, source in (("finish", finish), ("named", "named_paths.rpt"),
@@ -98,7 +107,8 @@ def test_command_ends_with_the_three_figures(tmp_path, capsys):
     flow_folder(tmp_path, "finish_fast_first.rpt")
     assert main(["flow_report.py", str(tmp_path)]) == 0
     lines = capsys.readouterr().out.splitlines()
-    assert lines[-3:] == ["setup_slack_ns = 0.0400", "hold_slack_ns = 0.0809", "route_violations = 0"]
+    assert lines[-4:] == ["decision_arrival_ns = 1.7900", "setup_slack_ns = 0.0400",
+                          "hold_slack_ns = 0.0809", "route_violations = 0"]
 
 
 def test_command_fails_without_a_figure(tmp_path, capsys):

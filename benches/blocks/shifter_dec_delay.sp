@@ -13,6 +13,9 @@ XSP in set vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u p
 XSN in set 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XRP in_b reset vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XRN in_b reset 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* the wires of the comparator's OUT and OUT_B, as its schematic estimates them
+CIN in 0 5f
+CINB in_b 0 5f
 XDEC vdda vddd 0 in in_b out lapwing_shifter_dec
 * a flop's D pin and its wire
 COUT out 0 10f
