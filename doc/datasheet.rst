@@ -188,12 +188,13 @@ The drawn blocks' own rows are in the layout note.
      - 1.80
      - 2.78
      - met
-   * - Comparator resolves 1 mV after its clock edge
+   * - Comparator resolves 1 mV after its clock edge, with wire loads (``signoff sim`` on
+       2dbef6b)
      - schematic, decision shifter extracted
      - at most 2 ns
-     - 0.647
-     - 1.269
-     - 0.425
+     - 0.743
+     - 1.427
+     - 0.489
      - met
    * - Power over both rails and the bias, converting
      - extracted
@@ -258,10 +259,11 @@ The drawn blocks' own rows are in the layout note.
      -
      -
      - met
-   * - Worst setup slack (slow Liberty) and hold slack (fast Liberty), 5% derate
+   * - Worst setup slack (slow Liberty) and hold slack (fast Liberty), 5% derate (flow
+       bench on 2dbef6b)
      - routed
      - at least 0 ns
-     - 0.040 / 0.077
+     - 0.026 / 0.080
      -
      -
      - met
@@ -411,10 +413,12 @@ Logic timing
 ``flow/run.sh`` puts ``rtl/lapwing_sar.sv`` through the kit's stock OpenROAD flow, with
 ``flow/lapwing_sar.sdc`` and a one-level clock tree that keeps the DAC registers within
 1.1 ns of the clock. Setup is timed with the slow Liberty (1.08 V, 125 C) and hold with the
-fast one (1.32 V, -40 C), each with a 5% derate. DECISION is an input that arrives 1.79 ns
-after the falling edge (the comparator clock gate and output cell, 0.3 ns, the comparator's
-resolve time at ss_cold, 1.27 ns, and the decision shifter, 0.22 ns), and every analog
-output carries its load behind a kit sg13g2_buf_2.
+fast one (1.32 V, -40 C), each with a 5% derate. DECISION is an input that arrives after
+the falling edge by 0.3 ns for the comparator clock gate and output cell plus the
+comparator's resolve time at ss_cold, which runs to the decision shifter's output. The flow
+script simulates the comparator bench for it before each run. In the flow bench on 2dbef6b
+the resolve time was 1.427 ns and the arrival 1.727 ns. Every analog output carries its load
+behind a kit sg13g2_buf_2. The slacks below are from that run.
 
 .. list-table::
    :header-rows: 1
@@ -424,28 +428,28 @@ output carries its load behind a kit sg13g2_buf_2.
      - Worst slack (ns)
    * - Whole block (CLK to COMP_CLK within the 0.3 ns that DECISION counts)
      - setup, slow
-     - 0.040
+     - 0.026
    * - Whole block (REG_CLK output)
      - hold, fast
-     - 0.077
+     - 0.080
    * - DECISION to the DP registers
      - setup, slow
-     - 0.819
+     - 0.880
    * - DECISION through the inverter to the DN registers
      - setup, slow
-     - 0.726
+     - 0.786
    * - DECISION to the DP registers
      - hold, fast
-     - 2.406
+     - 2.405
    * - DECISION through the inverter to the DN registers
      - hold, fast
-     - 2.436
+     - 2.435
    * - Clear of DP through its reset pin into the output register at the k = 7 edge
      - hold, fast
-     - 0.370
+     - 0.375
 
 DP and DN of one bit are two registers, with an inverter ahead of DN. Because DECISION
-settles at least 0.73 ns before the capture edge and holds at least 2.4 ns after it at the
+settles at least 0.78 ns before the capture edge and holds at least 2.4 ns after it at the
 library's corners, both registers take the same decision and DP and DN can never be set
 together. The routed block has no routing violation.
 
@@ -573,8 +577,9 @@ switches and decision shifter (``make plots``).
 Limits of these figures
 -----------------------
 
-- The decision shifter misses its own 0.2 ns row at ss_cold (0.218 ns, on the pending
-  list). The falling half-period still closes at 2.0 ns of 2.5 ns.
+- The decision shifter misses its own 0.2 ns row at ss_cold (0.244 ns with the
+  comparator's output wires on its inputs, on the pending list). The falling half-period
+  still closes at 1.95 ns of 2.5 ns.
 - The wake-up stretch goal of 300 ns is met only at ff_hot.
 - The extraction gives the pump's switched wells no junction to the substrate, so the pump
   junction figures flatter the drawn pump.

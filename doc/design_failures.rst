@@ -314,9 +314,7 @@ did the power bench with any one of those four blocks put back to its schematic.
   sizings tried (2 to 4 um pull-downs, 1.5 to 3 um output NMOS, 1 to 2 um output PMOS, 0.3
   or 0.5 um keepers, one to four fingers). The drawing adds about 27 ps at ss_cold, so none of them clears 0.2 ns
   once drawn, and the row stays on the pending list with its best drawn figure (0.218 ns).
-  The falling half-period still closes at ss_cold: 0.25 ns of clock gate, 1.269 ns of
-  comparator (which carries this shifter as its load), 0.218 ns of shifter and 0.27 ns of
-  flop setup make 2.0 ns of the 2.5 ns.
+  The falling half-period still closes at ss_cold (see the wire loads below).
 
 Sampling switches weaker at ss once split into fingers
 ------------------------------------------------------
@@ -401,3 +399,31 @@ theirs (converter bench, ff_hot; the row allows 1.5 dB).
   step by g |r|/2 (g = 0.29, 0.37 and 0.14 per volt at tt, ss_cold and ff_hot in the model
   bench). Replayed on the same ff_hot run the model then missed one code of 47, and the CI run
   of 82e2496 gave gaps of 0.053, 0.851 and 0.031 dB.
+
+Comparator and regulator simulated without wire loads
+-----------------------------------------------------
+
+The comparator resolved 1 mV in 1.268 ns at ss_cold (comparator bench through
+``signoff sim``, commit 1573cad), but its schematic and the regulator's carried no wire
+loads, although the documents said that they did. Only the DAC had them. The flow's SDC
+then copied 1.27 ns into DECISION's arrival and added the decision shifter's 0.22 ns to
+it, although the comparator bench measures from the comparator's clock to the shifter's
+output and so already holds the shifter.
+
+- Cause: the wire loads were planned for all three schematics and written into the DAC
+  alone, and the arrival was a constant copied from one run.
+- Fix: both schematics carry estimated wire loads (2 to 3 fF on the comparator's inner
+  nets, 5 fF on OUT and OUT_B, 1 to 3 fF on the regulator's nets with 3 fF on its tap and
+  reference input). The comparator then resolves in 0.743, 1.427 and 0.489 ns at tt,
+  ss_cold and ff_hot, against 0.646, 1.268 and 0.425 ns without them (commit 2dbef6b). At
+  ss_cold this is still under the 1.5 ns design target, so the sizes stand. The offset's
+  sigma over 10 seeds at tt went from 2.83 to 2.74 mV. The latch headroom moved by at most
+  7.5 mV and the preamplifier's not at all.
+- The flow now simulates the comparator bench at ss_cold first and counts 0.3 ns of
+  comparator clock path plus its resolve time, 1.727 ns against 1.79 ns before. The DN
+  registers' worst setup slack went from 0.726 to 0.786 ns.
+- The decision shifter's own bench now carries the comparator's 5 fF output wires on its
+  inputs, and its extracted delay at ss_cold went from 0.218 to 0.244 ns (0.127 ns at tt,
+  0.074 ns at ff_hot). The row stays on the pending list. The falling half-period closes at
+  ss_cold at 1.95 ns of 2.5 ns: 0.25 ns of clock gate, 1.427 ns from the comparator's clock
+  to the shifter's output and 0.27 ns of flop setup.

@@ -47,7 +47,7 @@ with the model's parameters, power, headroom and the logic's timing.
 | wake.wake_ns, the same releases (own row) | extracted | at most 1000 ns | 282.9 | 323.1 | 242.8 | met |
 | wake.vdds_min_v / vdds_max_v (own rows) | extracted | 1.12 to 1.26 V | 1.1847 / 1.1999 | 1.1820 / 1.1952 | 1.1799 / 1.2067 | met |
 | sampler.thd_dbc, VDDS from the pump | extracted | at most -40 dBc | -68.45 | -64.85 | -69.00 | met |
-| comparator.resolve_ns | schematic, decision shifter extracted | at most 2 ns | 0.647 | 1.269 | 0.425 | met |
+| comparator.resolve_ns, with wire loads (signoff sim on 2dbef6b) | schematic, decision shifter extracted | at most 2 ns | 0.743 | 1.427 | 0.489 | met |
 | comparator_offset.offset_mv, sigma of 30 seeds (tt locked, ss_cold and ff_hot own row) | schematic | at most 5 mV | 1.98 | 1.80 | 2.78 | met |
 | comparator.headroom_pre_msb_mv (own row) | schematic | at least 50 mV | 282.6 | 130.4 | 453.1 | met |
 | comparator.headroom_pre_lsb_mv (own row) | schematic | at least 50 mV | 390.8 | 237.0 | 559.3 | met |
@@ -60,7 +60,7 @@ with the model's parameters, power, headroom and the logic's timing.
 | power.power_uw, converting | extracted | at most 600 uW | 379.3 | | | met |
 | powerdown.current_ua at 0.95 V, 1.32 V and 85 C | extracted | at most 5 uA | 0.221 | | | met |
 | logic.failures, logic.reset_unknowns, around the model at tt | RTL and gate netlist | 0 | 0, 0 | | | met |
-| flow.setup_slack_ns (slow Liberty) / hold_slack_ns (fast Liberty), 5% derate | routed | at least 0 ns | 0.040 / 0.077 | | | met |
+| flow.setup_slack_ns (slow Liberty) / hold_slack_ns (fast Liberty), 5% derate (signoff sim on 2dbef6b) | routed | at least 0 ns | 0.026 / 0.080 | | | met |
 | flow.route_violations | routed | 0 | 0 | | | met |
 | drawn blocks' own rows (pump_wake, shifter_up_delay, driver_delay, sampler_tau, shifter_dec_delay) | extracted | see Layout | | | | met, except shifter_dec_delay at ss_cold (open) |
 
@@ -156,12 +156,13 @@ phases, the shifters' halves and the two sampling switches are mirrored about th
 | lapwing_shifter_up | 41.26 | 4.58 | shifter_up_delay: SAMPLE to the driver input at VDDS 1.12 V | at most 0.25 ns | 0.164 | 0.236 | 0.120 |
 | lapwing_driver | 14.33 | 2.16 | driver_delay: into the switch gates at VDDS 1.12 V | at most 0.25 ns | 0.136 | 0.168 | 0.110 |
 | lapwing_sampler | 57.89 | 4.76 | sampler_tau: on-resistance at 0.325 V times 600 fF | at most 0.2 ns | 0.158 | 0.199 | 0.137 |
-| lapwing_shifter_dec | 53.21 | 8.46 | shifter_dec_delay: decision to the D pins, 10 fF | at most 0.2 ns | 0.114 | 0.218, open | 0.068 |
+| lapwing_shifter_dec | 53.21 | 8.46 | shifter_dec_delay: decision to the D pins, 10 fF, 5 fF input wires (signoff run on 2dbef6b) | at most 0.2 ns | 0.127 | 0.244, open | 0.074 |
 
-The figures are from the same CI run. Each block bench drives its block from a real source
-and loads it with its next stage. The decision shifter misses its row at ss_cold by 18 ps
-with the SR latch driving it; it is on the pending list after three recorded attempts, and
-the falling half-period still closes there at 2.0 ns of 2.5 ns (`doc/design_failures.rst`).
+The figures are from the same CI run unless the row names another. Each block bench drives
+its block from a real source and loads it with its next stage. The decision shifter misses
+its row at ss_cold by 44 ps with the SR latch and the comparator's output wires driving it.
+It is on the pending list after three recorded attempts, and the falling half-period still
+closes there at 1.95 ns of 2.5 ns (`doc/design_failures.rst`).
 
 The drawn core takes 9,829 um2, most of it the pump's 12 pF hold capacitor. The extraction
 gives no well a junction to the substrate, so the pump's switched wells follow their flying
@@ -192,14 +193,17 @@ at tt.
 `flow/run.sh` runs the kit's stock OpenROAD-flow-scripts on `rtl/lapwing_sar.sv` with
 `flow/config.mk` and `flow/lapwing_sar.sdc`, and `lapwing/flow_report.py` reads the flow's
 own reports into setup_slack_ns (slow Liberty), hold_slack_ns (fast Liberty) and
-route_violations. DECISION is constrained as an input 1.79 ns after the falling clock edge
-(comparator clock path, the comparator's slow-corner resolve time and the decision shifter),
-and the analog outputs carry their loads behind sg13g2_buf_2. The clock tree is built in one
+route_violations. DECISION is constrained as an input 0.3 ns of comparator clock path plus
+the comparator's resolve time at ss_cold after the falling clock edge, and the analog
+outputs carry their loads behind sg13g2_buf_2. The script first runs the comparator bench at
+ss_cold through `signoff sim`, and `lapwing/resolve_time.py` reads its resolve_ns, which is
+measured to the decision shifter's output, into the SDC. The bench prints the arrival that
+was timed as decision_arrival_ns (1.727 ns on 2dbef6b). The clock tree is built in one
 level by `flow/clock_tree.tcl`, because the stock tree put the DAC registers too far from the
 clock to meet their 1.1 ns output bound. The bench also prints the two named paths: DECISION
-into the DP registers and through an inverter into the DN registers (setup 0.726 ns, hold
-2.406 ns at worst, so the two registers of a bit never disagree), and the clear of DP racing
-the output register at the k = 7 edge (hold 0.370 ns).
+into the DP registers and through an inverter into the DN registers (setup 0.786 ns, hold
+2.405 ns at worst on 2dbef6b, so the two registers of a bit never disagree), and the clear
+of DP racing the output register at the k = 7 edge (hold 0.375 ns).
 
 ![Routed logic: 123 kit cells in a 120.7 um square die](doc/logic_layout.png)
 
