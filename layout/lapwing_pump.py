@@ -35,6 +35,12 @@ BOOST_TAB = BOOST_MIM[1] + SMALL - 0.82
 # crossings: (own stub x, other gate x, y on Metal3, y on Metal4)
 GATE_CROSS = (1.16, 2.215, -6.3, -6.9)
 AUX_CROSS = (0.6, 1.405, -15.1, -15.715)
+LEVEL_CROSS = (0.6, 1.405, -26.85, -27.45)
+
+# level shift row, below the precharge row, and its node's Metal5 run up to the drivers
+LEVEL_X = 2.6
+LEVEL_Y = -25.75
+INPUT_Y = -1.66
 
 
 def stack(block, x, y, bottom, top, pad=(PAD, PAD)):
@@ -132,7 +138,7 @@ def drivers(block):
         nb, pb = n["gate"], p["gate"]
         block.box("Metal1", nb[0], pb[1], max(nb[2], min(pb[2], nb[0] + 0.475)), nb[3])
 
-    # PUMP input on Metal3 between the kick and input gates
+    # level node on Metal3 between the kick and input gates
     block.box("Metal1", 0.45, kick_n["gate"][1], kick_n["gate"][2], kick_n["gate"][3])
     block.box("Metal1", 2.45, input_n["gate"][1], input_n["gate"][2], input_n["gate"][3])
     gate_y = -1.66
@@ -297,6 +303,47 @@ def precharge(block, vdds_x):
         stack(block, centre(device["gate"]), bar_y, "Metal1", "Metal2")
     block.wire("Metal2", [(centre(boost["gate"]), bar_y), (centre(pre["gate"]), bar_y)], W)
     block.box("Metal1", other_x - 0.08, boost["gate"][1], other_x + 0.08, y3 + 0.1)
+    return vdda_x
+
+
+def level_shift(block, vdda_x):
+    """Pass NMOS from the PUMP input and the PMOS of the cross-coupled pair on VDDA."""
+    lift = mos(block, "pmos", 1.0, -26.0, 0.5, L, 1, "bottom")     # xpla: VDDA inner, levela outer
+    passing = mos(block, "nmos", 3.0, -27.2, 1.0, L, 1, "top")     # xnla: PUMP_A inner, levela outer
+    block.box("pSD", 0.82, -26.3, 2.05, -25.2)
+
+    # VDDA tie and well; the pass gate and the VDDA rail join the tie's Metal1
+    tie_y = (-24.84, -24.48)
+    block.tie("ntap", 0, tie_y[0], 1.9, tie_y[1])
+    block.box("Metal1", 0, tie_y[0] + 0.02, 5.1, tie_y[1] - 0.02)
+    nwell(block, 0, -26.31, 2.2, tie_y[1] + 0.24)
+    extend(block, lift["source"][0], tie_y[1] - 0.02)
+    gate = passing["gate"]
+    block.box("Metal1", centre(gate) - 0.08, gate[3], centre(gate) + 0.08, tie_y[1] - 0.02)
+    middle = round(sum(tie_y) / 2, 3)
+    stack(block, vdda_x, middle, "Metal1", "Metal4")
+    block.wire("Metal4", [(vdda_x, -16.85), (vdda_x, middle)], W)
+
+    # substrate tie, joined to VSS on the axis
+    block.tie("ptap", 0, -28.3, 4.3, -27.94)
+    block.box("Metal1", 0, -28.28, 0.1, -27.96)
+
+    # level node: both drains, the own stub of the crossing, and Metal5 up to the drivers
+    own_x, other_x, y3, y4 = LEVEL_CROSS
+    lift_drain = centre(lift["drain"][0])
+    pass_drain = centre(passing["drain"][0])
+    stack(block, lift_drain, LEVEL_Y, "Metal1", "Metal2")
+    stack(block, pass_drain, -26.7, "Metal1", "Metal2")
+    block.wire("Metal2", [(own_x, y4), (own_x, LEVEL_Y), (pass_drain, LEVEL_Y), (pass_drain, -26.7)], W)
+    block.box("Metal1", own_x - 0.08, y4 - 0.1, own_x + 0.08, y3 + 0.1)
+    stack(block, LEVEL_X, LEVEL_Y, "Metal2", "Metal5")
+    block.wire("Metal5", [(LEVEL_X, LEVEL_Y), (LEVEL_X, INPUT_Y)], W)
+    stack(block, LEVEL_X, INPUT_Y, "Metal3", "Metal5")
+
+    # PMOS gate: stub down to the crossing
+    bar = lift["gate"]
+    block.box("Metal1", other_x - 0.08, y4 - 0.1, other_x + 0.08, bar[1])
+    return centre(passing["source"][0])
 
 
 def capacitors(block):
@@ -314,8 +361,10 @@ def draw_half(block):
     drivers(block)
     gate_from = gate_shift(block)
     vdds_x = output_switch(block, gate_from)
-    precharge(block, vdds_x)
+    vdda_x = precharge(block, vdds_x)
+    input_x = level_shift(block, vdda_x)
     capacitors(block)
+    return input_x
 
 
 def cross(block, spec):
@@ -374,23 +423,24 @@ def draw():
     top = block.cell
     half = block.layout.create_cell("lapwing_pump_half")
     block.cell = half
-    draw_half(block)
+    input_x = draw_half(block)
     block.cell = top
     top.insert(pya.DCellInstArray(half.cell_index(), pya.DCplxTrans(1, 0, False, 0, 0)))
     top.insert(pya.DCellInstArray(half.cell_index(), pya.DCplxTrans(1, 180, True, 0, 0)))
 
     cross(block, GATE_CROSS)
     cross(block, AUX_CROSS)
+    cross(block, LEVEL_CROSS)
 
-    # VSS down the axis, from the ring to the clamps and the lower tie
-    block.wire("Metal2", [(0, 0.18), (0, -17.53)], W)
-    for y in (0.18, -7.95, -17.53):
+    # VSS down the axis, from the ring to the clamps and the lower ties
+    block.wire("Metal2", [(0, 0.18), (0, -28.12)], W)
+    for y in (0.18, -7.95, -17.53, -28.12):
         stack(block, 0, y, "Metal1", "Metal2")
 
     hold(block)
 
-    block.label("PUMP_A", "Metal3", 1.6, -1.66)
-    block.label("PUMP_B", "Metal3", -1.6, -1.66)
+    block.label("PUMP_A", "Metal1", input_x, -26.7)
+    block.label("PUMP_B", "Metal1", -input_x, -26.7)
     block.label("VDDA", "Metal1", 3.0, -5.06)
     block.label("VDDS", "TopMetal1", 0, -25.0)
     block.label("VSS", "Metal1", 10.0, TIE_WIDTH / 2)

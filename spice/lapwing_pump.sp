@@ -1,13 +1,23 @@
 .subckt lapwing_pump VDDA VSS VDDS PUMP_A PUMP_B
 
+* INPUT LEVEL SHIFT
+* PUMP_A and PUMP_B swing to the logic rail, and the logic's buffers put up to 0.08 V more
+* on each falling edge. Each passes through an NMOS whose gate sits at VDDA, and the
+* cross-coupled PMOS on VDDA lift the high side to the full rail, so no pump device has the
+* logic rail across two of its terminals.
+xnla PUMP_A VDDA levela VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u      ; beats the PMOS at ss_cold
+xnlb PUMP_B VDDA levelb VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u      ; beats the PMOS at ss_cold
+xpla levela levelb VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u   ; lifts VDDA - Vth to VDDA
+xplb levelb levela VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u   ; lifts VDDA - Vth to VDDA
+
 * INPUT INVERTERS
 * Each phase driver takes its input from a small VDDA inverter on the opposite phase. The
 * bottom plates then start only after the output switch gates have begun to move, and the
 * logic's fast VDDD edges no longer couple through the large driver gates into the plates.
-xpia phasea PUMP_B VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u       ; 25 fF of driver gate
-xnia phasea PUMP_B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u     ; 25 fF of driver gate
-xpib phaseb PUMP_A VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u       ; 25 fF of driver gate
-xnib phaseb PUMP_A VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u     ; 25 fF of driver gate
+xpia phasea levelb VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u       ; 25 fF of driver gate
+xnia phasea levelb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u     ; 25 fF of driver gate
+xpib phaseb levela VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u       ; 25 fF of driver gate
+xnib phaseb levela VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u     ; 25 fF of driver gate
 
 * PHASE DRIVERS
 * Long-channel drivers with equal rise and fall give bottom-plate edges of about 1 ns, so the
@@ -21,10 +31,10 @@ xnb1 botb phaseb VSS VSS sg13_lv_nmos w=1u l=0.3u ng=1 as=0.29p ad=0.29p ps=2.58
 * its own drivers rise fast and fall slowly. The slow NMOS is narrow rather than long,
 * because a 0.3/1 um device dumped its channel charge into the light kick node as it turned
 * off and took the node 0.25 V below VSS.
-xpka kicka PUMP_A VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u       ; fast rise
-xnka kicka PUMP_A VSS VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u   ; slow fall
-xpkb kickb PUMP_B VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u       ; fast rise
-xnkb kickb PUMP_B VSS VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u   ; slow fall
+xpka kicka levela VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u       ; fast rise
+xnka kicka levela VSS VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u   ; slow fall
+xpkb kickb levelb VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u       ; fast rise
+xnkb kickb levelb VSS VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u   ; slow fall
 
 * FLYING CAPACITORS
 * 0.22 pF against 12 pF of hold gives a sharing ratio of 0.018
