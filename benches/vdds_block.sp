@@ -53,7 +53,7 @@ xcn topn 0 cap_cmim w=10u l=10u          ; DAC top plate, 150 fF
 + v(xpump.auxa) v(xpump.auxb) v(xpump.gatea) v(xpump.gateb) v(xpump.kicka) v(xpump.kickb)
 + v(vdda) v(vddd) v(clk) v(vdds_high) v(sample) v(gate) v(topp) v(inp) v(reg_clk) v(xreg.tap)
 + i(vvdda) i(vvddd) i(vsense)
-+ v(xpump.phasea) v(xpump.phaseb) v(xpump.wella) v(xpump.wellb)
++ v(xpump.phasea) v(xpump.phaseb) v(xpump.wella) v(xpump.wellb) v(xpump.levela) v(xpump.levelb)
 
 .control
 set num_threads=1
@@ -89,73 +89,100 @@ echo vddd_current_ua = $&id
 echo vdds_current_ua = $&is
 
 * PUMP DEVICE STRESS
-* Gate to source and gate to drain of each pump device, over the whole run and while
-* converting. The input inverters' gates swing to VDDD like any logic gate.
+* |Vgs|, |Vgd| and |Vds| of every pump device over the whole run, the wake-up included. Each
+* device is listed by drain, gate and source with its group, and its worst is the largest
+* difference between two of those terminals.
+let n_vss = 0 * v(vdda)
+let n_vdda = v(vdda)
+let n_vdds = v(vdds)
+let n_pump_a = v(pump_a)
+let n_pump_b = v(pump_b)
+foreach node levela levelb phasea phaseb kicka kickb bota botb auxa auxb flya flyb gatea gateb
++ wella wellb
+  let n_$node = v(xpump.$node)
+end
+set drains = ( pump_a pump_b levela levelb phasea phasea phaseb phaseb kicka kicka kickb kickb
++ bota bota botb botb auxa auxb flya flyb vdda vdda vdda
++ gatea gateb gatea gateb flya flyb wella wella wellb wellb )
+set gates = ( vdda vdda levelb levela levelb levelb levela levela levela levela levelb levelb
++ phasea phasea phaseb phaseb auxb auxa auxb auxa vdda vdda vdda
++ gateb gatea gatea gateb gatea gateb flya vdds flyb vdds )
+set sources = ( levela levelb vdda vdda vdda vss vdda vss vdda vss vdda vss
++ vdda vss vdda vss vdda vdda vdda vdda vdds auxa auxb
++ vdds vdds vss vss vdds vdds vdds flya vdds flyb )
+set groups = ( level_shift level_shift level_shift level_shift
++ input_inverter input_inverter input_inverter input_inverter
++ kick_driver kick_driver kick_driver kick_driver
++ phase_driver phase_driver phase_driver phase_driver boost_pair boost_pair
++ precharge precharge start_diode start_diode start_diode
++ gate_shift gate_shift gate_clamp gate_clamp output_switch output_switch
++ well_switch well_switch well_switch well_switch )
+set group_names = ( level_shift input_inverter kick_driver phase_driver boost_pair precharge
++ start_diode gate_shift gate_clamp output_switch well_switch )
+foreach group $group_names
+  let s_$group = 0
+end
+let device = 1
+let devices = $#drains
+while device <= devices
+  set drain = n_$drains[$&device]
+  set gate = n_$gates[$&device]
+  set source = n_$sources[$&device]
+  set group = $groups[$&device]
+  let worst = vecmax(abs($gate - $source))
+  let other = vecmax(abs($gate - $drain))
+  if other > worst
+    let worst = other
+  end
+  let other = vecmax(abs($drain - $source))
+  if other > worst
+    let worst = other
+  end
+  if worst > s_$group
+    let s_$group = worst
+  end
+  let device = device + 1
+end
+let stress = 0
+foreach group $group_names
+  let worst = s_$group
+  echo stress_{$group}_v = $&worst
+  if worst > stress
+    let stress = worst
+  end
+end
+echo pump_stress_v = $&stress
+
+* BOOST NODES AGAINST THE SUBSTRATE, WHILE CONVERTING
 let converting = time gt t_conv
-let aux_vdda = vecmax(abs(v(xpump.auxa) - v(vdda)))
-let aux_vdda_c = vecmax(abs(v(xpump.auxa) - v(vdda)) * converting)
-let aux_pair = vecmax(abs(v(xpump.auxa) - v(xpump.auxb)))
-let aux_pair_c = vecmax(abs(v(xpump.auxa) - v(xpump.auxb)) * converting)
-let aux_fly = vecmax(abs(v(xpump.auxb) - v(xpump.flya)))
-let aux_fly_c = vecmax(abs(v(xpump.auxb) - v(xpump.flya)) * converting)
-let gate_vdds = vecmax(abs(v(xpump.gatea) - v(vdds)))
-let gate_vdds_c = vecmax(abs(v(xpump.gatea) - v(vdds)) * converting)
-let gate_pair = vecmax(abs(v(xpump.gatea) - v(xpump.gateb)))
-let gate_pair_c = vecmax(abs(v(xpump.gatea) - v(xpump.gateb)) * converting)
-let gate_fly = vecmax(abs(v(xpump.gatea) - v(xpump.flya)))
-let gate_fly_c = vecmax(abs(v(xpump.gatea) - v(xpump.flya)) * converting)
-let diode = vecmax(abs(v(vdda) - v(vdds)))
-let clamp = vecmax(abs(v(xpump.gatea)))
-let driver_vgs = vecmax(abs(v(pump_b)))
-let driver_vgd = vecmax(abs(v(pump_b) - v(xpump.phasea)))
-echo vgs_boost_pair_v = $&aux_vdda
-echo vgd_boost_pair_v = $&aux_pair
-echo vgd_precharge_v = $&aux_fly
-echo vgs_output_switch_v = $&gate_vdds
-echo vgd_gate_pair_v = $&gate_pair
-echo vgd_output_switch_v = $&gate_fly
-echo vgs_start_diode_v = $&diode
-echo vgs_gate_clamp_v = $&clamp
-echo vgs_input_inverter_v = $&driver_vgs
-echo vgd_input_inverter_v = $&driver_vgd
-echo vgs_boost_pair_converting_v = $&aux_vdda_c
-echo vgd_boost_pair_converting_v = $&aux_pair_c
-echo vgd_precharge_converting_v = $&aux_fly_c
-echo vgs_output_switch_converting_v = $&gate_vdds_c
-echo vgd_gate_pair_converting_v = $&gate_pair_c
-echo vgd_output_switch_converting_v = $&gate_fly_c
-* worst of the pump core, the devices that see the boosted nodes
-let core = aux_vdda
-if aux_pair > core
-  let core = aux_pair
-end
-if aux_fly > core
-  let core = aux_fly
-end
-if gate_vdds > core
-  let core = gate_vdds
-end
-if gate_pair > core
-  let core = gate_pair
-end
-if gate_fly > core
-  let core = gate_fly
-end
-echo pump_core_stress_v = $&core
+let boost_high = vecmax(v(xpump.auxa) * converting)
+let boost_low = vecmin(v(xpump.auxa) + 10 * (1 - converting))
+echo boost_node_max_v = $&boost_high
+echo boost_node_min_v = $&boost_low
+
+* LOGIC EDGES ABOVE THEIR RAIL
+let pump_over = vecmax(v(pump_a) - v(vddd))
+let pump_under = vecmax(-v(pump_a))
+let vddd_peak = vecmax(v(vddd))
+echo pump_a_above_vddd_v = $&pump_over
+echo pump_a_below_vss_v = $&pump_under
+echo vddd_max_v = $&vddd_peak
 
 * PUMP JUNCTIONS
-* Forward bias of every drain and source junction in the pump: NMOS bodies at VSS, the phase
-* drivers' and their input inverters' PMOS bodies at VDDA, the gate-shift and clamp PMOS bodies
+* Forward bias of every drain and source junction in the pump: NMOS bodies at VSS, the level
+* shift's, phase drivers' and input inverters' PMOS bodies at VDDA, the gate-shift and clamp PMOS bodies
 * at VDDS, and each output switch with its well switches in a well of its own (wella, wellb).
 * The control language has no two-vector max, so (a + b + |a - b|) / 2 stands for it.
 let below = -v(vdds)
 let above_vdda = v(xpump.bota) - v(vdda)
 let above_vdds = v(xpump.gatea) - v(vdds)
 let above_well = v(xpump.flya) - v(xpump.wella)
-foreach node bota botb phasea phaseb kicka kickb auxa auxb flya flyb
+let below = (below - v(pump_a) + abs(below + v(pump_a))) / 2
+let below = (below - v(pump_b) + abs(below + v(pump_b))) / 2
+foreach node levela levelb bota botb phasea phaseb kicka kickb auxa auxb flya flyb
   let below = (below - v(xpump.$node) + abs(below + v(xpump.$node))) / 2
 end
-foreach node botb phasea phaseb kicka kickb
+foreach node levela levelb botb phasea phaseb kicka kickb
   let excess = v(xpump.$node) - v(vdda)
   let above_vdda = (above_vdda + excess + abs(above_vdda - excess)) / 2
 end
