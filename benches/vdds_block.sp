@@ -53,7 +53,7 @@ xcn topn 0 cap_cmim w=10u l=10u          ; DAC top plate, 150 fF
 + v(xpump.auxa) v(xpump.auxb) v(xpump.gatea) v(xpump.gateb) v(xpump.kicka) v(xpump.kickb)
 + v(vdda) v(vddd) v(clk) v(vdds_high) v(sample) v(gate) v(topp) v(inp) v(reg_clk) v(xreg.tap)
 + i(vvdda) i(vvddd) i(vsense)
-+ v(xpump.phasea) v(xpump.phaseb) v(xpump.wella) v(xpump.wellb) v(xpump.levela) v(xpump.levelb)
++ v(xpump.phasea) v(xpump.phaseb) v(xpump.wella) v(xpump.wellb) v(xpump.levela) v(xpump.levelb) v(xpump.gatewell)
 
 .control
 set num_threads=1
@@ -98,24 +98,28 @@ let n_vdds = v(vdds)
 let n_pump_a = v(pump_a)
 let n_pump_b = v(pump_b)
 foreach node levela levelb phasea phaseb kicka kickb bota botb auxa auxb flya flyb gatea gateb
-+ wella wellb
++ wella wellb gatewell
   let n_$node = v(xpump.$node)
 end
 set drains = ( pump_a pump_b levela levelb phasea phasea phaseb phaseb kicka kicka kickb kickb
 + bota bota botb botb auxa auxb flya flyb vdda vdda vdda
-+ gatea gateb gatea gateb flya flyb wella wella wellb wellb )
++ gatea gateb gatea gateb flya flyb wella wella wellb wellb
++ gatewell gatewell gatewell gatewell )
 set gates = ( vdda vdda levelb levela levelb levelb levela levela levela levela levelb levelb
 + phasea phasea phaseb phaseb auxb auxa auxb auxa vdda vdda vdda
-+ gateb gatea gatea gateb gatea gateb flya vdds flyb vdds )
++ gateb gatea gatea gateb gatea gateb flya vdds flyb vdds
++ vdda vdda vdds vdds )
 set sources = ( levela levelb vdda vdda vdda vss vdda vss vdda vss vdda vss
 + vdda vss vdda vss vdda vdda vdda vdda vdds auxa auxb
-+ vdds vdds vss vss vdds vdds vdds flya vdds flyb )
++ vdds vdds kickb kicka vdds vdds vdds flya vdds flyb
++ vdds vdds vdda vdda )
 set groups = ( level_shift level_shift level_shift level_shift
 + input_inverter input_inverter input_inverter input_inverter
 + kick_driver kick_driver kick_driver kick_driver
 + phase_driver phase_driver phase_driver phase_driver boost_pair boost_pair
 + precharge precharge start_diode start_diode start_diode
 + gate_shift gate_shift gate_clamp gate_clamp output_switch output_switch
++ well_switch well_switch well_switch well_switch
 + well_switch well_switch well_switch well_switch )
 set group_names = ( level_shift input_inverter kick_driver phase_driver boost_pair precharge
 + start_diode gate_shift gate_clamp output_switch well_switch )
@@ -170,12 +174,13 @@ echo vddd_max_v = $&vddd_peak
 
 * PUMP JUNCTIONS
 * Forward bias of every drain and source junction in the pump: NMOS bodies at VSS, the level
-* shift's, phase drivers' and input inverters' PMOS bodies at VDDA, the gate-shift and clamp PMOS bodies
-* at VDDS, and each output switch with its well switches in a well of its own (wella, wellb).
+* shift's, phase drivers' and input inverters' PMOS bodies at VDDA, the gate-shift pair, the
+* gate clamps and their well switches in the gate well, and each output switch with its well
+* switches in a well of its own (wella, wellb).
 * The control language has no two-vector max, so (a + b + |a - b|) / 2 stands for it.
 let below = -v(vdds)
 let above_vdda = v(xpump.bota) - v(vdda)
-let above_vdds = v(xpump.gatea) - v(vdds)
+let above_gate_well = v(vdds) - v(xpump.gatewell)
 let above_well = v(xpump.flya) - v(xpump.wella)
 let below = (below - v(pump_a) + abs(below + v(pump_a))) / 2
 let below = (below - v(pump_b) + abs(below + v(pump_b))) / 2
@@ -186,26 +191,30 @@ foreach node levela levelb botb phasea phaseb kicka kickb
   let excess = v(xpump.$node) - v(vdda)
   let above_vdda = (above_vdda + excess + abs(above_vdda - excess)) / 2
 end
-let excess = v(xpump.gateb) - v(vdds)
-let above_vdds = (above_vdds + excess + abs(above_vdds - excess)) / 2
+let excess = v(vdda) - v(xpump.gatewell)
+let above_gate_well = (above_gate_well + excess + abs(above_gate_well - excess)) / 2
+foreach node gatea gateb kicka kickb
+  let excess = v(xpump.$node) - v(xpump.gatewell)
+  let above_gate_well = (above_gate_well + excess + abs(above_gate_well - excess)) / 2
+end
 foreach side a b
   let excess = v(xpump.fly$side) - v(xpump.well$side)
   let above_well = (above_well + excess + abs(above_well - excess)) / 2
   let excess = v(vdds) - v(xpump.well$side)
   let above_well = (above_well + excess + abs(above_well - excess)) / 2
 end
-let above = (above_vdda + above_vdds + abs(above_vdda - above_vdds)) / 2
+let above = (above_vdda + above_gate_well + abs(above_vdda - above_gate_well)) / 2
 let above = (above + above_well + abs(above - above_well)) / 2
 let junction = (below + above + abs(below - above)) / 2
 let junction_all = vecmax(junction)
 let junction_conv = vecmax(junction * converting - 1 * (1 - converting))
 let below_all = vecmax(below)
 let above_vdda_all = vecmax(above_vdda)
-let above_vdds_all = vecmax(above_vdds)
+let above_gate_well_all = vecmax(above_gate_well)
 let above_well_all = vecmax(above_well)
 echo pump_junction_below_vss_v = $&below_all
 echo pump_junction_above_vdda_v = $&above_vdda_all
-echo pump_junction_above_vdds_v = $&above_vdds_all
+echo pump_junction_above_gate_well_v = $&above_gate_well_all
 echo pump_junction_above_well_v = $&above_well_all
 echo pump_junction_forward_v = $&junction_all
 echo pump_junction_forward_converting_v = $&junction_conv

@@ -20,7 +20,9 @@ HOLD_SIDE = (55.4, 95.5)    # w, l: 7.95 pF, under the kit's 8 pF maximum, plate
 PLATE = 0.6             # Metal5 beyond the MIM
 EDGE = OUTER + 2 * PLATE + FLY      # outer edge of the column's Metal5
 TM1_SPACE = 1.64
-VDDS_TIE = (-9.14, -8.78)
+WELL_TIE = (-9.14, -8.78)     # the gate well's tie
+VDDS_X = 4.09          # VDDS line on Metal3, from the gate-shift row down to the hold capacitor
+VDDS_TOP = -6.9
 
 # capacitor column, top to bottom (MIM lower-left corners)
 GATE_MIM = (OUTER + PLATE, -7.1)
@@ -175,34 +177,71 @@ def drivers(block):
 
 
 def gate_shift(block):
-    """Gate-shift PMOS and gate clamp in the VDDS well, which spans the axis."""
-    clamp = mos(block, "pmos", 0.5, -8.1, 0.3, L, 1, "top")
+    """Gate-shift PMOS, its well's switches and the gate clamp, in a well that spans the axis."""
     shift = mos(block, "pmos", 1.81, -8.3, 0.5, L, 1, "top")
-    block.box("pSD", 0.32, -8.6, 2.8, -7.5)
-    tie_y = VDDS_TIE
-    block.tie("ntap", 0, tie_y[0], 4.3, tie_y[1])
+    to_vdds = mos(block, "pmos", 3.0, -8.1, 0.3, L, 1, "top")     # xpvb: VDDS inner, gatewell outer
+    to_vdda = mos(block, "pmos", 4.8, -8.1, 0.3, L, 1, "top")     # xpab: VDDA inner, gatewell outer
+    clamp = mos(block, "pmos", 5.9, -8.1, 0.3, L, 1, "top")       # xpcb: kicka inner, gateb outer
+    block.box("pSD", 1.63, -8.6, 6.95, -7.5)
+    tie_y = WELL_TIE
+    block.tie("ntap", 0, tie_y[0], 6.85, tie_y[1])
     block.box("Metal1", 0, tie_y[0] + 0.02, 0.1, tie_y[1] - 0.02)
-    nwell(block, 0, tie_y[0] - 0.24, 4.54, -7.49)
+    nwell(block, 0, tie_y[0] - 0.24, 7.1, -7.49)
 
-    # clamp source to VSS at the axis, its gate to its drain
-    source = clamp["source"][0]
-    block.box("Metal1", 0, -8.03, source[2], -7.87)
-    to_bar(block, clamp["drain"][0], clamp["gate"])
+    # the small devices' strips that carry a via stack get Metal1 down towards the tie (M1.d)
+    for strip in (to_vdda["source"][0], clamp["source"][0]):
+        block.box("Metal1", strip[0], -8.45, strip[2], strip[3])
 
-    # own gate node: clamp drain and shift drain, stub up to the crossing and the tab
+    # the well switches' outer strips are the well
+    for device in (to_vdds, to_vdda):
+        extend(block, device["drain"][0], tie_y[1] - 0.02)
+
+    # own gate node: shift drain, stub up to the crossing and the tab
     drain = shift["source"][0]          # the inner strip
-    block.box("Metal1", clamp["drain"][0][0], -8.1, drain[2], -7.8)
     own_x, other_x, _, _ = GATE_CROSS
+    block.box("Metal1", own_x - 0.08, -8.1, drain[2], -7.8)
     top = GATE_TAB + 0.1
-    block.box("Metal1", own_x - 0.08, clamp["gate"][3], own_x + 0.08, top)
+    block.box("Metal1", own_x - 0.08, -8.1, own_x + 0.08, top)
     block.box("Metal1", other_x - 0.08, shift["gate"][1], other_x + 0.08, GATE_CROSS[2] + 0.1)
-    extend(block, shift["drain"][0], tie_y[1] - 0.02)   # the outer strip is VDDS
 
     # gate node to the capacitor's tab and down to the output switch
     stack(block, own_x, GATE_TAB, "Metal1", "Metal2")
     block.wire("Metal2", [(own_x, GATE_TAB), (TAB, GATE_TAB)], W)
     stack(block, TAB, GATE_TAB, "Metal2", "TopMetal1")
     stack(block, own_x, -7.95, "Metal1", "Metal2")
+
+    # VDDS: the shift's outer strip, the inner strip of the switch to VDDS, and the gate of
+    # the switch to VDDA, onto the VDDS line on Metal3
+    vdds_x = VDDS_X
+    for strip in (shift["drain"][0], to_vdds["source"][0]):
+        stack(block, centre(strip), -8.1, "Metal1", "Metal2")
+    block.wire("Metal2", [(centre(shift["drain"][0]), -8.1), (vdds_x, -8.1)], W)
+    stack(block, vdds_x, -8.1, "Metal2", "Metal3")
+    gate = to_vdda["gate"]
+    block.box("Metal1", centre(gate) - 0.08, gate[3], centre(gate) + 0.08, VDDS_TOP)
+    stack(block, centre(gate), VDDS_TOP, "Metal1", "Metal2")
+    block.wire("Metal2", [(centre(gate), VDDS_TOP), (vdds_x, VDDS_TOP)], W)
+    stack(block, vdds_x, VDDS_TOP, "Metal2", "Metal3")
+
+    # VDDA: the switch to VDDS's gate and the inner strip of the switch to VDDA, from the
+    # VDDA line on Metal4
+    vdda_strip = centre(to_vdda["source"][0])
+    gate_x, gate_y = to_vdds["via"]
+    stack(block, gate_x, gate_y, "Metal1", "Metal2")
+    block.wire("Metal2", [(gate_x, gate_y), (vdda_strip, gate_y), (vdda_strip, -7.95)], W)
+    block.box("Metal2", vdda_strip - PAD / 2, -7.95 - PAD / 2, vdda_strip + PAD / 2, gate_y + W / 2)
+    stack(block, vdda_strip, -7.95, "Metal1", "Metal4")
+
+    # clamp: outer strip and gate on the gate node's tab wire, inner strip to the kick node
+    # on Metal5 from the kick wire of the drivers
+    to_bar(block, clamp["drain"][0], clamp["gate"])
+    node_x = centre(clamp["drain"][0])
+    block.box("Metal1", node_x - 0.08, clamp["gate"][3], node_x + 0.08, GATE_TAB + 0.13)
+    stack(block, node_x, GATE_TAB, "Metal1", "Metal2")
+    kick_x = centre(clamp["source"][0])
+    stack(block, kick_x, -7.95, "Metal1", "Metal5")
+    block.wire("Metal5", [(kick_x, -7.95), (kick_x, -2.9)], W)
+    stack(block, kick_x, -2.9, "Metal3", "Metal5")
     return own_x, -7.95
 
 
@@ -236,7 +275,6 @@ def output_switch(block, gate_from):
 
     # VDDS down from the gate-shift tie, through the back switch's gate and the rail
     vdds_x = centre(back["gate"])
-    stack(block, vdds_x, sum(VDDS_TIE) / 2, "Metal1", "Metal3")
     stack(block, vdds_x, bar_y, "Metal1", "Metal3")
     stack(block, vdds_x, vdds_y, "Metal2", "Metal3")
 
@@ -276,7 +314,7 @@ def precharge(block, vdds_x):
     # VDDS: the start-up diode's source, and on down to the hold capacitor's strap
     strip = start["drain"][0]
     stack(block, centre(strip), -16.25, "Metal1", "Metal3", pad=(0.5, 0.29))
-    block.wire("Metal3", [(vdds_x, sum(VDDS_TIE) / 2), (vdds_x, -19.0)], W)
+    block.wire("Metal3", [(vdds_x, VDDS_TOP), (vdds_x, -19.0)], W)
     stack(block, vdds_x, -19.0, "Metal3", "TopMetal1")
 
     # flyb: down from the rail to the precharge drain
@@ -432,9 +470,9 @@ def draw():
     cross(block, AUX_CROSS)
     cross(block, LEVEL_CROSS)
 
-    # VSS down the axis, from the ring to the clamps and the lower ties
+    # VSS down the axis, from the ring to the lower ties
     block.wire("Metal2", [(0, 0.18), (0, -28.12)], W)
-    for y in (0.18, -7.95, -17.53, -28.12):
+    for y in (0.18, -17.53, -28.12):
         stack(block, 0, y, "Metal1", "Metal2")
 
     hold(block)

@@ -67,14 +67,25 @@ xnxb VDDA VDDA auxb VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=
 * of drive whatever VDDS is, and its gate never sits more than about VDDA below its channel.
 xcga gatea kickb cap_cmim w=6.3u l=6.3u          ; 60 fF, five times the gate load
 xcgb gateb kicka cap_cmim w=6.3u l=6.3u          ; 60 fF, five times the gate load
-xpga gatea gateb VDDS VDDS sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u   ; restores 60 fF only
-xpgb gateb gatea VDDS VDDS sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u   ; restores 60 fF only
+xpga gatea gateb VDDS gatewell sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u   ; restores 60 fF only
+xpgb gateb gatea VDDS gatewell sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u   ; restores 60 fF only
 
 * While VDDS is still below VDDA the gate nodes would swing below ground and overstress the
-* output switches. These clamps hold them above -Vth and are off once VDDS is up. They are
-* PMOS in the VDDS well, so a gate node below ground forward biases no junction.
-xpca gatea gatea VSS VDDS sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u     ; wake-up only
-xpcb gateb gateb VSS VDDS sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u     ; wake-up only
+* output switches. Each clamp is a PMOS diode from a gate node to the kick node under its
+* capacitor, which is low whenever the gate node is, so it holds the gate node above -Vth
+* and never has more than the capacitor's voltage across it. A clamp to VSS would carry the
+* whole of VDDS, which the regulator lets reach 1.26 V.
+xpca gatea gatea kickb gatewell sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u    ; wake-up only
+xpcb gateb gateb kicka gatewell sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u    ; wake-up only
+
+* The kick nodes reach VDDA and a clamp can lift its gate node to VDDA - Vth while VDDS is
+* low, so the gate-shift pair and the clamps share a well that two pairs of cross-connected
+* PMOS take to the higher of VDDA and VDDS. No junction in it is then forward biased, in
+* power-down (kick node at VDDA, VDDS at the start-up level) nor in normal operation.
+xpva gatewell VDDA VDDS gatewell sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u   ; well to VDDS
+xpvb gatewell VDDA VDDS gatewell sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u   ; well to VDDS
+xpaa gatewell VDDS VDDA gatewell sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u   ; well to VDDA
+xpab gatewell VDDS VDDA gatewell sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u   ; well to VDDA
 
 * OUTPUT SWITCHES
 * Each switch sits in a well of its own, which two cross-connected PMOS take to the higher of
