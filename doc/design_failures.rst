@@ -401,3 +401,64 @@ theirs (converter bench, ff_hot; the row allows 1.5 dB).
   step by g |r|/2 (g = 0.29, 0.37 and 0.14 per volt at tt, ss_cold and ff_hot in the model
   bench). Replayed on the same ff_hot run the model then missed one code of 47, and the CI run
   of 82e2496 gave gaps of 0.053, 0.851 and 0.031 dB.
+
+Pump inputs above the logic rail
+--------------------------------
+
+Once the stress figure took every pump device, the input inverters and kick drivers, whose
+gates took PUMP_A and PUMP_B straight from the logic, saw 1.286 / 1.196 / 1.396 V
+(tt / ss_cold / ff_hot) against the 1.2 V limit, and PUMP_A rose 0.086 / 0.116 / 0.075 V
+above VDDD (vdds_block bench on the drawn pump of commit eac0626).
+
+- Cause: the logic rail is itself 1.2 V at tt and 1.32 V at ff_hot. On top of it, each
+  falling edge of a sg13g2_buf_2 output starts with a bump. The cell's inner node rises
+  within about 20 ps and couples through the gate-drain capacitance of the output devices
+  into the output before the output NMOS pulls it down, and the pump's inputs load it with
+  only about 7 fF. One buffer into the extracted pump reached 1.395 V at ff_hot, 1.388 V into
+  a bare 7 fF and 1.346 V into 40 fF, while VDDD behind its 1 ohm moved by less than 0.1 mV
+  (a scratch deck of the cell alone), so supply bounce plays no part.
+- Fix: each input passes through an NMOS whose gate sits at VDDA (1/0.13 um) onto a level
+  node, and a cross-coupled PMOS pair on VDDA (0.5/0.13 um) lifts the high node from
+  VDDA - Vth to VDDA. The input inverters and kick drivers take their gates from the level
+  nodes. The pass device sees at most the bump above VDDA across two terminals, and no pump
+  device sees the logic rail.
+- After: the level shift carries at most 0.960 / 0.925 / 1.003 V and the input inverters and
+  kick drivers 0.948 / 0.914 / 0.992 V (vdds_block bench on the drawn pump of commit
+  0b7dc42). The edges stay in time at ss_cold, where the bench's wake_ns is 371.7 ns against
+  376.4 ns before. On the final pump, pump_wake reads 221.0 / 282.9 / 190.8 ns against
+  230.7 / 291.1 / 200.5 ns before (signoff run signoff/lapwing_pump.toml on commit 0b7dc42).
+
+Gate clamps across VDDS
+-----------------------
+
+With every pump device in the stress figure, the gate clamps (PMOS diodes from each gate
+node to VSS) carried 1.244 / 1.241 / 1.256 V (tt / ss_cold / ff_hot, vdds_block bench on the
+drawn pump of commit eac0626), and 1.247 V at ss_cold once the input level shift was in.
+
+- Cause: a clamp to VSS has the whole gate node across it, which is VDDS plus a kick of about
+  40 mV at each edge. VDDS itself peaks at 1.201 V at tt and 1.207 V at ff_hot while
+  converting, and the regulator's window allows 1.26 V, so no restore of the gate-shift pair,
+  however strong, could bring a clamp to VSS under 1.2 V.
+- First attempt: each clamp from its gate node to the kick node under its capacitor, which
+  is low whenever the gate node is low, in a well of its own that two cross-connected PMOS take
+  to the higher of VDDA and VDDS. The gate-shift pair stayed in the VDDS well. On the
+  schematic at tt (vdds_block with ``--schematic``) the clamps carried 0.568 V and the whole pump 1.159 V, but the forward bias
+  over the whole run rose to 0.669 V: during the wake-up the clamps lifted the gate nodes to
+  VDDA - Vth while VDDS was still low, onto the gate-shift pair's drain junctions in the VDDS
+  well.
+- Second attempt, kept: the gate-shift pair moved into the clamps' well as well. On the
+  schematic the whole pump then carried 1.141 / 1.095 / 1.074 V and the junctions at most
+  0.242 / 0.246 / 0.136 V over the whole run, with wake_ns at 276.0 / 351.5 / 220.8 ns.
+  Drawn (commit 0b7dc42), the clamps carry 0.546 / 0.567 / 0.485 V and the junctions at most
+  0.125 / 0.107 / 0.144 V over the whole run.
+- Left open: the drawn pump reaches 1.181 / 1.027 / 1.226 V over the whole run, now on the
+  output switches and their well switches, so the stress row still misses at ff_hot. The
+  figure is set in the bench's first nanosecond (at 0.73 ns at ff_hot, from the waveforms).
+  The logic's outputs start with both PUMP_A and PUMP_B low and VDDS at 0 V, so both kick
+  nodes sit at VDDA and both clamps hold their gate nodes near VDDA - Vth, which turns both
+  output switches off. When PUMP_B then rises, bota lifts flya to 1.26 V with its switch still
+  off. In the power-down that the logic holds, one kick node is low and its flying node's
+  switch is on, and from the release onwards the flying nodes stay within 0.67 V of VDDS
+  (waveforms to 400 ns at ff_hot). A chip whose VDDA rises before VDDD would meet the same
+  start. The row is on the pending list with these three attempts (the input level shift,
+  the clamp well, the gate-shift pair in it).

@@ -120,7 +120,7 @@ Second review
        separate boost doubler and the output PMOS gates from a gate-shift pair, so no core
        device spans more than about VDDA. The largest core figure is 1.11 V at ff_hot,
        wake-up included.
-     - vdds_block.pump_core_stress_v (own row pump_stress)
+     - vdds_block.pump_stress_v (own row pump_stress)
    * - S4
      - The comparator's StrongARM on VDDA must regenerate with only 0.28 V of NMOS
        gate-source voltage at ss and -20 C.

@@ -27,8 +27,10 @@ Blocks
 ------
 
 The figures are those of the CI run named in the README (areas are the bounding boxes).
-The decision shifter misses its row at ss_cold by 18 ps and is on the pending list, with
-its three attempts in the design failures note.
+The pump's row is from ``signoff run signoff/lapwing_pump.toml`` on commit 0b7dc42, after
+its input level shift and gate well were added. The decision shifter misses its row at
+ss_cold by 18 ps and is on the pending list, with its three attempts in the design failures
+note.
 
 .. list-table::
    :header-rows: 1
@@ -43,12 +45,12 @@ its three attempts in the design failures note.
      - ff_hot
    * - lapwing_pump
      - 9662.5
-     - 87.52
+     - 101.1
      - pump_wake: VDDS from 0.6 V to the 1.19 V trip point, pump alone, 5 uA load
      - at most 500 ns
-     - 230.7
-     - 291.1
-     - 200.5
+     - 221.0
+     - 282.9
+     - 190.8
    * - lapwing_shifter_up
      - 41.26
      - 4.58
@@ -102,8 +104,16 @@ Matching and placement
   The flying nodes carry 3.06 fF of wiring each. The transistors sit on the axis with each
   phase's flying, boost and gate-shift capacitors in a column beside them, and the hold
   capacitor (7.95 and 4.06 pF) fills the rest of the square. A substrate ring surrounds the
-  block and ties the hold capacitor's bottom plate. The four wells (VDDA, VDDS, wella,
-  wellb) each have their own ntap and keep 1.8 um apart.
+  block and ties the hold capacitor's bottom plate. The four wells of the core rows (VDDA,
+  the gate well, wella, wellb) each have their own ntap and keep 1.8 um apart. The gate well
+  holds the gate-shift pair, the gate clamps and the two pairs of PMOS that take it to the
+  higher of VDDA and VDDS, and VDDS now reaches the core rows on a Metal3 line of its own
+  from the hold capacitor's top plate instead of through the well's tie. Each clamp reaches
+  the kick node under its capacitor on Metal5 from the drivers' kick wire. The input level shift has a row of
+  its own below the precharge row, in space that the hold capacitor left free, with its PMOS
+  pair in a VDDA well on the axis and a substrate tie beneath. Each level node runs up to its
+  kick driver and input inverter on Metal5, which nothing else in the core uses, and the pair
+  crosses the axis on Metal3 and Metal4 like the other cross-coupled pairs.
 - Gate shifter: the cross-coupled pair and the output inverters are mirrored about the
   axis; one crossing cannot be, so ``low`` runs on Metal1 and ``high`` over it on Metal2.
   The shifter is ratioed, so OUT and OUT_B do not switch alike; only OUT drives the driver.
@@ -118,17 +128,40 @@ What the extraction leaves out
 ------------------------------
 
 - Wire resistance: the extraction is capacitance only.
-- The switched wells' junctions to the substrate. Neither the kit's models nor Magic's
-  extraction give a well one, so the schematic's 20 fF estimates had to go (LVS refuses
+- The switched wells' junctions to the substrate (wella, wellb and the gate well). Neither
+  the kit's models nor Magic's extraction give a well one, so the schematic's 20 fF estimates had to go (LVS refuses
   ideal elements). The drawn wells are 19.8 um2 with 18.5 um of edge each. The simulated
   well then follows its flying node a little more easily than the real one. With the
   estimates on the schematic, the pump junction's largest forward bias over the whole run
   (vdds_block bench, wake-up included) was about 0.29 to 0.31 V at the three corners, and
-  0.128 / 0.141 / 0.126 V while converting (CI run of 44a2666). On the drawn pump, without
-  them, it is 0.114 / 0.155 / 0.114 V over the whole run and 0.114 / 0.132 / 0.102 V while
-  converting (tt / ss_cold / ff_hot, CI run named in the README). The converting row (at
-  most 0.3 V) holds either way, but the figures on the extracted pump flatter the real
+  0.128 / 0.141 / 0.126 V while converting (CI run of 44a2666). On the drawn pump of commit
+  0b7dc42, without them, it is 0.125 / 0.107 / 0.144 V over the whole run and
+  0.125 / 0.105 / 0.125 V while converting (tt / ss_cold / ff_hot, ``signoff sim
+  signoff/lapwing.toml vdds_block``). Both are now judged at most 0.3 V, the whole run by its
+  own row (pump_junction_wake), but the figures on the extracted pump flatter the real
   circuit, most of all during the wake-up.
+
+Boost nodes against the substrate
+---------------------------------
+
+The boost nodes (auxa, auxb) swing between about VDDA and 2 VDDA, 0.92 to 1.81 V against the
+substrate at ff_hot while converting (vdds_block bench on commit 0b7dc42). They reach the
+gates of the boost pair and of the precharge NMOS, and the drains of the boost pair and the
+sources of the start-up diodes, all NMOS in the substrate.
+
+The SG13G2 Process Specification, section 2.1, allows the thin-oxide MOS a VGS of at most
+1.65 V at 125 C, a drain-source breakdown of at least 2.0 V and a junction breakdown of 12 V.
+We allow the 1.81 V gate-to-bulk peak for these reasons:
+
+- Each of the four NMOS with its gate on a boost node has its other side at VDDA (boost pair
+  and precharge sources). Whenever its gate is above 1.65 V, its gate-source voltage is at
+  least 0.7 V, well above threshold, so its channel is inverted and the oxide sees the
+  gate-to-channel voltage, which lies between its gate-source and gate-drain voltages. The
+  stress row holds those below 1.2 V (0.90 V for the boost pair and 0.92 V for the precharge
+  at ff_hot). When the gate is low, at about VDDA, the gate-to-bulk voltage is below 1 V.
+- The drains and sources on a boost node are n+ junctions reverse biased by at most 1.81 V,
+  against 12 V.
+- No drain-source voltage on these devices exceeds 0.95 V (stress row), against 2.0 V.
 
 Layout fault
 ------------
