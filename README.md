@@ -55,8 +55,9 @@ with the model's parameters, power, headroom and the logic's timing.
 | dac.dnl_lsb / inl_lsb, worst of 30 seeds (own rows) | schematic, switches extracted | at most 0.5 LSB | 0.053 / 0.054 | 0.059 / 0.058 | 0.045 / 0.048 | met |
 | regulator.vdds_peak_v, worst of 30 seeds (own row) | schematic | at most 1.26 V | 1.2154 | 1.2147 | 1.2253 | met |
 | regulator.vdds_trough_v, worst of 30 seeds (own row) | schematic | at least 1.12 V | 1.1593 | 1.1616 | 1.1502 | met |
-| vdds_block.pump_core_stress_v, wake-up included (own row) | pump extracted | at most 1.2 V | 0.949 | 0.914 | 0.952 | met |
-| vdds_block.pump_junction_forward_converting_v (own row) | pump extracted | at most 0.3 V | 0.114 | 0.132 | 0.102 | met |
+| vdds_block.pump_stress_v, every pump device, whole run (own row, commit 0b7dc42) | pump extracted | at most 1.2 V | 1.181 | 1.027 | 1.226 | missed at ff_hot (open) |
+| vdds_block.pump_junction_forward_converting_v (own row, commit 0b7dc42) | pump extracted | at most 0.3 V | 0.125 | 0.105 | 0.125 | met |
+| vdds_block.pump_junction_forward_v, whole run (own row, commit 0b7dc42) | pump extracted | at most 0.3 V | 0.125 | 0.107 | 0.144 | met |
 | power.power_uw, converting | extracted | at most 600 uW | 379.3 | | | met |
 | powerdown.current_ua at 0.95 V, 1.32 V and 85 C | extracted | at most 5 uA | 0.221 | | | met |
 | logic.failures, logic.reset_unknowns, around the model at tt | RTL and gate netlist | 0 | 0, 0 | | | met |
@@ -83,11 +84,15 @@ The VDDS rows are judged over every converting stretch: after power-on from the 
 diode level and after a power-down with VDDS held at 0 V (converter bench), and after a 1 us
 power-down with VDDS charged and one with VDDS pulled down to 0.9 V (wake bench).
 
-The pump stress figure covers the devices that see the boosted nodes (boost pair,
-precharge, gate-shift pair, output switches). It leaves out the gate clamps and the well
-switches. The gate clamps' gate-source voltage, which the bench prints as
-vgs_gate_clamp_v, reached 1.244 / 1.241 / 1.256 V in the same run, about VDDS, with a short
-kick above it at each edge.
+The pump stress figure takes the gate-source, gate-drain and drain-source voltages of every
+pump device over the whole run, and its rows come from `signoff sim signoff/lapwing.toml
+vdds_block` on commit 0b7dc42, after the pump gained its input level shift and its gate
+clamps moved to the kick nodes (see the design failures note). It misses at ff_hot in the
+bench's first nanosecond, while the logic's outputs start with both PUMP_A and PUMP_B low and
+VDDS at 0 V, and is on the pending list. The wake bench, run once at ff_hot on the same
+commit (`signoff sim signoff/lapwing.toml wake --corner ff_hot`), still wakes and converts
+with the new pump: code_error_lsb 1, wake_ns 242.8, VDDS from 1.1786 to 1.2032 V. The wake
+rows above are from the CI run and were not rerun at tt and ss_cold.
 
 The blocks' benches were also run once at the crossings of process, supply, temperature and
 passives that the locked corners leave out, outside CI; see `doc/crossed_corners.rst`. Only
@@ -152,13 +157,14 @@ phases, the shifters' halves and the two sampling switches are mirrored about th
 
 | Block | Area (um2) | Wiring (fF) | Own row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
-| lapwing_pump | 9662.5 | 87.52 | pump_wake: VDDS from 0.6 V to the trip point, pump alone | at most 500 ns | 230.7 | 291.1 | 200.5 |
+| lapwing_pump | 9662.5 | 101.1 | pump_wake: VDDS from 0.6 V to the trip point, pump alone | at most 500 ns | 221.0 | 282.9 | 190.8 |
 | lapwing_shifter_up | 41.26 | 4.58 | shifter_up_delay: SAMPLE to the driver input at VDDS 1.12 V | at most 0.25 ns | 0.164 | 0.236 | 0.120 |
 | lapwing_driver | 14.33 | 2.16 | driver_delay: into the switch gates at VDDS 1.12 V | at most 0.25 ns | 0.136 | 0.168 | 0.110 |
 | lapwing_sampler | 57.89 | 4.76 | sampler_tau: on-resistance at 0.325 V times 600 fF | at most 0.2 ns | 0.158 | 0.199 | 0.137 |
 | lapwing_shifter_dec | 53.21 | 8.46 | shifter_dec_delay: decision to the D pins, 10 fF | at most 0.2 ns | 0.114 | 0.218, open | 0.068 |
 
-The figures are from the same CI run. Each block bench drives its block from a real source
+The figures are from the same CI run, except the pump's, which come from `signoff run
+signoff/lapwing_pump.toml` on commit 0b7dc42 (SIGNOFF PASS). Each block bench drives its block from a real source
 and loads it with its next stage. The decision shifter misses its row at ss_cold by 18 ps
 with the SR latch driving it; it is on the pending list after three recorded attempts, and
 the falling half-period still closes there at 2.0 ns of 2.5 ns (`doc/design_failures.rst`).
