@@ -100,20 +100,21 @@ Matching and placement
 
 - Pump: the B phase is drawn once in a cell of its own and the A phase is that cell mirrored
   about the vertical axis, so both phases get the same wires. Only the cross-coupled pairs
-  (gatea with gateb, auxa with auxb) cross the axis, one on Metal3 and the other on Metal4.
-  The flying nodes carry 3.06 fF of wiring each. The transistors sit on the axis with each
-  phase's flying, boost and gate-shift capacitors in a column beside them, and the hold
-  capacitor (7.95 and 4.06 pF) fills the rest of the square. A substrate ring surrounds the
-  block and ties the hold capacitor's bottom plate. The four wells of the core rows (VDDA,
-  the gate well, wella, wellb) each have their own ntap and keep 1.8 um apart. The gate well
-  holds the gate-shift pair, the gate clamps and the two pairs of PMOS that take it to the
-  higher of VDDA and VDDS, and VDDS now reaches the core rows on a Metal3 line of its own
-  from the hold capacitor's top plate instead of through the well's tie. Each clamp reaches
-  the kick node under its capacitor on Metal5 from the drivers' kick wire. The input level shift has a row of
-  its own below the precharge row, in space that the hold capacitor left free, with its PMOS
-  pair in a VDDA well on the axis and a substrate tie beneath. Each level node runs up to its
-  kick driver and input inverter on Metal5, which nothing else in the core uses, and the pair
-  crosses the axis on Metal3 and Metal4 like the other cross-coupled pairs.
+  (gatea with gateb, auxa with auxb, levela with levelb) cross the axis, one on Metal3 and
+  the other on Metal4. The flying nodes carry 3.06 fF of wiring each. The transistors sit on
+  the axis with each phase's flying, boost and gate-shift capacitors in a column beside
+  them, and the hold capacitor (7.95 and 4.06 pF) fills the rest of the square. A substrate
+  ring surrounds the block and ties the hold capacitor's bottom plate.
+- Pump wells: the four wells of the core rows (VDDA, the gate well, wella, wellb) each have
+  their own ntap and keep 1.8 um apart. The gate well holds the gate-shift pair, the gate
+  clamps and the two pairs of PMOS that take it to the higher of VDDA and VDDS. VDDS reaches
+  the core rows on a Metal3 line of its own from the hold capacitor's top plate, not through
+  the well's tie.
+- Pump level shift: it has a row of its own below the precharge row, in space that the hold
+  capacitor left free, with its PMOS pair in a VDDA well on the axis and a substrate tie
+  beneath. Each level node runs up to its kick driver and input inverter on Metal5, and each
+  clamp reaches the kick node under its capacitor on Metal5 from the drivers' kick wire.
+  Nothing else between the capacitor columns uses Metal5.
 - Gate shifter: the cross-coupled pair and the output inverters are mirrored about the
   axis; one crossing cannot be, so ``low`` runs on Metal1 and ``high`` over it on Metal2.
   The shifter is ratioed, so OUT and OUT_B do not switch alike; only OUT drives the driver.
