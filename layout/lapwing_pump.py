@@ -20,7 +20,9 @@ HOLD_SIDE = (55.4, 95.5)    # w, l: 7.95 pF, under the kit's 8 pF maximum, plate
 PLATE = 0.6             # Metal5 beyond the MIM
 EDGE = OUTER + 2 * PLATE + FLY      # outer edge of the column's Metal5
 TM1_SPACE = 1.64
-VDDS_TIE = (-9.14, -8.78)
+WELL_TIE = (-9.14, -8.78)     # the gate well's tie
+VDDS_X = 4.09          # VDDS line on Metal3, from the gate-shift row down to the hold capacitor
+VDDS_TOP = -6.9
 
 # capacitor column, top to bottom (MIM lower-left corners)
 GATE_MIM = (OUTER + PLATE, -7.1)
@@ -35,6 +37,12 @@ BOOST_TAB = BOOST_MIM[1] + SMALL - 0.82
 # crossings: (own stub x, other gate x, y on Metal3, y on Metal4)
 GATE_CROSS = (1.16, 2.215, -6.3, -6.9)
 AUX_CROSS = (0.6, 1.405, -15.1, -15.715)
+LEVEL_CROSS = (0.6, 1.405, -26.85, -27.45)
+
+# level shift row, below the precharge row, and its node's Metal5 run up to the drivers
+LEVEL_X = 2.6
+LEVEL_Y = -25.75
+INPUT_Y = -1.66
 
 
 def stack(block, x, y, bottom, top, pad=(PAD, PAD)):
@@ -132,7 +140,7 @@ def drivers(block):
         nb, pb = n["gate"], p["gate"]
         block.box("Metal1", nb[0], pb[1], max(nb[2], min(pb[2], nb[0] + 0.475)), nb[3])
 
-    # PUMP input on Metal3 between the kick and input gates
+    # level node on Metal3 between the kick and input gates
     block.box("Metal1", 0.45, kick_n["gate"][1], kick_n["gate"][2], kick_n["gate"][3])
     block.box("Metal1", 2.45, input_n["gate"][1], input_n["gate"][2], input_n["gate"][3])
     gate_y = -1.66
@@ -169,34 +177,71 @@ def drivers(block):
 
 
 def gate_shift(block):
-    """Gate-shift PMOS and gate clamp in the VDDS well, which spans the axis."""
-    clamp = mos(block, "pmos", 0.5, -8.1, 0.3, L, 1, "top")
+    """Gate-shift PMOS, its well's switches and the gate clamp, in a well that spans the axis."""
     shift = mos(block, "pmos", 1.81, -8.3, 0.5, L, 1, "top")
-    block.box("pSD", 0.32, -8.6, 2.8, -7.5)
-    tie_y = VDDS_TIE
-    block.tie("ntap", 0, tie_y[0], 4.3, tie_y[1])
+    to_vdds = mos(block, "pmos", 3.0, -8.1, 0.3, L, 1, "top")     # xpvb: VDDS inner, gatewell outer
+    to_vdda = mos(block, "pmos", 4.8, -8.1, 0.3, L, 1, "top")     # xpab: VDDA inner, gatewell outer
+    clamp = mos(block, "pmos", 5.9, -8.1, 0.3, L, 1, "top")       # xpcb: kicka inner, gateb outer
+    block.box("pSD", 1.63, -8.6, 6.95, -7.5)
+    tie_y = WELL_TIE
+    block.tie("ntap", 0, tie_y[0], 6.85, tie_y[1])
     block.box("Metal1", 0, tie_y[0] + 0.02, 0.1, tie_y[1] - 0.02)
-    nwell(block, 0, tie_y[0] - 0.24, 4.54, -7.49)
+    nwell(block, 0, tie_y[0] - 0.24, 7.1, -7.49)
 
-    # clamp source to VSS at the axis, its gate to its drain
-    source = clamp["source"][0]
-    block.box("Metal1", 0, -8.03, source[2], -7.87)
-    to_bar(block, clamp["drain"][0], clamp["gate"])
+    # the small devices' strips that carry a via stack get Metal1 down towards the tie (M1.d)
+    for strip in (to_vdda["source"][0], clamp["source"][0]):
+        block.box("Metal1", strip[0], -8.45, strip[2], strip[3])
 
-    # own gate node: clamp drain and shift drain, stub up to the crossing and the tab
+    # the well switches' outer strips are the well
+    for device in (to_vdds, to_vdda):
+        extend(block, device["drain"][0], tie_y[1] - 0.02)
+
+    # own gate node: shift drain, stub up to the crossing and the tab
     drain = shift["source"][0]          # the inner strip
-    block.box("Metal1", clamp["drain"][0][0], -8.1, drain[2], -7.8)
     own_x, other_x, _, _ = GATE_CROSS
+    block.box("Metal1", own_x - 0.08, -8.1, drain[2], -7.8)
     top = GATE_TAB + 0.1
-    block.box("Metal1", own_x - 0.08, clamp["gate"][3], own_x + 0.08, top)
+    block.box("Metal1", own_x - 0.08, -8.1, own_x + 0.08, top)
     block.box("Metal1", other_x - 0.08, shift["gate"][1], other_x + 0.08, GATE_CROSS[2] + 0.1)
-    extend(block, shift["drain"][0], tie_y[1] - 0.02)   # the outer strip is VDDS
 
     # gate node to the capacitor's tab and down to the output switch
     stack(block, own_x, GATE_TAB, "Metal1", "Metal2")
     block.wire("Metal2", [(own_x, GATE_TAB), (TAB, GATE_TAB)], W)
     stack(block, TAB, GATE_TAB, "Metal2", "TopMetal1")
     stack(block, own_x, -7.95, "Metal1", "Metal2")
+
+    # VDDS: the shift's outer strip, the inner strip of the switch to VDDS, and the gate of
+    # the switch to VDDA, onto the VDDS line on Metal3
+    vdds_x = VDDS_X
+    for strip in (shift["drain"][0], to_vdds["source"][0]):
+        stack(block, centre(strip), -8.1, "Metal1", "Metal2")
+    block.wire("Metal2", [(centre(shift["drain"][0]), -8.1), (vdds_x, -8.1)], W)
+    stack(block, vdds_x, -8.1, "Metal2", "Metal3")
+    gate = to_vdda["gate"]
+    block.box("Metal1", centre(gate) - 0.08, gate[3], centre(gate) + 0.08, VDDS_TOP)
+    stack(block, centre(gate), VDDS_TOP, "Metal1", "Metal2")
+    block.wire("Metal2", [(centre(gate), VDDS_TOP), (vdds_x, VDDS_TOP)], W)
+    stack(block, vdds_x, VDDS_TOP, "Metal2", "Metal3")
+
+    # VDDA: the switch to VDDS's gate and the inner strip of the switch to VDDA, from the
+    # VDDA line on Metal4
+    vdda_strip = centre(to_vdda["source"][0])
+    gate_x, gate_y = to_vdds["via"]
+    stack(block, gate_x, gate_y, "Metal1", "Metal2")
+    block.wire("Metal2", [(gate_x, gate_y), (vdda_strip, gate_y), (vdda_strip, -7.95)], W)
+    block.box("Metal2", vdda_strip - PAD / 2, -7.95 - PAD / 2, vdda_strip + PAD / 2, gate_y + W / 2)
+    stack(block, vdda_strip, -7.95, "Metal1", "Metal4")
+
+    # clamp: outer strip and gate on the gate node's tab wire, inner strip to the kick node
+    # on Metal5 from the kick wire of the drivers
+    to_bar(block, clamp["drain"][0], clamp["gate"])
+    node_x = centre(clamp["drain"][0])
+    block.box("Metal1", node_x - 0.08, clamp["gate"][3], node_x + 0.08, GATE_TAB + 0.13)
+    stack(block, node_x, GATE_TAB, "Metal1", "Metal2")
+    kick_x = centre(clamp["source"][0])
+    stack(block, kick_x, -7.95, "Metal1", "Metal5")
+    block.wire("Metal5", [(kick_x, -7.95), (kick_x, -2.9)], W)
+    stack(block, kick_x, -2.9, "Metal3", "Metal5")
     return own_x, -7.95
 
 
@@ -230,7 +275,6 @@ def output_switch(block, gate_from):
 
     # VDDS down from the gate-shift tie, through the back switch's gate and the rail
     vdds_x = centre(back["gate"])
-    stack(block, vdds_x, sum(VDDS_TIE) / 2, "Metal1", "Metal3")
     stack(block, vdds_x, bar_y, "Metal1", "Metal3")
     stack(block, vdds_x, vdds_y, "Metal2", "Metal3")
 
@@ -270,7 +314,7 @@ def precharge(block, vdds_x):
     # VDDS: the start-up diode's source, and on down to the hold capacitor's strap
     strip = start["drain"][0]
     stack(block, centre(strip), -16.25, "Metal1", "Metal3", pad=(0.5, 0.29))
-    block.wire("Metal3", [(vdds_x, sum(VDDS_TIE) / 2), (vdds_x, -19.0)], W)
+    block.wire("Metal3", [(vdds_x, VDDS_TOP), (vdds_x, -19.0)], W)
     stack(block, vdds_x, -19.0, "Metal3", "TopMetal1")
 
     # flyb: down from the rail to the precharge drain
@@ -297,6 +341,47 @@ def precharge(block, vdds_x):
         stack(block, centre(device["gate"]), bar_y, "Metal1", "Metal2")
     block.wire("Metal2", [(centre(boost["gate"]), bar_y), (centre(pre["gate"]), bar_y)], W)
     block.box("Metal1", other_x - 0.08, boost["gate"][1], other_x + 0.08, y3 + 0.1)
+    return vdda_x
+
+
+def level_shift(block, vdda_x):
+    """Pass NMOS from the PUMP input and the PMOS of the cross-coupled pair on VDDA."""
+    lift = mos(block, "pmos", 1.0, -26.0, 0.5, L, 1, "bottom")     # xpla: VDDA inner, levela outer
+    passing = mos(block, "nmos", 3.0, -27.2, 1.0, L, 1, "top")     # xnla: PUMP_A inner, levela outer
+    block.box("pSD", 0.82, -26.3, 2.05, -25.2)
+
+    # VDDA tie and well; the pass gate and the VDDA rail join the tie's Metal1
+    tie_y = (-24.84, -24.48)
+    block.tie("ntap", 0, tie_y[0], 1.9, tie_y[1])
+    block.box("Metal1", 0, tie_y[0] + 0.02, 5.1, tie_y[1] - 0.02)
+    nwell(block, 0, -26.31, 2.2, tie_y[1] + 0.24)
+    extend(block, lift["source"][0], tie_y[1] - 0.02)
+    gate = passing["gate"]
+    block.box("Metal1", centre(gate) - 0.08, gate[3], centre(gate) + 0.08, tie_y[1] - 0.02)
+    middle = round(sum(tie_y) / 2, 3)
+    stack(block, vdda_x, middle, "Metal1", "Metal4")
+    block.wire("Metal4", [(vdda_x, -16.85), (vdda_x, middle)], W)
+
+    # substrate tie, joined to VSS on the axis
+    block.tie("ptap", 0, -28.3, 4.3, -27.94)
+    block.box("Metal1", 0, -28.28, 0.1, -27.96)
+
+    # level node: both drains, the own stub of the crossing, and Metal5 up to the drivers
+    own_x, other_x, y3, y4 = LEVEL_CROSS
+    lift_drain = centre(lift["drain"][0])
+    pass_drain = centre(passing["drain"][0])
+    stack(block, lift_drain, LEVEL_Y, "Metal1", "Metal2")
+    stack(block, pass_drain, -26.7, "Metal1", "Metal2")
+    block.wire("Metal2", [(own_x, y4), (own_x, LEVEL_Y), (pass_drain, LEVEL_Y), (pass_drain, -26.7)], W)
+    block.box("Metal1", own_x - 0.08, y4 - 0.1, own_x + 0.08, y3 + 0.1)
+    stack(block, LEVEL_X, LEVEL_Y, "Metal2", "Metal5")
+    block.wire("Metal5", [(LEVEL_X, LEVEL_Y), (LEVEL_X, INPUT_Y)], W)
+    stack(block, LEVEL_X, INPUT_Y, "Metal3", "Metal5")
+
+    # PMOS gate: stub down to the crossing
+    bar = lift["gate"]
+    block.box("Metal1", other_x - 0.08, y4 - 0.1, other_x + 0.08, bar[1])
+    return centre(passing["source"][0])
 
 
 def capacitors(block):
@@ -314,8 +399,10 @@ def draw_half(block):
     drivers(block)
     gate_from = gate_shift(block)
     vdds_x = output_switch(block, gate_from)
-    precharge(block, vdds_x)
+    vdda_x = precharge(block, vdds_x)
+    input_x = level_shift(block, vdda_x)
     capacitors(block)
+    return input_x
 
 
 def cross(block, spec):
@@ -374,23 +461,24 @@ def draw():
     top = block.cell
     half = block.layout.create_cell("lapwing_pump_half")
     block.cell = half
-    draw_half(block)
+    input_x = draw_half(block)
     block.cell = top
     top.insert(pya.DCellInstArray(half.cell_index(), pya.DCplxTrans(1, 0, False, 0, 0)))
     top.insert(pya.DCellInstArray(half.cell_index(), pya.DCplxTrans(1, 180, True, 0, 0)))
 
     cross(block, GATE_CROSS)
     cross(block, AUX_CROSS)
+    cross(block, LEVEL_CROSS)
 
-    # VSS down the axis, from the ring to the clamps and the lower tie
-    block.wire("Metal2", [(0, 0.18), (0, -17.53)], W)
-    for y in (0.18, -7.95, -17.53):
+    # VSS down the axis, from the ring to the lower ties
+    block.wire("Metal2", [(0, 0.18), (0, -28.12)], W)
+    for y in (0.18, -17.53, -28.12):
         stack(block, 0, y, "Metal1", "Metal2")
 
     hold(block)
 
-    block.label("PUMP_A", "Metal3", 1.6, -1.66)
-    block.label("PUMP_B", "Metal3", -1.6, -1.66)
+    block.label("PUMP_A", "Metal1", input_x, -26.7)
+    block.label("PUMP_B", "Metal1", -input_x, -26.7)
     block.label("VDDA", "Metal1", 3.0, -5.06)
     block.label("VDDS", "TopMetal1", 0, -25.0)
     block.label("VSS", "Metal1", 10.0, TIE_WIDTH / 2)

@@ -1,13 +1,23 @@
 .subckt lapwing_pump VDDA VSS VDDS PUMP_A PUMP_B
 
+* INPUT LEVEL SHIFT
+* PUMP_A and PUMP_B swing to the logic rail, and the logic's buffers put up to 0.08 V more
+* on each falling edge. Each passes through an NMOS whose gate sits at VDDA, and the
+* cross-coupled PMOS on VDDA lift the high side to the full rail, so no pump device has the
+* logic rail across two of its terminals.
+xnla PUMP_A VDDA levela VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u      ; beats the PMOS at ss_cold
+xnlb PUMP_B VDDA levelb VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u      ; beats the PMOS at ss_cold
+xpla levela levelb VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u   ; lifts VDDA - Vth to VDDA
+xplb levelb levela VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u   ; lifts VDDA - Vth to VDDA
+
 * INPUT INVERTERS
 * Each phase driver takes its input from a small VDDA inverter on the opposite phase. The
 * bottom plates then start only after the output switch gates have begun to move, and the
 * logic's fast VDDD edges no longer couple through the large driver gates into the plates.
-xpia phasea PUMP_B VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u       ; 25 fF of driver gate
-xnia phasea PUMP_B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u     ; 25 fF of driver gate
-xpib phaseb PUMP_A VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u       ; 25 fF of driver gate
-xnib phaseb PUMP_A VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u     ; 25 fF of driver gate
+xpia phasea levelb VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u       ; 25 fF of driver gate
+xnia phasea levelb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u     ; 25 fF of driver gate
+xpib phaseb levela VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u       ; 25 fF of driver gate
+xnib phaseb levela VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u     ; 25 fF of driver gate
 
 * PHASE DRIVERS
 * Long-channel drivers with equal rise and fall give bottom-plate edges of about 1 ns, so the
@@ -21,10 +31,10 @@ xnb1 botb phaseb VSS VSS sg13_lv_nmos w=1u l=0.3u ng=1 as=0.29p ad=0.29p ps=2.58
 * its own drivers rise fast and fall slowly. The slow NMOS is narrow rather than long,
 * because a 0.3/1 um device dumped its channel charge into the light kick node as it turned
 * off and took the node 0.25 V below VSS.
-xpka kicka PUMP_A VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u       ; fast rise
-xnka kicka PUMP_A VSS VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u   ; slow fall
-xpkb kickb PUMP_B VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u       ; fast rise
-xnkb kickb PUMP_B VSS VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u   ; slow fall
+xpka kicka levela VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u       ; fast rise
+xnka kicka levela VSS VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u   ; slow fall
+xpkb kickb levelb VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u       ; fast rise
+xnkb kickb levelb VSS VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u   ; slow fall
 
 * FLYING CAPACITORS
 * 0.22 pF against 12 pF of hold gives a sharing ratio of 0.018
@@ -57,14 +67,25 @@ xnxb VDDA VDDA auxb VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=
 * of drive whatever VDDS is, and its gate never sits more than about VDDA below its channel.
 xcga gatea kickb cap_cmim w=6.3u l=6.3u          ; 60 fF, five times the gate load
 xcgb gateb kicka cap_cmim w=6.3u l=6.3u          ; 60 fF, five times the gate load
-xpga gatea gateb VDDS VDDS sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u   ; restores 60 fF only
-xpgb gateb gatea VDDS VDDS sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u   ; restores 60 fF only
+xpga gatea gateb VDDS gatewell sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u   ; restores 60 fF only
+xpgb gateb gatea VDDS gatewell sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u   ; restores 60 fF only
 
 * While VDDS is still below VDDA the gate nodes would swing below ground and overstress the
-* output switches. These clamps hold them above -Vth and are off once VDDS is up. They are
-* PMOS in the VDDS well, so a gate node below ground forward biases no junction.
-xpca gatea gatea VSS VDDS sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u     ; wake-up only
-xpcb gateb gateb VSS VDDS sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u     ; wake-up only
+* output switches. Each clamp is a PMOS diode from a gate node to the kick node under its
+* capacitor, which is low whenever the gate node is, so it holds the gate node above -Vth
+* and never has more than the capacitor's voltage across it. A clamp to VSS would carry the
+* whole of VDDS, which the regulator lets reach 1.26 V.
+xpca gatea gatea kickb gatewell sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u    ; wake-up only
+xpcb gateb gateb kicka gatewell sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u    ; wake-up only
+
+* The kick nodes reach VDDA and a clamp can lift its gate node to VDDA - Vth while VDDS is
+* low, so the gate-shift pair and the clamps share a well that two pairs of cross-connected
+* PMOS take to the higher of VDDA and VDDS. No junction in it is then forward biased, in
+* power-down (kick node at VDDA, VDDS at the start-up level) nor in normal operation.
+xpva gatewell VDDA VDDS gatewell sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u   ; well to VDDS
+xpvb gatewell VDDA VDDS gatewell sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u   ; well to VDDS
+xpaa gatewell VDDS VDDA gatewell sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u   ; well to VDDA
+xpab gatewell VDDS VDDA gatewell sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u   ; well to VDDA
 
 * OUTPUT SWITCHES
 * Each switch sits in a well of its own, which two cross-connected PMOS take to the higher of
