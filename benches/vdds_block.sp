@@ -10,8 +10,10 @@ vvdda vdda_pin 0 {vdd}
 rvdda vdda_pin vdda 1
 vvddd vddd_pin 0 {vddd}
 rvddd vddd_pin vddd 1
-vvref vref_pin 0 0.6
-rvref vref_pin vref 10k
+
+* REFERENCE
+.include "benches/reference.inc"
+xref vddd_pin 0 vref ibias chip_reference
 
 * CLOCK
 vclk clk_pin 0 pulse(0 {vddd} 2.5n 50p 50p {period/2-50p} 5n)
