@@ -1,7 +1,12 @@
 * SUPPLIES THROUGH THE PINS
-VVDDA vdda_pin 0 {vdd}
+* A deck can start either rail at 0 V and ramp it to its level in supply_ramp from its own
+* start time, by setting supply_from to 0. By default both rails are flat from t = 0.
+.param supply_from = 1 supply_ramp = 20n vdda_ramp_start = 1 vddd_ramp_start = 1
+VVDDA vdda_pin 0 pwl(0 {supply_from * vdd} {vdda_ramp_start} {supply_from * vdd}
++ {vdda_ramp_start + supply_ramp} {vdd})
 RVDDA vdda_pin vdda 1
-VVDDD vddd_pin 0 {vddd}
+VVDDD vddd_pin 0 pwl(0 {supply_from * vddd} {vddd_ramp_start} {supply_from * vddd}
++ {vddd_ramp_start + supply_ramp} {vddd})
 RVDDD vddd_pin vddd 1
 
 * REFERENCE AND BIAS

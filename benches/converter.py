@@ -21,7 +21,8 @@ from lapwing.waveform import read_wrdata  # noqa: E402
 
 EDGE = 0.1  # ns, PD and switch edges
 CYCLES = 15  # of the 11.72 MHz tone in 32 conversions
-SIGNALS = ["v(inp)", "v(inn)", "v(xadc.gate)", "v(vdds)", "v(dvalid)"] + [f"v(dout{b})" for b in range(4, -1, -1)]
+SIGNALS = (["v(inp)", "v(inn)", "v(xadc.gate)", "v(vdds)", "v(dvalid)"] + [f"v(dout{b})" for b in range(4, -1, -1)]
+           + ["v(vdda)", "v(vddd)", "v(pd)", "v(sample)", "v(pump_a)", "v(pump_b)"])
 
 
 @dataclass(frozen=True)
@@ -31,25 +32,38 @@ class PowerDown:
     stop: float  # ns
     discharge: tuple = ()  # (switch, on, off) in ns: the bench switch that pulls VDDS down meanwhile
     vdds_range: tuple = (0.0, 2.0)  # VDDS that the case needs at its release (V)
+    ramps: tuple = ()  # rails that rise from 0 V ahead of this release, in their order
+
+
+# POWER-ON RAMPS (ns)
+# Each rail rises in 20 ns, the second 10 ns after the first is up, and PD is released 5 ns
+# after the second. The blocks' own nodes settle in a few ns and follow such a ramp much as
+# they would a slow one, while VDDS, on 12 pF behind the start-up diode, lags and is released
+# further below its diode level, which is the harder start for the pump. Each order then costs
+# 40 ns of simulated time over a run that starts with the supplies up.
+RAMP = 20
+RAMP_GAP = 10
+RAMP_LEAD = 5
 
 
 # SEQUENCES (ns)
-# Every run starts in power-down with VDDS at the pump's start-up diode level, the power-on
-# case. The converter bench then enters a long power-down from a running conversion and
-# holds VDDS at 0 V through a switch on its pin until the release, because the start-up
-# diode would otherwise lift it back towards VDDA - Vth at once. The wake bench holds a
-# charged VDDS through 1 us of power-down, then pulls VDDS down to about 0.9 V before the
-# last release.
+# Every run starts with both rails at 0 V and PD following VDDD, as the chip's power-on reset
+# holds it, because the logic has no reset of its own. The converter bench ramps VDDD first
+# and the wake bench VDDA first. The converter bench then enters a long power-down from a
+# running conversion and holds VDDS at 0 V through a switch on its pin until the release,
+# because the start-up diode would otherwise lift it back towards VDDA - Vth at once. The
+# wake bench holds a charged VDDS through 1 us of power-down, then pulls VDDS down to about
+# 0.9 V before the last release.
 SEQUENCES = {
     "converter": dict(
-        power_downs=[PowerDown("power_on", 0, 20, vdds_range=(0.3, 0.8)),
-                     PowerDown("discharged", 640, 720, ("full", 650, 720), (0.0, 0.1))],
-        conversions=32, stop=2500, model=True),
+        power_downs=[PowerDown("ramp_vddd_first", 0, 60, vdds_range=(0.0, 0.8), ramps=("vddd", "vdda")),
+                     PowerDown("discharged", 680, 760, ("full", 690, 760), (0.0, 0.1))],
+        conversions=32, stop=2540, model=True),
     "wake": dict(
-        power_downs=[PowerDown("power_on", 0, 20, vdds_range=(0.3, 0.8)),
-                     PowerDown("charged", 560, 1560, vdds_range=(1.12, 1.26)),
-                     PowerDown("part_way", 1860, 2060, ("part", 1870, 2010), (0.85, 0.95))],
-        conversions=3, stop=2450, model=False),
+        power_downs=[PowerDown("ramp_vdda_first", 0, 60, vdds_range=(0.0, 0.8), ramps=("vdda", "vddd")),
+                     PowerDown("charged", 600, 1600, vdds_range=(1.12, 1.26)),
+                     PowerDown("part_way", 1900, 2100, ("part", 1910, 2050), (0.85, 0.95))],
+        conversions=3, stop=2490, model=False),
 }
 
 DECK = """* lapwing-sar {bench} bench
@@ -58,7 +72,7 @@ DECK = """* lapwing-sar {bench} bench
 .include "{root}/spice/lapwing_adc.sp"
 .include "{root}/rtl/lapwing_sar_cosim.sp"
 .include "{root}/benches/channel_sources.inc"
-
+{ramps}
 * POWER-DOWN
 VPD pd_pin 0 pwl({pd})
 RPD pd_pin pd 50
@@ -92,9 +106,12 @@ rusage time
 """
 
 
-def pulses(intervals, level, idle="0"):
-    """PWL points, in ns, of a signal at `level` inside each (on, off) interval and `idle` outside."""
-    points = [(0.0, level if intervals and intervals[0][0] <= 0 else idle)]
+def pulses(intervals, level, idle="0", head=()):
+    """PWL points, in ns, of a signal at `level` inside each (on, off) interval and `idle` outside.
+
+    `head` replaces the first point with points of its own, such as a ramp up to `level`.
+    """
+    points = list(head) or [(0.0, level if intervals and intervals[0][0] <= 0 else idle)]
     for on, off in intervals:
         if on > 0:
             points += [(on, idle), (on + EDGE, level)]
@@ -102,13 +119,29 @@ def pulses(intervals, level, idle="0"):
     return " ".join(f"{time:g}n {value}" for time, value in points)
 
 
+def ramp_starts(down):
+    """Start of each rail's ramp (ns), and the PD points that follow VDDD up to its level."""
+    if down.ramps and sorted(down.ramps) != ["vdda", "vddd"]:
+        raise SystemExit(f"{down.name}: both rails ramp, in some order, or neither does")
+    starts = {rail: RAMP_LEAD + index * (RAMP + RAMP_GAP) for index, rail in enumerate(down.ramps)}
+    if starts and max(starts.values()) + RAMP > down.stop:
+        raise SystemExit(f"{down.name}: the supplies are still ramping at the release, {down.stop} ns")
+    head = [(0.0, "0"), (starts["vddd"], "0"), (starts["vddd"] + RAMP, "{vddd}")] if starts else ()
+    return starts, head
+
+
 def deck(bench, sequence):
     downs = sequence["power_downs"]
     switch = {name: [(d.discharge[1], d.discharge[2]) for d in downs if d.discharge and d.discharge[0] == name]
               for name in ("full", "part")}
+    starts, head = ramp_starts(downs[0])
+    ramps = ""
+    if starts:
+        ramps = (f"\n* POWER-ON RAMPS\n.param supply_from = 0 supply_ramp = {RAMP}n "
+                 f"vdda_ramp_start = {starts['vdda']}n vddd_ramp_start = {starts['vddd']}n\n")
     return DECK.format(
         bench=bench, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT,
-        pd=pulses([(d.start, d.stop) for d in downs], "{vddd}"),
+        ramps=ramps, pd=pulses([(d.start, d.stop) for d in downs], "{vddd}", head=head),
         full=pulses(switch["full"], "{vddd}"), part=pulses(switch["part"], "0", "{vddd}"),
         stop=sequence["stop"], signals=" ".join(SIGNALS))
 
