@@ -40,7 +40,9 @@ class PowerDown:
 # after the second. The blocks' own nodes settle in a few ns and follow such a ramp much as
 # they would a slow one, while VDDS, on 12 pF behind the start-up diode, lags and is released
 # further below its diode level, which is the harder start for the pump. Each order then costs
-# 40 ns of simulated time over a run that starts with the supplies up.
+# 40 ns of simulated time over a run that starts with the supplies up. The release must find
+# VDDS below 0.55 V, under the diode's level with the supplies up from t = 0 (0.60 V at
+# ss_cold), so the ramp has left it behind.
 RAMP = 20
 RAMP_GAP = 10
 RAMP_LEAD = 5
@@ -56,11 +58,11 @@ RAMP_LEAD = 5
 # 0.9 V before the last release.
 SEQUENCES = {
     "converter": dict(
-        power_downs=[PowerDown("ramp_vddd_first", 0, 60, vdds_range=(0.0, 0.8), ramps=("vddd", "vdda")),
+        power_downs=[PowerDown("ramp_vddd_first", 0, 60, vdds_range=(0.0, 0.55), ramps=("vddd", "vdda")),
                      PowerDown("discharged", 680, 760, ("full", 690, 760), (0.0, 0.1))],
         conversions=32, stop=2540, model=True),
     "wake": dict(
-        power_downs=[PowerDown("ramp_vdda_first", 0, 60, vdds_range=(0.0, 0.8), ramps=("vdda", "vddd")),
+        power_downs=[PowerDown("ramp_vdda_first", 0, 60, vdds_range=(0.0, 0.55), ramps=("vdda", "vddd")),
                      PowerDown("charged", 600, 1600, vdds_range=(1.12, 1.26)),
                      PowerDown("part_way", 1900, 2100, ("part", 1910, 2050), (0.85, 0.95))],
         conversions=3, stop=2490, model=False),
