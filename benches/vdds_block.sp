@@ -2,22 +2,10 @@
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.param period=5n
 .param t_release=10n
 
-* SUPPLIES
-vvdda vdda_pin 0 {vdd}
-rvdda vdda_pin vdda 1
-vvddd vddd_pin 0 {vddd}
-rvddd vddd_pin vddd 1
-
-* REFERENCE
-.include "benches/reference.inc"
-xref vddd_pin 0 vref ibias chip_reference
-
-* CLOCK
-vclk clk_pin 0 pulse(0 {vddd} 2.5n 50p 50p {period/2-50p} 5n)
-rclk clk_pin clk 50
+* SUPPLIES, REFERENCE AND CLOCK
+.include "benches/sources.inc"
 vpd pd_src 0 pwl(0 {vddd} {t_release} {vddd} {t_release+50p} 0)
 
 * INPUT TONE
