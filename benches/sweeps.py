@@ -361,8 +361,9 @@ def samples_section(sweep, title, text):
 def wake_section(sweeps):
     lines = ["Wake-up", "-------", "",
              "We ran the wake bench at each corner. It releases the channel from power-down three times:",
-             "at power-on with VDDS at the start-up diode level, after 1 us of power-down with VDDS",
-             "held charged, and after a power-down in which VDDS is pulled to about 0.9 V.",
+             "at power-on, after VDDA and then VDDD have ramped up from 0 V with PD held high, after",
+             "1 us of power-down with VDDS held charged, and after a power-down in which VDDS is",
+             "pulled to about 0.9 V.",
              "The wake-up time runs from the release to the later of the first code and VDDS inside",
              "its window for good. The channel must wake within 1 us, with a stretch goal of 300 ns,",
              "which signoff judges on the converter bench's release from a discharged VDDS.",

@@ -284,3 +284,120 @@ The decision shifter misses its row at ss with bcs passives (0.21766 ns), as it 
 ss_cold, where it is on the pending list; the passives do not move it. No other figure
 missed its limit. The gate shifter (0.2364 ns against 0.25 ns) and the sampling switches
 (0.1992 ns against 0.2 ns) have the least margin, both at the slow transistors.
+
+Rails crossed
+-------------
+
+The locked corners move VDDA and VDDD together, while each rail has its own range (0.85 to
+0.95 V and 1.08 to 1.32 V). The blocks that sit between the rails therefore carry own rows
+at each locked corner with the rails crossed: VDDA low with VDDD high, and the reverse. The
+gate shifter has no VDDA, so its rows cross VDDD against VDDS through the bench's vdds
+parameter, at the ends of the VDDS window (1.12 and 1.26 V). The limits are those of the
+uncrossed rows. The figures come from ``signoff sim CONFIG BENCH --corner C --at vdd=...
+--at vddd=...`` (``--at vddd=... --at vdds=...`` for the gate shifter) on commit 3401eea,
+the decision shifter and the gate shifter extracted, the comparator from its schematic with
+the drawn decision shifter.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - Limit
+     - Rails
+     - tt
+     - ss_cold
+     - ff_hot
+   * - lapwing_shifter_dec delay
+     - delay_ns
+     - at most 0.2
+     - VDDA 0.85 V, VDDD 1.32 V
+     - 0.15145
+     - 0.25278
+     - 0.096894
+   * - lapwing_shifter_dec delay
+     - delay_ns
+     - at most 0.2
+     - VDDA 0.95 V, VDDD 1.08 V
+     - 0.095409
+     - 0.13242
+     - 0.067717
+   * - lapwing_shifter_up delay
+     - delay_ns
+     - at most 0.25
+     - VDDD 1.32 V, VDDS 1.12 V
+     - 0.15325
+     - 0.1931
+     - 0.1204
+   * - lapwing_shifter_up delay
+     - delay_ns
+     - at most 0.25
+     - VDDD 1.08 V, VDDS 1.26 V
+     - 0.16061
+     - 0.2041
+     - 0.12607
+   * - comparator
+     - resolve_ns
+     - at most 2
+     - VDDA 0.85 V, VDDD 1.32 V
+     - 0.60317
+     - 0.81274
+     - 0.46749
+   * - comparator
+     - resolve_ns
+     - at most 2
+     - VDDA 0.95 V, VDDD 1.08 V
+     - 0.77626
+     - 1.13307
+     - 0.59132
+   * - comparator
+     - headroom_pre_msb_mv
+     - at least 50
+     - VDDA 0.85 V, VDDD 1.32 V
+     - 391.409
+     - 342.679
+     - 453.138
+   * - comparator
+     - headroom_pre_msb_mv
+     - at least 50
+     - VDDA 0.95 V, VDDD 1.08 V
+     - 175.032
+     - 130.388
+     - 232.987
+   * - comparator
+     - headroom_pre_lsb_mv
+     - at least 50
+     - VDDA 0.85 V, VDDD 1.32 V
+     - 499.904
+     - 450.896
+     - 559.318
+   * - comparator
+     - headroom_pre_lsb_mv
+     - at least 50
+     - VDDA 0.95 V, VDDD 1.08 V
+     - 282.654
+     - 237.001
+     - 339.69
+   * - comparator
+     - headroom_latch_mv
+     - at least 50
+     - VDDA 0.85 V, VDDD 1.32 V
+     - 426.376
+     - 431.636
+     - 444.691
+   * - comparator
+     - headroom_latch_mv
+     - at least 50
+     - VDDA 0.95 V, VDDD 1.08 V
+     - 328.465
+     - 340.837
+     - 335.29
+
+The decision shifter misses at ss_cold with VDDA low and VDDD high (0.25278 ns against
+0.2 ns), and both of its edges are slow there (rise 0.20833 ns, fall 0.25278 ns). Its input
+swings only to 0.85 V, while its cross-coupled PMOS pair holds the output on the 1.32 V rail,
+so the pull-downs fight a stronger keeper with less gate drive. The row is on the pending
+list with the uncrossed one. The comparator's decision, which passes through the same
+shifter, still resolves in 0.81274 ns there, because the latch runs faster on the higher
+VDDD. Every other crossed figure meets its limit. The gate shifter is slower with both of its
+rails low (0.2364 ns at ss_cold) than with either crossing.

@@ -79,9 +79,57 @@ The regulator's trip point spreads by 6.3 to 8.3 mV (sigma) over the seeds, abou
 25 mV at 3 sigma against the plan's 14 mV. The window rows add one pump step (14 mV) and the
 droop of one conversion (15 mV) from the plan's VDDS table, and every seed stays inside.
 
-The VDDS rows are judged over every converting stretch: after power-on from the start-up
-diode level and after a power-down with VDDS held at 0 V (converter bench), and after a 1 us
+Every whole-channel run starts with VDDA and VDDD at 0 V. Each rail ramps up in 20 ns, the
+second 10 ns after the first, and PD follows VDDD up and is released 5 ns after the second
+rail, as the chip's power-on reset holds it, because the logic has no reset of its own. The
+converter bench ramps VDDD first and the wake bench VDDA first, so both orders are judged at
+every corner. The VDDS rows are judged over every converting stretch: after power-on and
+after a power-down with VDDS held at 0 V (converter bench), and after power-on, a 1 us
 power-down with VDDS charged and one with VDDS pulled down to 0.9 V (wake bench).
+
+### Power-on ramps
+
+The results table above predates the ramps, and its power-on release started with the
+supplies up and VDDS at the start-up diode level (0.60 to 0.72 V in the recorded wake-up
+sweep). A ramp of tens of ns leaves VDDS further behind, so the pump starts lower. We ran
+the ramps with `signoff sim signoff/lapwing.toml BENCH --corner C` on commits 4dd9c78 and
+3401eea (the same benches and blocks).
+
+| Release | Bench | Corner | VDDS at release (V) | Wake-up (ns) | Code error (LSB) | VDDS while converting (V) |
+|---|---|---|---|---|---|---|
+| VDDD first | converter | tt | 0.1419 | 362.9 | 1 | 1.1878 to 1.2043 |
+| VDDD first | converter | ss_cold | 0.0763 | 443.1 | 1 | 1.1902 to 1.1997 |
+| VDDD first | converter | ff_hot | 0.2311 | 282.8 | 0 | 1.1791 to 1.2099 |
+| VDDA first | wake | tt | 0.2971 | 362.9 | 0 | 1.1906 to 1.2059 |
+| VDDA first | wake | ss_cold | 0.1864 | 443.1 | 1 | 1.1892 to 1.2038 |
+| VDDA first | wake | ff_hot | 0.4536 | 282.8 | 0 | 1.1815 to 1.2069 |
+
+The same runs judged the other releases as before. The wake bench's worst wake-up now comes
+from its power-on (362.9, 443.1 and 282.8 ns at tt, ss_cold and ff_hot, against 282.9, 323.1
+and 242.8 ns from the start-up diode level), and its worst code error is 0, 1 and 1 LSB. The
+converter bench gives the same wake-up after its power-on as after the discharged power-down
+(362.9, 443.1 and 282.8 ns), because the conversion frame starts on a 40 ns grid, and
+wake_code_error_lsb is 0 at each corner run. With the tone sampled 40 ns later,
+model_gap_db reads 0.053, 0.851 and 0.055 dB, and vdds_max_v reaches 1.2099 V at ff_hot,
+both inside their rows.
+
+We looked at VDDA, VDDD, PD, VDDS, PUMP_A, PUMP_B, SAMPLE, the switch gate and DVALID
+through the ramps and the first release of each run:
+
+- The logic reads PD against half of the corner's logic rail, so it sees PD low until VDDD is
+  half-way up, while CLK already runs. Its outputs are unknown from the first clock edge
+  until then (the bridges drive them at half the rail), and the kit buffers on VDDD keep the
+  analog inputs below the ramping rail. From PD crossing half the rail to the release the
+  logic holds its reset state (SAMPLE, PUMP_A and DVALID low, PUMP_B at VDDD).
+- With VDDA up and VDDD still at 0 V, PUMP_A and PUMP_B float, and the VDDA ramp couples
+  them to 0.15 to 0.33 V through the pump's input inverters.
+- Until VDDS reaches 0.4 to 0.6 V the gate shifter cannot hold its state, and the switch
+  gates sit part of the way up VDDS: at most 0.18 V at ss_cold (until 177 ns), 0.29 V at tt
+  (until 108 ns) and 0.42 V at ff_hot (until 74 ns), the highest just after the unknown
+  SAMPLE pulse of the VDDA-first ramp. They are back at 0 V long before the first tracking
+  period, so no sample is taken meanwhile.
+- The pump's first edge comes 13 ns after the release, and VDDS then climbs without a step
+  back until the regulator stops the pump, as after the discharged power-down.
 
 The pump stress figure covers the devices that see the boosted nodes (boost pair,
 precharge, gate-shift pair, output switches). It leaves out the gate clamps and the well
@@ -92,6 +140,12 @@ kick above it at each edge.
 The blocks' benches were also run once at the crossings of process, supply, temperature and
 passives that the locked corners leave out, outside CI; see `doc/crossed_corners.rst`. Only
 the decision shifter's delay missed there, at ss with best-case passives, as at ss_cold.
+
+The rails are also crossed in own rows at every corner (VDDA at 0.85 V with VDDD at 1.32 V,
+and 0.95 V with 1.08 V) for the comparator and the decision shifter, and VDDD against VDDS
+for the gate shifter, which has no VDDA. Their figures are in `doc/crossed_corners.rst`.
+The decision shifter misses at ss_cold with VDDA low and VDDD high (0.253 ns against
+0.2 ns), and that row is on the pending list; every other crossed row is met.
 
 The whole of `.ci/run` took 72.6 minutes in the CI run of 82e2496 (spec group 3388 s, faults
 865 s), and 73.7 minutes on a fresh clone of 4d184eb, but in both `make sweeps` ran on the
