@@ -211,7 +211,8 @@ ones that now show each case.
        was 10.2 uA.
      - Blocks powerdown
      - The benches' bias source powers down with PD, as the chip's reference does, and both
-       power benches read the bias current from the source and count it at VDDA.
+       power benches read the bias current from the source and count it at VDDA. This bias
+       source was later replaced by a reference that stays on (M1 below).
      - powerdown.current_ua and power.power_uw (both print bias_ua)
    * - L8
      - The d_cosim wrapper gave every output the typical clock-to-output delay and no clock
@@ -230,3 +231,116 @@ ones that now show each case.
        conversions, and the run stops there. A channel that never converts leaves the
        window's measures empty, which fails the row.
      - power.power_uw (prints window_ns and first_valid_ns)
+
+Review of the corners, layout and model landings
+------------------------------------------------
+
+The landings of the corners, mismatch and layout work and of the model, flow and datasheet
+were read as a design review: netlists, benches and the waveforms of a CI run on a fresh
+clone of eac0626 (every bench at every corner), with short runs of single blocks and decks
+from that run's headers. The covering runs below are the ones that now show each case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - Power-down and wake-up assumed opposite things of one reference. The comparator
+       shorted IBIAS to VSS in power-down, so with the reference live the power-down deck
+       read 10.22 uA. With the reference off in power-down, the regulator's reference input
+       (138 kohm, 0.885 pF) recovered so slowly that VDDS_HIGH fired with VDDS at 0.644 V
+       and nine sampling edges saw VDDS between 0.849 and 1.107 V (vdds_block, tt).
+     - Blocks powerdown, or vdds_min, wake and function
+     - The reference stays valid through power-down, a requirement of the pin table,
+       because waiting at every release for a restarting reference would cost about 97
+       clocks. PD opens the IBIAS pin through a PMOS switch and takes only the mirror's
+       gate to VSS. One reference model, live through power-down, with its current
+       output's compliance at the reference's own supply, feeds every bench. This
+       replaces the bias source of L7, which powered down with PD.
+     - powerdown.current_ua with the reference live (prints bias_ua, the opened pin's
+       current); every channel bench's releases with the same reference model
+   * - M2
+     - The pump's stress row took six differences and left out the gate clamps (1.256 V at
+       ff_hot), the well switches and the input inverters, whose gates took PUMP_A and
+       PUMP_B from the logic rail and overshot it (1.396 V at ff_hot).
+     - Passes a bad circuit
+     - PUMP_A and PUMP_B enter the pump through NMOS pass devices whose gates sit at
+       VDDA, onto nodes that a cross-coupled PMOS pair on VDDA lifts to the rail, so no pump
+       device has the logic rail across two terminals. The overshoot is the kit buffer's own
+       Miller feed-forward (1.388 V into a bare 7 fF at ff_hot), not supply bounce. The gate
+       clamps go from each gate node to the kick node under its capacitor, in a well shared
+       with the gate-shift pair and held at the higher of VDDA and VDDS, and carry 0.49 to
+       0.57 V. The row takes the gate-source, gate-drain and drain-source voltages of every
+       pump device over the whole run with the wake-up. It still reads 1.226 V at ff_hot in
+       the bench's first nanosecond, when both output switches are off with VDDS at 0 V as
+       the first edge lifts a flying node, and is on the pending list after three recorded
+       attempts. The layout note states why the boost nodes' 1.81 V against the substrate
+       is allowed.
+     - vdds_block.pump_stress_v (own row pump_stress) with one figure for each
+       device group
+   * - M3
+     - The comparator and the regulator carried no wire loads, although the documents said
+       that they did. With them, resolve_ns at ss_cold went from 1.269 to 1.426 ns and the
+       decision shifter from 0.218 to 0.244 ns, while the flow's SDC copied 1.27 ns.
+     - Figures not what they claim
+     - Both schematics carry estimated wire loads until they are drawn. The flow simulates
+       the comparator bench at ss_cold first and takes DECISION's arrival from its
+       resolve time, which already holds the decision shifter (the SDC had added the
+       shifter a second time). The decision shifter's own bench carries the comparator's
+       5 fF output wires.
+     - comparator.resolve_ns at every corner; flow.decision_arrival_ns beside setup and
+       hold slack; own row shifter_dec_delay (on the pending list)
+   * - M4
+     - The offset and headroom rows used 0.083 V as the LSB common mode, while the plates
+       sit at 0.052 to 0.071 V at the LSB comparison in the running channel.
+     - Figures at the wrong operating point
+     - The comparator decks set the LSB common mode to 0.2 V - 0.153 VDDA, the fall that
+       the running channel shows at all three corners, and print it. The model reads the
+       offset deck's two common modes instead of keeping its own copy.
+     - comparator.cm_lsb_mv and comparator_offset.cm_lsb_mv beside the rows; the model and
+       converter benches print lsb_cm_min_v, lsb_cm_mean_v and lsb_cm_max_v
+   * - M5
+     - The DAC rows are measured near balance with the comparator idle, but in the running
+       channel at ss_cold the end-point INL was 0.12 LSB and transitions lay up to 0.34 LSB
+       from ideal.
+     - Figure missing
+     - The characterisation reads every transition that the running channel's conversions
+       reach from the plates at each comparison, against the signed sum of the nominal
+       steps, and prints the worst error and the worst once the levels' gain is taken out.
+     - model and converter benches: running_transition_error_lsb, running_inl_lsb,
+       running_gain beside dac.dnl_lsb and dac.inl_lsb
+   * - M6
+     - The two rails were never crossed. At ss with VDDA 0.85 V and VDDD 1.32 V the
+       decision shifter read 0.253 ns.
+     - Unwatched operating range
+     - Own rows cross the rails at every corner on the short benches of the blocks
+       between them: VDDA 0.85 V with VDDD 1.32 V and VDDA 0.95 V with VDDD 1.08 V for the
+       decision shifter and the comparator, and VDDD against both ends of the VDDS window
+       for the gate shifter, which has no VDDA. The decision shifter misses with VDDA low
+       and VDDD high at ss_cold and is on the pending list with its uncrossed row.
+     - own rows shifter_dec_delay_vdda_low_vddd_high and _vdda_high_vddd_low,
+       shifter_up_delay_vddd_high_vdds_low and _vddd_low_vdds_high, and the comparator's
+       resolve and headroom rows with the same two suffixes
+   * - M7
+     - No supply ramp was simulated.
+     - Unwatched mode change
+     - Every whole-channel run starts with both rails at 0 V. They ramp in 20 ns each,
+       10 ns apart, with PD following VDDD as the chip's power-on reset holds it, and PD is
+       released 5 ns after the second rail. The converter bench ramps VDDD first and the
+       wake bench VDDA first, and both releases are judged like every other release. The
+       pin table requires PD to be high while the supplies ramp.
+     - converter.code_error_lsb, wake_ns, vdds_min_v and vdds_max_v (release
+       ramp_vddd_first); own rows wake_function, wake_release, wake_vdds_min and
+       wake_vdds_max (release ramp_vdda_first)
+   * - M8
+     - pump_junction_forward_v over the wake-up was printed and not judged, and several own
+       rows' texts said "(schematic)" of figures made on the extracted core.
+     - Figure unjudged, text untrue
+     - The junction forward bias over the whole run, the wake-up included, is judged
+       by its own row at 0.3 V. The texts of the rows on the extracted core say so.
+     - vdds_block.pump_junction_forward_v (own row pump_junction_wake)
