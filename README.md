@@ -21,60 +21,72 @@ rail to give the switches a constant overdrive.
 
 ## Results
 
-Every figure below comes from `.ci/run` on a fresh clone of commit 82e2496 on 2026-12-20,
-ending in SIGNOFF PASS for `signoff/lapwing.toml` and for four of the five drawn blocks'
-configurations, and SIGNOFF OPEN for `signoff/lapwing_shifter_dec.toml` (its delay row is on
-the pending list). "Extracted" means that the bench simulates the drawn pump, gate shifter,
-driver, sampling switches and decision shifter from their extracted netlists, with the DAC,
-the comparator and the regulator still schematics (signoff's own table therefore calls these
-rows "met on the schematic"). "Model" rows come from the real-number model, characterised at
-the same corner from block runs on the extracted core. Mismatch rows give the worst of 30
-fixed seeds, or their sigma where the row is a sigma. `doc/datasheet.rst` has the same rows
-with the model's parameters, power, headroom and the logic's timing.
+Every figure below comes from `.ci/run` on a fresh clone of commit 8f239fc on 2026-12-21,
+unless its row names another run. The run ended in SIGNOFF OPEN for `signoff/lapwing.toml` (the pump stress
+row at ff_hot is on the pending list) and for `signoff/lapwing_shifter_dec.toml` (its delay
+row and one crossed-rail row), and in SIGNOFF PASS for the pump, gate shifter, driver and
+sampling switches. "Extracted" means that the bench simulates the
+drawn pump, gate shifter, driver, sampling switches and decision shifter from their extracted
+netlists, with the DAC, the comparator and the regulator still schematics with estimated wire
+loads (signoff's own table therefore calls these rows "met on the schematic"). "Model" rows
+come from the real-number model, characterised at the same corner from block runs on the
+extracted core. Mismatch rows give the worst of 30 fixed seeds, or their sigma where the row
+is a sigma. `doc/datasheet.rst` has the same rows with the model's parameters, power,
+headroom and the logic's timing.
 
 | Row | Netlist | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| model.sndr_db, -0.5 dBFS at 12.08 MHz, 4,096 samples | model | at least 28 dB | 30.78 | 31.33 | 31.44 | met |
-| model.sndr_db, stretch | model | at least 29.5 dB | 30.78 | 31.33 | 31.44 | met |
+| model.sndr_db, -0.5 dBFS at 12.08 MHz, 4,096 samples | model | at least 28 dB | 31.11 | 31.05 | 31.47 | met |
+| model.sndr_db, stretch | model | at least 29.5 dB | 31.11 | 31.05 | 31.47 | met |
 | converter.model_gap_db, 32 samples at 11.72 MHz | model and extracted | at most 1.5 dB | 0.053 | 0.851 | 0.031 | met |
 | converter.wake_code_error_lsb, first code after each release | model and extracted | at most 1 LSB | 0 | 0 | 0 | met |
-| converter.code_error_lsb, power-on and discharged releases | extracted | at most 1 LSB | 1 | 1 | 1 | met |
-| converter.wake_ns, worst of power-on and discharged | extracted | at most 1000 ns | 362.9 | 443.1 | 282.8 | met |
+| converter.code_error_lsb, VDDD-first ramp and discharged releases | extracted | at most 1 LSB | 1 | 1 | 1 | met |
+| converter.wake_ns, worst of the same releases | extracted | at most 1000 ns | 362.9 | 443.1 | 282.8 | met |
 | converter.wake_ns, stretch | extracted | at most 300 ns | 362.9 | 443.1 | 282.8 | missed at tt and ss_cold |
-| converter.vdds_min_v while converting | extracted | at least 1.12 V | 1.1812 | 1.1831 | 1.1771 | met |
-| converter.vdds_max_v while converting | extracted | at most 1.26 V | 1.2062 | 1.1979 | 1.2067 | met |
-| wake.code_error_lsb, power-on, charged and part-way releases (own row) | extracted | at most 1 LSB | 1 | 1 | 1 | met |
-| wake.wake_ns, the same releases (own row) | extracted | at most 1000 ns | 282.9 | 323.1 | 242.8 | met |
-| wake.vdds_min_v / vdds_max_v (own rows) | extracted | 1.12 to 1.26 V | 1.1847 / 1.1999 | 1.1820 / 1.1952 | 1.1799 / 1.2067 | met |
-| sampler.thd_dbc, VDDS from the pump | extracted | at most -40 dBc | -68.45 | -64.85 | -69.00 | met |
-| comparator.resolve_ns, with wire loads (signoff sim on 2dbef6b) | schematic, decision shifter extracted | at most 2 ns | 0.743 | 1.427 | 0.489 | met |
-| comparator_offset.offset_mv, sigma of 30 seeds (tt locked, ss_cold and ff_hot own row) | schematic | at most 5 mV | 1.98 | 1.80 | 2.78 | met |
-| comparator.headroom_pre_msb_mv (own row) | schematic | at least 50 mV | 282.6 | 130.4 | 453.1 | met |
-| comparator.headroom_pre_lsb_mv (own row) | schematic | at least 50 mV | 390.8 | 237.0 | 559.3 | met |
-| comparator.headroom_latch_mv (own row) | schematic | at least 50 mV | 376.8 | 341.4 | 445.3 | met |
-| dac.dnl_lsb / inl_lsb, worst of 30 seeds (own rows) | schematic, switches extracted | at most 0.5 LSB | 0.053 / 0.054 | 0.059 / 0.058 | 0.045 / 0.048 | met |
-| regulator.vdds_peak_v, worst of 30 seeds (own row) | schematic | at most 1.26 V | 1.2154 | 1.2147 | 1.2253 | met |
-| regulator.vdds_trough_v, worst of 30 seeds (own row) | schematic | at least 1.12 V | 1.1593 | 1.1616 | 1.1502 | met |
-| vdds_block.pump_stress_v, every pump device, whole run (own row, commit 0b7dc42) | pump extracted | at most 1.2 V | 1.181 | 1.027 | 1.226 | missed at ff_hot (open) |
-| vdds_block.pump_junction_forward_converting_v (own row, commit 0b7dc42) | pump extracted | at most 0.3 V | 0.125 | 0.105 | 0.125 | met |
-| vdds_block.pump_junction_forward_v, whole run (own row, commit 0b7dc42) | pump extracted | at most 0.3 V | 0.125 | 0.107 | 0.144 | met |
-| power.power_uw, converting | extracted | at most 600 uW | 379.3 | | | met |
-| powerdown.current_ua at 0.95 V, 1.32 V and 85 C | extracted | at most 5 uA | 0.221 | | | met |
+| converter.vdds_min_v while converting | extracted | at least 1.12 V | 1.1858 | 1.1815 | 1.1762 | met |
+| converter.vdds_max_v while converting | extracted | at most 1.26 V | 1.2091 | 1.2071 | 1.2053 | met |
+| wake.code_error_lsb, VDDA-first ramp, charged and part-way releases (own row) | extracted | at most 1 LSB | 0 | 1 | 1 | met |
+| wake.wake_ns, the same releases (own row) | extracted | at most 1000 ns | 322.9 | 443.1 | 282.8 | met |
+| wake.vdds_min_v / vdds_max_v (own rows) | extracted | 1.12 to 1.26 V | 1.1853 / 1.2077 | 1.1848 / 1.2055 | 1.1784 / 1.2065 | met |
+| sampler.thd_dbc, VDDS from the pump | extracted | at most -40 dBc | -65.63 | -64.48 | -70.90 | met |
+| comparator.resolve_ns | schematic, decision shifter extracted | at most 2 ns | 0.744 | 1.428 | 0.494 | met |
+| comparator.resolve_ns, VDDA 0.85 V with VDDD 1.32 V / 0.95 V with 1.08 V (own rows) | schematic, decision shifter extracted | at most 2 ns | 0.693 / 0.890 | 0.927 / 1.275 | 0.540 / 0.682 | met |
+| comparator_offset.offset_mv, sigma of 30 seeds (tt locked, ss_cold and ff_hot own row) | schematic | at most 5 mV | 2.45 | 2.38 | 3.06 | met |
+| comparator.headroom_pre_msb_mv (own row; crossed rails 132.3 mV at worst) | schematic | at least 50 mV | 284.2 | 132.3 | 454.3 | met |
+| comparator.headroom_pre_lsb_mv at 0.2 V - 0.153 VDDA (own row; crossed 265.0 mV at worst) | schematic | at least 50 mV | 411.5 | 251.0 | 584.6 | met |
+| comparator.headroom_latch_mv (own row; crossed 334.2 mV at worst) | schematic | at least 50 mV | 385.0 | 342.7 | 453.9 | met |
+| dac.dnl_lsb / inl_lsb, worst of 30 seeds (own rows) | schematic, switches extracted | at most 0.5 LSB | 0.056 / 0.054 | 0.061 / 0.059 | 0.048 / 0.050 | met |
+| regulator.vdds_peak_v, worst of 30 seeds (own row) | schematic | at most 1.26 V | 1.2134 | 1.2137 | 1.2202 | met |
+| regulator.vdds_trough_v, worst of 30 seeds (own row) | schematic | at least 1.12 V | 1.1613 | 1.1615 | 1.1562 | met |
+| vdds_block.pump_stress_v, every pump device, whole run (own row) | pump extracted | at most 1.2 V | 1.181 | 1.027 | 1.226 | missed at ff_hot (open) |
+| vdds_block.pump_junction_forward_converting_v (own row) | pump extracted | at most 0.3 V | 0.125 | 0.103 | 0.125 | met |
+| vdds_block.pump_junction_forward_v, whole run (own row) | pump extracted | at most 0.3 V | 0.125 | 0.107 | 0.144 | met |
+| power.power_uw, converting | extracted | at most 600 uW | 382.1 | | | met |
+| powerdown.current_ua at 0.95 V, 1.32 V and 85 C, reference live | extracted | at most 5 uA | 0.225 | | | met |
 | logic.failures, logic.reset_unknowns, around the model at tt | RTL and gate netlist | 0 | 0, 0 | | | met |
-| flow.setup_slack_ns (slow Liberty) / hold_slack_ns (fast Liberty), 5% derate (signoff sim on 2dbef6b) | routed | at least 0 ns | 0.026 / 0.080 | | | met |
+| flow.setup_slack_ns (slow Liberty) / hold_slack_ns (fast Liberty), 5% derate | routed | at least 0 ns | 0.022 / 0.078 | | | met |
 | flow.route_violations | routed | 0 | 0 | | | met |
-| drawn blocks' own rows (pump_wake, shifter_up_delay, driver_delay, sampler_tau, shifter_dec_delay) | extracted | see Layout | | | | met, except shifter_dec_delay at ss_cold (open) |
+| drawn blocks' own rows, crossed rails included | extracted | see Layout | | | | met, except shifter_dec_delay at ss_cold, uncrossed and with VDDA low and VDDD high (open) |
+
+The model and converter benches also print the running channel's DAC beside the DAC rows,
+from the plates at every comparison of their transfer run (converter bench, no mismatch,
+tt / ss_cold / ff_hot): the transitions that the conversions reach lie at most 0.161 / 0.408
+/ 0.289 LSB from the nominal steps, and 0.158 / 0.231 / 0.100 LSB once the levels' gain
+(1.0004 / 1.0176 / 0.9828) is taken out. At the LSB comparison the plates' common mode is
+0.063 / 0.071 / 0.053 V, 0.2 V less 0.152 to 0.155 VDDA, which the comparator decks use.
 
 The planted faults are all caught in the same run: the dropped wake-up guard in the logic
 (logic bench), a DAC unit on the wrong bit (dac_dnl), a missing via in the sampling switches
-(LVS of the sampler's configuration), and a fifth unit in the P side's 4-unit DAC group, which
-takes the model's SNDR to 25.9 to 26.8 dB at the three corners (sndr).
+(LVS of the sampler's configuration), and a fifth unit in the P side's 4-unit DAC group,
+which takes the model's SNDR to 25.9 to 26.9 dB at the three corners (sndr).
 
 The power and power-down rows are specified at the typical corner alone, so CI runs them
-there. Both power benches count the 10 uA bias current at VDDA. The bench's bias source
-stands for the chip's reference and powers down with PD, so the power-down figure holds no
-bias current. The power bench was last run at ss_cold and ff_hot on the schematic blocks of
-commit 44a2666 (297.9 and 499.5 uW); it was not run there on the drawn core.
+there. Both power benches count the bias current at VDDA. The chip's reference stays on
+through power-down, as the pin table requires, and PD opens the IBIAS pin, so the
+power-down figure holds 1.6 nA through the opened pin. Every bench takes VREF and IBIAS from
+one model of that reference, whose current output has its compliance at its own 1.2 V
+supply. The power bench was last run at ss_cold and ff_hot on the schematic blocks of commit
+44a2666 (297.9 and 499.5 uW); it was not run there on the drawn core.
 
 The regulator's trip point spreads by 6.3 to 8.3 mV (sigma) over the seeds, about 19 to
 25 mV at 3 sigma against the plan's 14 mV. The window rows add one pump step (14 mV) and the
@@ -86,89 +98,42 @@ rail, as the chip's power-on reset holds it, because the logic has no reset of i
 converter bench ramps VDDD first and the wake bench VDDA first, so both orders are judged at
 every corner. The VDDS rows are judged over every converting stretch: after power-on and
 after a power-down with VDDS held at 0 V (converter bench), and after power-on, a 1 us
-power-down with VDDS charged and one with VDDS pulled down to 0.9 V (wake bench).
+power-down with VDDS charged and one with VDDS pulled down to 0.9 V (wake bench). A ramp
+leaves VDDS below the start-up diode's level (0.08 to 0.23 V at the VDDD-first release,
+0.19 to 0.45 V at the VDDA-first one). Until VDDS reaches about 0.4 V the gate shifter cannot
+hold its state, and the switch gates sit part of the way up VDDS (at most 0.42 V at ff_hot);
+they are back at 0 V long before the first tracking period. While VDDD is below half its
+level the logic in d_cosim sees PD low and its outputs are unknown, a limit of the bridges;
+the kit buffers on VDDD keep them below the ramping rail.
 
 The pump stress figure takes the gate-source, gate-drain and drain-source voltages of every
-pump device over the whole run, and its rows come from `signoff sim signoff/lapwing.toml
-vdds_block` on commit 0b7dc42, after the pump gained its input level shift and its gate
-clamps moved to the kick nodes (see the design failures note). It misses at ff_hot in the
-bench's first nanosecond, while the logic's outputs start with both PUMP_A and PUMP_B low and
-VDDS at 0 V, and is on the pending list. The wake bench, run once at ff_hot on the same
-commit (`signoff sim signoff/lapwing.toml wake --corner ff_hot`), still wakes and converts
-with the new pump: code_error_lsb 1, wake_ns 242.8, VDDS from 1.1786 to 1.2032 V. The wake
-rows above are from the CI run and were not rerun at tt and ss_cold.
-
-### Power-on ramps
-
-The results table above predates the ramps, and its power-on release started with the
-supplies up and VDDS at the start-up diode level (0.60 to 0.72 V in the recorded wake-up
-sweep). A ramp of tens of ns leaves VDDS further behind, so the pump starts lower. We ran
-the ramps with `signoff sim signoff/lapwing.toml BENCH --corner C` on commits 4dd9c78 and
-3401eea (the same benches and blocks).
-
-| Release | Bench | Corner | VDDS at release (V) | Wake-up (ns) | Code error (LSB) | VDDS while converting (V) |
-|---|---|---|---|---|---|---|
-| VDDD first | converter | tt | 0.1419 | 362.9 | 1 | 1.1878 to 1.2043 |
-| VDDD first | converter | ss_cold | 0.0763 | 443.1 | 1 | 1.1902 to 1.1997 |
-| VDDD first | converter | ff_hot | 0.2311 | 282.8 | 0 | 1.1791 to 1.2099 |
-| VDDA first | wake | tt | 0.2971 | 362.9 | 0 | 1.1906 to 1.2059 |
-| VDDA first | wake | ss_cold | 0.1864 | 443.1 | 1 | 1.1892 to 1.2038 |
-| VDDA first | wake | ff_hot | 0.4536 | 282.8 | 0 | 1.1815 to 1.2069 |
-
-The same runs judged the other releases as before. The wake bench's worst wake-up now comes
-from its power-on (362.9, 443.1 and 282.8 ns at tt, ss_cold and ff_hot, against 282.9, 323.1
-and 242.8 ns from the start-up diode level), and its worst code error is 0, 1 and 1 LSB. The
-converter bench gives the same wake-up after its power-on as after the discharged power-down
-(362.9, 443.1 and 282.8 ns), because the conversion frame starts on a 40 ns grid, and
-wake_code_error_lsb is 0 at each corner run. With the tone sampled 40 ns later,
-model_gap_db reads 0.053, 0.851 and 0.055 dB, and vdds_max_v reaches 1.2099 V at ff_hot,
-both inside their rows.
-
-We looked at VDDA, VDDD, PD, VDDS, PUMP_A, PUMP_B, SAMPLE, the switch gate and DVALID
-through the ramps and the first release of each run:
-
-- The logic reads PD against half of the corner's logic rail, so it sees PD low until VDDD is
-  half-way up, while CLK already runs. Its outputs are unknown from the first clock edge
-  until then (the bridges drive them at half the rail), and the kit buffers on VDDD keep the
-  analog inputs below the ramping rail. From PD crossing half the rail to the release the
-  logic holds its reset state (SAMPLE, PUMP_A and DVALID low, PUMP_B at VDDD).
-- With VDDA up and VDDD still at 0 V, PUMP_A and PUMP_B float, and the VDDA ramp couples
-  them to 0.15 to 0.33 V through the pump's input inverters.
-- Until VDDS reaches 0.4 to 0.6 V the gate shifter cannot hold its state, and the switch
-  gates sit part of the way up VDDS: at most 0.18 V at ss_cold (until 177 ns), 0.29 V at tt
-  (until 108 ns) and 0.42 V at ff_hot (until 74 ns), the highest just after the unknown
-  SAMPLE pulse of the VDDA-first ramp. They are back at 0 V long before the first tracking
-  period, so no sample is taken meanwhile.
-- The pump's first edge comes 13 ns after the release, and VDDS then climbs without a step
-  back until the regulator stops the pump, as after the discharged power-down.
-
+pump device over the whole run, and prints the worst of each group. The pump takes PUMP_A
+and PUMP_B through NMOS pass devices at VDDA, because the kit buffer's own Miller
+feed-forward lifts its output 0.07 V above the 1.32 V rail, and its gate clamps go to the
+kick nodes instead of VSS. The figure misses at ff_hot in the bench's first nanosecond, when
+the logic's outputs start with both PUMP_A and PUMP_B low and VDDS at 0 V, so both output
+switches are off as the first edge lifts a flying node to 1.26 V. It is on the pending list
+after three recorded attempts. From the release on it is met at every corner.
 
 The blocks' benches were also run once at the crossings of process, supply, temperature and
 passives that the locked corners leave out, outside CI; see `doc/crossed_corners.rst`. Only
 the decision shifter's delay missed there, at ss with best-case passives, as at ss_cold.
+The two rails are crossed in CI by own rows at every corner (VDDA at 0.85 V with VDDD at
+1.32 V, and 0.95 V with 1.08 V) for the comparator and the decision shifter, and VDDD
+against both ends of the VDDS window for the gate shifter, which has no VDDA. The decision
+shifter misses with VDDA low and VDDD high at ss_cold (0.282 ns against 0.2 ns), and that
+row is on the pending list; every other crossed row is met.
 
-The rails are also crossed in own rows at every corner (VDDA at 0.85 V with VDDD at 1.32 V,
-and 0.95 V with 1.08 V) for the comparator and the decision shifter, and VDDD against VDDS
-for the gate shifter, which has no VDDA. Their figures are in `doc/crossed_corners.rst`.
-The decision shifter misses at ss_cold with VDDA low and VDDD high (0.253 ns against
-0.2 ns), and that row is on the pending list; every other crossed row is met.
-
-The whole of `.ci/run` took 72.6 minutes in the CI run of 82e2496 (spec group 3388 s, faults
-865 s), and 73.7 minutes on a fresh clone of 4d184eb, but in both `make sweeps` ran on the
-same 8 cores all the while, and ngspice's analysis timer read about twice the figures of an
-earlier quiet run (converter at tt 1567 s against 784 s). The second run used 273 minutes of
-CPU time, 34 minutes of 8 cores, and the planted model fault then adds two rounds of the
-model bench one after the other. On a quiet machine, `.ci/run` on a fresh clone of 1dfd410 took 42.5 minutes (spec group 1831 s, faults 651 s), inside the 45-minute bound and above the 30-minute aim. The times below are the wall time of each job in
-the loaded run of 82e2496.
-
-| Bench | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| converter (2.5 us, logic in d_cosim, then the model's characterisation) | 2136 s | 2240 s | 2175 s |
-| model (characterisation and 4,096 model conversions) | 646 s | 659 s | 637 s |
-| wake (2.45 us, logic in d_cosim) | 947 s | 945 s | 885 s |
-| sampler (1.85 us, logic in d_cosim) | 1257 s | 1258 s | 1152 s |
-| power (to the third DVALID, about 0.34 us, logic as kit cells) | 2001 s | | |
-| flow (stock OpenROAD flow) | 231 s | | |
+The whole of `.ci/run` took 86.6 minutes on this fresh clone with 8 cores (spec group
+3688 s, faults 1385 s, 477 minutes of CPU time), against the 45-minute bound, and it is on
+the pending list. `make wake` shared the cores for the first 20 minutes. The run is bound by
+CPU time: the whole-channel runs took 40 to 43 minutes each for the converter bench
+(transistors, then the model's characterisation), 21 to 24 for the sampler bench, 17 to 18
+for the wake bench and 23 for the power bench, and the 30-seed rows took 36 s a sample for
+the comparator offset (90 samples) and the regulator (90 samples). The earlier figure of 42.5
+minutes (1dfd410) was not repeated on this machine. The same vdds_block deck, run side by
+side on the pump before and after this change, took 11 and 12 minutes, so the circuit
+itself costs about a tenth more.
 
 ## Design
 
@@ -178,13 +143,13 @@ the benches include.
 
 | Block | File | Contents |
 |---|---|---|
-| Charge pump | spice/lapwing_pump.sp | Cross-coupled doubler from VDDA with 2 x 0.22 pF flying and 12 pF hold capacitors (sharing ratio 0.018), a gate-boost doubler for the precharge switches, a gate-shift pair for the output switches, phase drivers behind input inverters on the opposite phase, output switches in wells switched to the higher of their flying node and VDDS, PMOS gate clamps |
+| Charge pump | spice/lapwing_pump.sp | Cross-coupled doubler from VDDA with 2 x 0.22 pF flying and 12 pF hold capacitors (sharing ratio 0.018), PUMP_A and PUMP_B taken down to VDDA through NMOS pass devices and a cross-coupled PMOS pair, a gate-boost doubler for the precharge switches, a gate-shift pair for the output switches, phase drivers behind input inverters on the opposite phase, output switches in wells switched to the higher of their flying node and VDDS, PMOS gate clamps to the kick nodes in a well at the higher of VDDA and VDDS |
 | Regulator | spice/lapwing_regulator.sp | Compensated rhigh divider (1.9 uA) opened at its top by PD with its top node grounded, so the tap is right at the first comparison after release; NMOS StrongARM on VDDD with an 8 um2 pair; reference input through the tap's resistance and capacitance; SR latch cleared by PD |
 | Shifter | spice/lapwing_shifter_up.sp | Cross-coupled VDDD to VDDS shifter for SAMPLE |
 | Driver | spice/lapwing_driver.sp | Two-stage driver on VDDS sized by `make sizing` |
 | Sampler | spice/lapwing_sampler.sp | Two 6.16/0.13 um NMOS switches sized by `make sizing` (tau_samp 0.18 ns at ss with 0.6 pF) |
 | DAC | spice/lapwing_dac.sp | Binary array of 10.3 fF cap_cmim units (8, 4, 2, 1 and a dummy a side), attenuation to 57.6 units, bottom-plate inverters on an rppd-filtered VDDA |
-| Comparator | spice/lapwing_comparator.sp | x10 bias mirror from IBIAS and 24/0.2 um PMOS pair with 5 kohm rsil loads (100 uA tail) on an rppd-filtered VDDD, full StrongARM on its own filtered VDDD, NAND SR latch on VDDA |
+| Comparator | spice/lapwing_comparator.sp | IBIAS through a PMOS switch that PD opens, x10 bias mirror and 24/0.2 um PMOS pair with 5 kohm rsil loads (100 uA tail) on an rppd-filtered VDDD, full StrongARM on its own filtered VDDD, NAND SR latch on VDDA |
 | Decision shifter | spice/lapwing_shifter_dec.sp | Cross-coupled VDDA to VDDD shifter for DECISION, its output pulled down straight from IN_B so that neither edge waits for the keeper |
 | Logic | rtl/lapwing_sar.sv | Eight-period SAR sequencer on sg13g2_stdcell, pump regulation, PD clock gate and reset synchroniser |
 
@@ -216,13 +181,14 @@ phases, the shifters' halves and the two sampling switches are mirrored about th
 | lapwing_shifter_up | 41.26 | 4.58 | shifter_up_delay: SAMPLE to the driver input at VDDS 1.12 V | at most 0.25 ns | 0.164 | 0.236 | 0.120 |
 | lapwing_driver | 14.33 | 2.16 | driver_delay: into the switch gates at VDDS 1.12 V | at most 0.25 ns | 0.136 | 0.168 | 0.110 |
 | lapwing_sampler | 57.89 | 4.76 | sampler_tau: on-resistance at 0.325 V times 600 fF | at most 0.2 ns | 0.158 | 0.199 | 0.137 |
-| lapwing_shifter_dec | 53.21 | 8.46 | shifter_dec_delay: decision to the D pins, 10 fF, 5 fF input wires (signoff run on 2dbef6b) | at most 0.2 ns | 0.127 | 0.244, open | 0.074 |
+| lapwing_shifter_dec | 53.21 | 8.46 | shifter_dec_delay: decision to the D pins, 10 fF, 5 fF input wires | at most 0.2 ns | 0.127 | 0.244, open | 0.074 |
+| lapwing_shifter_up | | | crossed: VDDD 1.32 V with VDDS 1.12 V / VDDD 1.08 V with VDDS 1.26 V | at most 0.25 ns | 0.153 / 0.161 | 0.193 / 0.204 | 0.120 / 0.126 |
+| lapwing_shifter_dec | | | crossed: VDDA 0.85 V with VDDD 1.32 V / VDDA 0.95 V with VDDD 1.08 V | at most 0.2 ns | 0.168 / 0.104 | 0.282, open / 0.147 | 0.105 / 0.072 |
 
-The figures are from the same CI run unless the row names another. The pump's come from
-`signoff run signoff/lapwing_pump.toml` on commit 0b7dc42 (SIGNOFF PASS). Each block bench
-drives its block from a real source and loads it with its next stage. The decision shifter
-misses its row at ss_cold by 44 ps with the SR latch and the comparator's output wires
-driving it. It is on the pending list after three recorded attempts, and the falling
+The figures are from the same CI run. Each block bench drives its block from a real source
+and loads it with its next stage. The decision shifter misses its row at ss_cold by 44 ps
+with the SR latch and the comparator's output wires driving it, and by 82 ps with VDDA low
+and VDDD high. It is on the pending list after three recorded attempts, and the falling
 half-period still closes there at 1.95 ns of 2.5 ns (`doc/design_failures.rst`).
 
 The drawn core takes 9,829 um2, most of it the pump's 12 pF hold capacitor. The extraction
