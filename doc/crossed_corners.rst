@@ -293,10 +293,10 @@ The locked corners move VDDA and VDDD together, while each rail has its own rang
 at each locked corner with the rails crossed: VDDA low with VDDD high, and the reverse. The
 gate shifter has no VDDA, so its rows cross VDDD against VDDS through the bench's vdds
 parameter, at the ends of the VDDS window (1.12 and 1.26 V). The limits are those of the
-uncrossed rows. The figures come from ``signoff sim CONFIG BENCH --corner C --at vdd=...
---at vddd=...`` (``--at vddd=... --at vdds=...`` for the gate shifter) on commit 3401eea,
-the decision shifter and the gate shifter extracted, the comparator from its schematic with
-the drawn decision shifter.
+uncrossed rows. The figures come from ``.ci/run`` on a fresh clone of commit 8f239fc, the
+decision shifter and the gate shifter extracted, the comparator from its schematic with its
+estimated wire loads and the drawn decision shifter, which carries the comparator's 5 fF
+output wires in its own bench.
 
 .. list-table::
    :header-rows: 1
@@ -312,92 +312,93 @@ the drawn decision shifter.
      - delay_ns
      - at most 0.2
      - VDDA 0.85 V, VDDD 1.32 V
-     - 0.15145
-     - 0.25278
-     - 0.096894
+     - 0.168
+     - 0.2823
+     - 0.1052
    * - lapwing_shifter_dec delay
      - delay_ns
      - at most 0.2
      - VDDA 0.95 V, VDDD 1.08 V
-     - 0.095409
-     - 0.13242
-     - 0.067717
+     - 0.1041
+     - 0.1471
+     - 0.07231
    * - lapwing_shifter_up delay
      - delay_ns
      - at most 0.25
      - VDDD 1.32 V, VDDS 1.12 V
-     - 0.15325
+     - 0.1532
      - 0.1931
      - 0.1204
    * - lapwing_shifter_up delay
      - delay_ns
      - at most 0.25
      - VDDD 1.08 V, VDDS 1.26 V
-     - 0.16061
+     - 0.1606
      - 0.2041
-     - 0.12607
+     - 0.1261
    * - comparator
      - resolve_ns
      - at most 2
      - VDDA 0.85 V, VDDD 1.32 V
-     - 0.60317
-     - 0.81274
-     - 0.46749
+     - 0.6927
+     - 0.9271
+     - 0.54
    * - comparator
      - resolve_ns
      - at most 2
      - VDDA 0.95 V, VDDD 1.08 V
-     - 0.77626
-     - 1.13307
-     - 0.59132
+     - 0.8902
+     - 1.275
+     - 0.682
    * - comparator
      - headroom_pre_msb_mv
      - at least 50
      - VDDA 0.85 V, VDDD 1.32 V
-     - 391.409
-     - 342.679
-     - 453.138
+     - 393
+     - 344.8
+     - 454.2
    * - comparator
      - headroom_pre_msb_mv
      - at least 50
      - VDDA 0.95 V, VDDD 1.08 V
-     - 175.032
-     - 130.388
-     - 232.987
+     - 176.5
+     - 132.3
+     - 234
    * - comparator
      - headroom_pre_lsb_mv
      - at least 50
      - VDDA 0.85 V, VDDD 1.32 V
-     - 499.904
-     - 450.896
-     - 559.318
+     - 513.6
+     - 465.2
+     - 571.8
    * - comparator
      - headroom_pre_lsb_mv
      - at least 50
      - VDDA 0.95 V, VDDD 1.08 V
-     - 282.654
-     - 237.001
-     - 339.69
+     - 310.2
+     - 265
+     - 365.7
    * - comparator
      - headroom_latch_mv
      - at least 50
      - VDDA 0.85 V, VDDD 1.32 V
-     - 426.376
-     - 431.636
-     - 444.691
+     - 436.1
+     - 439.8
+     - 453.5
    * - comparator
      - headroom_latch_mv
      - at least 50
      - VDDA 0.95 V, VDDD 1.08 V
-     - 328.465
-     - 340.837
-     - 335.29
+     - 334.2
+     - 342.5
+     - 341.9
 
-The decision shifter misses at ss_cold with VDDA low and VDDD high (0.25278 ns against
-0.2 ns), and both of its edges are slow there (rise 0.20833 ns, fall 0.25278 ns). Its input
+The decision shifter misses at ss_cold with VDDA low and VDDD high (0.2823 ns against
+0.2 ns). Without the 5 fF input wires it read 0.2528 ns there, and both of its edges were slow
+(rise 0.2083 ns, fall 0.2528 ns, commit 3401eea). Its input
 swings only to 0.85 V, while its cross-coupled PMOS pair holds the output on the 1.32 V rail,
 so the pull-downs fight a stronger keeper with less gate drive. The row is on the pending
 list with the uncrossed one. The comparator's decision, which passes through the same
-shifter, still resolves in 0.81274 ns there, because the latch runs faster on the higher
+shifter, still resolves in 0.9271 ns there, because the latch runs faster on the higher
 VDDD. Every other crossed figure meets its limit. The gate shifter is slower with both of its
 rails low (0.2364 ns at ss_cold) than with either crossing.

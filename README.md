@@ -84,8 +84,8 @@ The power and power-down rows are specified at the typical corner alone, so CI r
 there. Both power benches count the bias current at VDDA. The chip's reference stays on
 through power-down, as the pin table requires, and PD opens the IBIAS pin, so the
 power-down figure holds 1.6 nA through the opened pin. Every bench takes VREF and IBIAS from
-one model of that reference, whose current output has its compliance at its own 1.2 V
-supply. The power bench was last run at ss_cold and ff_hot on the schematic blocks of commit
+one model of that reference, whose current output has its compliance at its own supply,
+which the benches take from the logic rail. The power bench was last run at ss_cold and ff_hot on the schematic blocks of commit
 44a2666 (297.9 and 499.5 uW); it was not run there on the drawn core.
 
 The regulator's trip point spreads by 6.3 to 8.3 mV (sigma) over the seeds, about 19 to
