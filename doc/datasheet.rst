@@ -9,7 +9,7 @@ holds in a window of 1.12 to 1.26 V, because sg13_lv thresholds are too high for
 core or the 1.08 V logic rail to give the switches a constant overdrive. A conversion takes
 eight periods of a 200 MHz clock, and the channel wakes from power-down in under 1 us.
 
-Every figure below comes from ``.ci/run`` on a fresh clone of commit 82e2496 on 2026-12-20
+Every figure below comes from ``.ci/run`` on a fresh clone of commit 8f239fc on 2026-12-21
 (the CI run), unless it names another run. Each says what it was measured on:
 
 - model: the real-number model of ``model/lapwing_adc_model.sv``, characterised at the same
@@ -51,7 +51,7 @@ Pins
    * - IBIAS
      - input
      - 10 uA into the pin from the chip's reference; must stay valid through power-down,
-       where PD opens the pin and the channel draws nothing from it
+       where PD opens the pin and only the open switch's leakage flows
    * - CLK
      - input
      - 200 MHz, eight periods a conversion
@@ -115,7 +115,9 @@ Performance
 The power rows are specified at the typical corner, and the logic's rows are timed by its
 flow at the library's own slow and fast corners, so they have one figure each. The
 comparator offset is the locked row's sigma at tt and an own row's at ss_cold and ff_hot.
-The drawn blocks' own rows are in the layout note.
+The crossed-rail rows keep each corner's process, passives and temperature and set VDDA and
+VDDD to opposite ends of their ranges. The comparator's headroom rows, crossed rails
+included, are under Headroom, and the drawn blocks' own rows are in the layout note.
 
 .. list-table::
    :header-rows: 1
@@ -131,9 +133,9 @@ The drawn blocks' own rows are in the layout note.
    * - SNDR at -0.5 dBFS, 12.08 MHz, 4,096 samples
      - model
      - at least 28 dB (stretch 29.5)
-     - 30.78
-     - 31.33
-     - 31.44
+     - 31.11
+     - 31.05
+     - 31.47
      - met, stretch met
    * - Model against transistors, 32 samples at 11.72 MHz
      - model and extracted
@@ -142,7 +144,7 @@ The drawn blocks' own rows are in the layout note.
      - 0.851
      - 0.031
      - met
-   * - Largest code error, power-on and discharged releases
+   * - Largest code error, power-on ramp with VDDD first and discharged release
      - extracted
      - at most 1 LSB
      - 1
@@ -166,94 +168,131 @@ The drawn blocks' own rows are in the layout note.
    * - VDDS while converting, lowest
      - extracted
      - at least 1.12 V
-     - 1.1812
-     - 1.1831
-     - 1.1771
+     - 1.1858
+     - 1.1815
+     - 1.1762
      - met
    * - VDDS while converting, highest
      - extracted
      - at most 1.26 V
-     - 1.2062
-     - 1.1979
-     - 1.2067
+     - 1.2091
+     - 1.2071
+     - 1.2053
      - met
    * - Sampled-signal THD at 11.72 MHz, VDDS from the pump
      - extracted
      - at most -40 dBc
-     - -68.45
-     - -64.85
-     - -69.00
+     - -65.63
+     - -64.48
+     - -70.90
      - met
    * - Comparator offset, sigma of 30 seeds
      - schematic
      - at most 5 mV
-     - 1.98
-     - 1.80
-     - 2.78
+     - 2.45
+     - 2.38
+     - 3.06
      - met
-   * - Comparator resolves 1 mV after its clock edge, with wire loads (``signoff sim`` on
-       2dbef6b)
+   * - Comparator resolves 1 mV after its clock edge, with wire loads
      - schematic, decision shifter extracted
      - at most 2 ns
-     - 0.743
-     - 1.427
-     - 0.489
+     - 0.744
+     - 1.428
+     - 0.494
+     - met
+   * - The same, VDDA at 0.85 V and VDDD at 1.32 V (own row)
+     - schematic, decision shifter extracted
+     - at most 2 ns
+     - 0.693
+     - 0.927
+     - 0.540
+     - met
+   * - The same, VDDA at 0.95 V and VDDD at 1.08 V (own row)
+     - schematic, decision shifter extracted
+     - at most 2 ns
+     - 0.890
+     - 1.275
+     - 0.682
      - met
    * - Power over both rails and the bias, converting
      - extracted
      - at most 600 uW
-     - 379.3
+     - 382.1
      -
      -
      - met
-   * - Power-down current at 0.95 V, 1.32 V and 85 C (typical process)
+   * - Power-down current at 0.95 V, 1.32 V and 85 C (typical process), reference on
      - extracted
      - at most 5 uA
-     - 0.221
+     - 0.225
      -
      -
      - met
-   * - Wake-up over power-on, a charged and a part-way power-down (own row)
+   * - Wake-up over a power-on ramp with VDDA first, a charged and a part-way power-down
+       (own row)
      - extracted
      - at most 1000 ns
-     - 282.9
-     - 323.1
-     - 242.8
+     - 322.9
+     - 443.1
+     - 282.8
+     - met
+   * - Largest code error over the same three releases (own row)
+     - extracted
+     - at most 1 LSB
+     - 0
+     - 1
+     - 1
+     - met
+   * - VDDS while converting after the same releases, lowest / highest (own rows)
+     - extracted
+     - 1.12 to 1.26 V
+     - 1.1853 / 1.2077
+     - 1.1848 / 1.2055
+     - 1.1784 / 1.2065
      - met
    * - DAC DNL / INL, worst of 30 seeds (own rows)
      - schematic, switches extracted
      - at most 0.5 LSB
-     - 0.053 / 0.054
-     - 0.059 / 0.058
-     - 0.045 / 0.048
+     - 0.056 / 0.054
+     - 0.061 / 0.059
+     - 0.048 / 0.050
      - met
    * - Regulator trip point plus one pump step, worst of 30 seeds (own row)
      - schematic
      - at most 1.26 V
-     - 1.2154
-     - 1.2147
-     - 1.2253
+     - 1.2134
+     - 1.2137
+     - 1.2202
      - met
    * - Regulator trip point less one conversion's droop, worst of 30 seeds (own row)
      - schematic
      - at least 1.12 V
-     - 1.1593
-     - 1.1616
-     - 1.1502
+     - 1.1613
+     - 1.1615
+     - 1.1562
      - met
-   * - Pump core gate stress, wake-up included (own row)
+   * - Pump stress, largest gate-source, gate-drain or drain-source voltage of any pump
+       device over the whole run, wake-up included (own row)
      - extracted pump
      - at most 1.2 V
-     - 0.949
-     - 0.914
-     - 0.952
-     - met
+     - 1.181
+     - 1.027
+     - 1.226
+     - missed at ff_hot, pending
    * - Pump junction forward bias while converting (own row)
      - extracted pump
      - at most 0.3 V
-     - 0.114
-     - 0.132
-     - 0.102
+     - 0.125
+     - 0.103
+     - 0.125
+     - met
+   * - Pump junction forward bias over the whole run, wake-up from a discharged VDDS
+       included (own row)
+     - extracted pump
+     - at most 0.3 V
+     - 0.125
+     - 0.107
+     - 0.144
      - met
    * - Logic bench failures and unknown outputs after reset
      - RTL and gate netlist around the model
@@ -262,11 +301,10 @@ The drawn blocks' own rows are in the layout note.
      -
      -
      - met
-   * - Worst setup slack (slow Liberty) and hold slack (fast Liberty), 5% derate (flow
-       bench on 2dbef6b)
+   * - Worst setup slack (slow Liberty) and hold slack (fast Liberty), 5% derate
      - routed
      - at least 0 ns
-     - 0.026 / 0.080
+     - 0.0215 / 0.0784
      -
      -
      - met
@@ -277,6 +315,53 @@ The drawn blocks' own rows are in the layout note.
      -
      -
      - met
+
+Every whole-channel run starts with VDDA and VDDD at 0 V and ramps them up one after the
+other, with PD held high until both are up. The converter bench ramps VDDD first and the
+wake bench VDDA first, so both orders are judged at every corner.
+
+The converter and model benches also measure the DAC as the running channel uses it, from
+the top plates at every comparison of their transfer run (see Model). Each transition level
+that the conversions reach is compared with the nominal steps of 8, 4, 2 and 1 LSB, with the
+LSB taken as VDDA/57.6. The converter bench runs without mismatch and the model bench with
+the kit's mismatch sections at its fixed seed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Running channel's DAC
+     - Bench
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Transition levels reached, of 30
+     - converter / model
+     - 25 / 25
+     - 21 / 21
+     - 27 / 26
+   * - Largest transition error (LSB)
+     - converter / model
+     - 0.1688 / 0.1612
+     - 0.4079 / 0.3952
+     - 0.2885 / 0.2934
+   * - Largest error with the levels' gain taken out, INL (LSB)
+     - converter / model
+     - 0.1593 / 0.1579
+     - 0.2310 / 0.2347
+     - 0.0995 / 0.0998
+   * - Gain of the levels
+     - converter / model
+     - 1.0012 / 1.0004
+     - 1.0176 / 1.0169
+     - 0.9828 / 0.9825
+   * - Plates' common mode at the LSB comparison, mean (V)
+     - converter / model
+     - 0.0626 / 0.0627
+     - 0.0709 / 0.0710
+     - 0.0533 / 0.0533
+
+At the LSB comparison the plates sit 0.152 to 0.154 VDDA below the 0.2 V input common mode,
+so the comparator decks and the model take the LSB common mode as 0.2 V - 0.153 VDDA.
 
 Full scale
 ----------
@@ -298,21 +383,21 @@ weights at the running channel's scale, with the model's own mismatch draw).
    * - ss_cold
      - 0.85 V
      - 472 mVpp
-     - 14.65 mV
-     - 469 mVpp
+     - 14.59 mV
+     - 467 mVpp
    * - tt
      - 0.9 V
      - 500 mVpp
-     - 15.32 mV
-     - 490 mVpp
+     - 15.26 mV
+     - 488 mVpp
    * - ff_hot
      - 0.95 V
      - 528 mVpp
-     - 16.05 mV
-     - 514 mVpp
+     - 15.99 mV
+     - 512 mVpp
 
 The measured full scale is 1 to 3 % below the nominal one, as if each top plate carried
-about 58.7 units of capacitance at tt in place of the plan's 57.6. A pure gain error costs
+about 59.0 units of capacitance at tt in place of the plan's 57.6. A pure gain error costs
 no SNDR.
 
 Area
@@ -344,7 +429,7 @@ Area
      - 9829
    * - lapwing_sar (logic)
      - stock OpenROAD flow, 123 cells
-     - 2540 of cells in a 7105 core (die 14,573)
+     - 2538 of cells in a 7105 core (die 14,573)
    * - lapwing_dac, lapwing_comparator, lapwing_regulator
      - not drawn
      -
@@ -356,7 +441,7 @@ channel's whole area is not known yet.
 Power
 -----
 
-At tt, converting, the power bench reads 379.3 uW over both rails and the bias (limit
+At tt, converting, the power bench reads 382.1 uW over both rails and the bias (limit
 600 uW), with the logic as the kit's cells at transistor level.
 
 .. list-table::
@@ -366,49 +451,90 @@ At tt, converting, the power bench reads 379.3 uW over both rails and the bias (
      - Power (uW)
      - Draws it
    * - VDDD
-     - 362.2
+     - 365.0
      - logic with its output cells, comparator preamplifier and latch on their filtered
        VDDD, regulator
    * - VDDA
-     - 8.1
+     - 8.6
      - DAC references, pump, SR latch and decision shifter
    * - IBIAS
-     - 9.0
-     - 10 uA at VDDA, counted as the chip's reference would draw it
+     - 8.5
+     - 9.5 uA into the pin, counted at VDDA as the chip's reference would draw it
    * - Total
-     - 379.3
+     - 382.1
      -
 
-In power-down at typical process, 0.95 V, 1.32 V and 85 C the channel draws 0.221 uA
-(limit 5 uA) with CLK running. The power bench was not run at ss_cold or ff_hot on the
-drawn core.
+In power-down at typical process, 0.95 V, 1.32 V and 85 C the channel draws 0.225 uA
+(limit 5 uA) with CLK running. The chip's reference stays on through power-down and PD
+opens the IBIAS pin, so of that figure only 1.6 nA, the opened pin's leakage, flows from
+IBIAS. The power bench was not run at ss_cold or ff_hot on the drawn core.
 
 Headroom
 --------
 
 The comparator bench gives the headroom of each input pair and its tail,
-VDDA - (V_CM + V_SG + V_SD,tail) for the preamplifier and the same on its filtered rail for
-the latch. The plan asks for at least 50 mV at every corner.
+VDDP - (V_CM + V_SG + V_SD,sat,tail) for the preamplifier, with VDDP its filtered VDDD, and
+the same on its own filtered rail for the latch. The plan asks for at least 50 mV at every
+corner. The LSB common mode is 0.2 V - 0.153 VDDA (62, 70 and 55 mV at tt, ss_cold and
+ff_hot), where the running channel's plates sit at the LSB comparison. Every row is an own
+row, run at the corner's own supplies and with the two rails crossed.
 
 .. list-table::
    :header-rows: 1
 
    * - Headroom (mV)
+     - VDDA / VDDD
      - tt
      - ss_cold
      - ff_hot
    * - Preamplifier at the MSB common mode (0.2 V)
-     - 282.6
-     - 130.4
-     - 453.1
-   * - Preamplifier at the LSB common mode (0.083 V)
-     - 390.8
-     - 237.0
-     - 559.3
+     - corner's own
+     - 284.2
+     - 132.3
+     - 454.3
+   * -
+     - 0.85 V / 1.32 V
+     - 393.0
+     - 344.8
+     - 454.3
+   * -
+     - 0.95 V / 1.08 V
+     - 176.5
+     - 132.3
+     - 234.0
+   * - Preamplifier at the LSB common mode (0.2 V - 0.153 VDDA)
+     - corner's own
+     - 411.5
+     - 251.0
+     - 584.6
+   * -
+     - 0.85 V / 1.32 V
+     - 513.6
+     - 465.2
+     - 571.8
+   * -
+     - 0.95 V / 1.08 V
+     - 310.2
+     - 265.0
+     - 365.7
    * - Latch at the preamplifier's output common mode
-     - 376.8
-     - 341.4
-     - 445.3
+     - corner's own
+     - 385.0
+     - 342.7
+     - 453.9
+   * -
+     - 0.85 V / 1.32 V
+     - 436.1
+     - 439.8
+     - 453.5
+   * -
+     - 0.95 V / 1.08 V
+     - 334.2
+     - 342.5
+     - 341.9
+
+Because both pairs run from VDDD, their headroom follows VDDD rather than VDDA and is least
+with VDDD at 1.08 V.
 
 Logic timing
 ------------
@@ -419,9 +545,9 @@ Logic timing
 fast one (1.32 V, -40 C), each with a 5% derate. DECISION is an input that arrives after
 the falling edge by 0.3 ns for the comparator clock gate and output cell plus the
 comparator's resolve time at ss_cold, which runs to the decision shifter's output. The flow
-script simulates the comparator bench for it before each run. In the flow bench on 2dbef6b
-the resolve time was 1.427 ns and the arrival 1.727 ns. Every analog output carries its load
-behind a kit sg13g2_buf_2. The slacks below are from that run.
+script simulates the comparator bench for it before each run. In the CI run the resolve time
+was 1.428 ns and the arrival 1.728 ns. Every analog output carries its load behind a kit
+sg13g2_buf_2.
 
 .. list-table::
    :header-rows: 1
@@ -431,25 +557,25 @@ behind a kit sg13g2_buf_2. The slacks below are from that run.
      - Worst slack (ns)
    * - Whole block (CLK to COMP_CLK within the 0.3 ns that DECISION counts)
      - setup, slow
-     - 0.026
-   * - Whole block (REG_CLK output)
+     - 0.0215
+   * - Whole block (DP[0] into the output register DOUT[1])
      - hold, fast
-     - 0.080
+     - 0.0784
    * - DECISION to the DP registers
      - setup, slow
-     - 0.880
+     - 0.882
    * - DECISION through the inverter to the DN registers
      - setup, slow
-     - 0.786
+     - 0.784
    * - DECISION to the DP registers
      - hold, fast
-     - 2.405
+     - 2.403
    * - DECISION through the inverter to the DN registers
      - hold, fast
-     - 2.435
+     - 2.434
    * - Clear of DP through its reset pin into the output register at the k = 7 edge
      - hold, fast
-     - 0.375
+     - 0.379
 
 DP and DN of one bit are two registers, with an inverter ahead of DN. Because DECISION
 settles at least 0.78 ns before the capture edge and holds at least 2.4 ns after it at the
@@ -474,13 +600,15 @@ measured points, and n a seeded normal draw of the comparator's input-referred n
 The model bench (``benches/model.py``) characterises each corner with the kit's mismatch
 sections at a fixed seed:
 
-- comparator offset at 0.2 V and 0.083 V common mode from the offset deck;
+- comparator offset from the offset deck at 0.2 V and at the LSB common mode,
+  0.2 V - 0.153 VDDA;
 - comparator input-referred noise from ``.noise`` of the preamplifier, an estimate, since
   ngspice has no periodic noise analysis and its devices are silent in a transient;
 - the DAC's weights from the DAC deck near balance;
 - the sampler's transfer and VDDS from a run of the whole channel with VDDS from the pump,
   in which VREF steps up by 30 mV after 500 ns to give a second set point. The same run gives
-  the DAC's scale and step growth while the channel converts, and the held samples' lag.
+  the DAC's scale and step growth while the channel converts, the running channel's
+  transition levels (under Performance), and the held samples' lag.
 
 It then converts 4,096 samples of 12.08 MHz (1,979 cycles) at -0.5 dBFS with the noise on.
 The converter bench characterises its corner the same way, without mismatch as its own
@@ -495,54 +623,62 @@ of its transistor conversions, with the noise off.
      - ss_cold
      - ff_hot
    * - Sampler gain a1
-     - 0.9966
-     - 0.9973
-     - 0.9984
+     - 0.9967
+     - 0.9979
+     - 0.9981
    * - Sampler a3 (1/V^2)
-     - 0.017
-     - 0.043
-     - -0.005
+     - 0.014
+     - 0.031
+     - -0.001
    * - Sampler b1 (1/V)
      - -0.038
-     - -0.054
-     - -0.017
+     - -0.047
+     - -0.018
    * - Held samples' lag (ns), not in the model
-     - 0.156
-     - 0.189
-     - 0.134
+     - 0.159
+     - 0.191
+     - 0.138
    * - VDDS while converting (V)
-     - 1.1816 to 1.1946
-     - 1.1751 to 1.1900
-     - 1.1739 to 1.1981
+     - 1.1813 to 1.2007
+     - 1.1847 to 1.1964
+     - 1.1753 to 1.2002
    * - DAC MSB weight, P / N (share of VDDA)
-     - 0.1363 / 0.1359
-     - 0.1381 / 0.1375
-     - 0.1352 / 0.1348
+     - 0.1357 / 0.1354
+     - 0.1373 / 0.1370
+     - 0.1347 / 0.1343
    * - DAC scale in the running channel
-     - 0.9949
+     - 0.9900
+     - 0.9872
      - 0.9921
-     - 0.9966
    * - DAC step growth g (1/V)
-     - 0.29
-     - 0.37
-     - 0.14
+     - 0.31
+     - 0.40
+     - 0.17
+   * - Comparator LSB common mode, comparator_cm_lsb_v (V)
+     - 0.0623
+     - 0.0700
+     - 0.0547
    * - Comparator offset at 0.2 V (mV)
-     - 0.044
-     - 0.062
-     - 0.156
+     - 2.288
+     - 2.512
+     - 2.151
+   * - Comparator offset at the LSB common mode (mV)
+     - 2.388
+     - 2.524
+     - 2.608
    * - Comparator noise, .noise estimate (mV rms)
-     - 0.266
-     - 0.245
-     - 0.300
+     - 0.260
+     - 0.239
+     - 0.293
    * - SNDR (dB)
-     - 30.78
-     - 31.33
-     - 31.44
+     - 31.11
+     - 31.05
+     - 31.47
 
-The fixed seed is the first of the offset row's 30 seeds, whose offset happens to lie far
-inside the sigma (1.98 mV at tt). An offset moves only the DC bin, so it costs no SNDR. The
-ideal 5-bit SNDR at -0.5 dBFS is about 30.9 dB, and a record of 4,096 samples reads it
-within a few tenths of a dB either way.
+The fixed seed is the first of the offset row's 30 seeds, whose offset (2.29 mV at tt)
+lies just inside the sigma (2.45 mV at tt). An offset moves only the DC bin, so it costs no
+SNDR. The ideal 5-bit SNDR at -0.5 dBFS is about 30.9 dB, and a record of 4,096 samples
+reads it within a few tenths of a dB either way.
 
 Plots
 -----
@@ -565,7 +701,7 @@ VDDS while the channel converts, at tt (same run).
 The model's SNDR against input frequency and amplitude at each corner (``make sweeps``,
 see ``sweeps.rst``). The model holds each sample as a function of its input alone, with no
 lag, so its SNDR cannot fall with frequency. The transistors' sampled-signal THD is measured
-at 11.72 MHz only, at -64.9 dBc or better.
+at 11.72 MHz only, at -64.5 dBc or better.
 
 .. image:: logic_layout.png
 
@@ -581,10 +717,17 @@ Limits of these figures
 -----------------------
 
 - The decision shifter misses its own 0.2 ns row at ss_cold (0.244 ns with the
-  comparator's output wires on its inputs, on the pending list). The falling half-period
-  still closes at 1.95 ns of 2.5 ns.
+  comparator's output wires on its inputs) and, at ss_cold too, its crossed row with VDDA at
+  0.85 V and VDDD at 1.32 V (0.282 ns). Both are on the pending list. The falling
+  half-period still closes at 1.95 ns of 2.5 ns, and with those rails the comparator's
+  decision through the shifter resolves in 0.927 ns at ss_cold.
 - The wake-up stretch goal of 300 ns is met only at ff_hot.
+- The pump stress row takes every pump device over the whole run and misses at ff_hot
+  (1.226 V, on the pending list). The worst voltage falls on the output and well switches in
+  the bench's first nanosecond, when the logic starts with both PUMP inputs low and VDDS at
+  0 V, so both output switches are off as the first edge boosts a flying node. From the
+  release on every device stays within 1.2 V, and the gate clamps, which return to the kick
+  nodes, carry 0.49 to 0.57 V.
 - The extraction gives the pump's switched wells no junction to the substrate, so the pump
   junction figures flatter the drawn pump.
-- The pump stress figure leaves out the gate clamps (1.24 to 1.26 V) and the well switches.
 - The DAC, the comparator and the regulator are not drawn.

@@ -26,11 +26,13 @@ theirs (from top to bottom: gate shifter, driver, sampling switches, decision sh
 Blocks
 ------
 
-The figures are those of the CI run named in the README (areas are the bounding boxes).
-The pump's row is from ``signoff run signoff/lapwing_pump.toml`` on commit 0b7dc42, after
-its input level shift and gate well were added. The decision shifter misses its row at
-ss_cold by 18 ps and is on the pending list, with its three attempts in the design failures
-note.
+The figures are those of the CI run named in the README, the pump's included (areas are
+the bounding boxes). The crossed-rail rows keep each corner's process, passives and
+temperature and set the block's two rails to opposite ends of their ranges. The gate
+shifter has no VDDA, so VDDD is crossed against the ends of the VDDS window. The decision
+shifter misses its row at ss_cold by 44 ps and its crossed row with VDDA at 0.85 V and VDDD
+at 1.32 V there by 82 ps. Both are on the pending list, with the three attempts in the
+design failures note.
 
 .. list-table::
    :header-rows: 1
@@ -59,6 +61,22 @@ note.
      - 0.1639
      - 0.2364
      - 0.1204
+   * -
+     -
+     -
+     - shifter_up_delay_vddd_high_vdds_low: the same with VDDD at 1.32 V and VDDS at 1.12 V
+     - at most 0.25 ns
+     - 0.1532
+     - 0.1931
+     - 0.1204
+   * -
+     -
+     -
+     - shifter_up_delay_vddd_low_vdds_high: the same with VDDD at 1.08 V and VDDS at 1.26 V
+     - at most 0.25 ns
+     - 0.1606
+     - 0.2041
+     - 0.1261
    * - lapwing_driver
      - 14.33
      - 2.16
@@ -78,11 +96,28 @@ note.
    * - lapwing_shifter_dec
      - 53.21
      - 8.46
-     - shifter_dec_delay: decision to the registers' D pins, worst edge, 10 fF
+     - shifter_dec_delay: decision to the registers' D pins, worst edge, 10 fF, with the
+       comparator's 5 fF output wires on its inputs
      - at most 0.2 ns
-     - 0.1143
-     - 0.2177 (missed, pending)
-     - 0.0682
+     - 0.1274
+     - 0.2439 (missed, pending)
+     - 0.0743
+   * -
+     -
+     -
+     - shifter_dec_delay_vdda_low_vddd_high: the same with VDDA at 0.85 V and VDDD at 1.32 V
+     - at most 0.2 ns
+     - 0.1680
+     - 0.2823 (missed, pending)
+     - 0.1052
+   * -
+     -
+     -
+     - shifter_dec_delay_vdda_high_vddd_low: the same with VDDA at 0.95 V and VDDD at 1.08 V
+     - at most 0.2 ns
+     - 0.1041
+     - 0.1471
+     - 0.0723
 
 Each bench feeds its block from a real source and loads it with its next stage: the gate
 shifter from the logic's sg13g2_buf_2 into the driver's first stage, the driver from an

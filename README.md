@@ -70,9 +70,9 @@ headroom and the logic's timing.
 
 The model and converter benches also print the running channel's DAC beside the DAC rows,
 from the plates at every comparison of their transfer run (converter bench, no mismatch,
-tt / ss_cold / ff_hot): the transitions that the conversions reach lie at most 0.161 / 0.408
-/ 0.289 LSB from the nominal steps, and 0.158 / 0.231 / 0.100 LSB once the levels' gain
-(1.0004 / 1.0176 / 0.9828) is taken out. At the LSB comparison the plates' common mode is
+tt / ss_cold / ff_hot): the transitions that the conversions reach lie at most 0.169 / 0.408
+/ 0.289 LSB from the nominal steps, and 0.159 / 0.231 / 0.100 LSB once the levels' gain
+(1.0012 / 1.0176 / 0.9828) is taken out. At the LSB comparison the plates' common mode is
 0.063 / 0.071 / 0.053 V, 0.2 V less 0.152 to 0.155 VDDA, which the comparator decks use.
 
 The planted faults are all caught in the same run: the dropped wake-up guard in the logic
