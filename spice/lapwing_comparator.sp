@@ -9,7 +9,8 @@ XCFP VDDP VSS cap_cmim w=50u l=50u  $ 3.7 pF, 3.7 ns with the resistor against l
 * BIAS
 * The pin reaches the mirror through a PMOS switch, which PD opens, so the chip's reference
 * (live through power-down) delivers nothing there. Its source is the pin, which rises to the
-* switch's Vsg at 10 uA, about 0.7 V at ss_cold, within the reference's compliance.
+* switch's Vsg at 10 uA (0.59 V at ss_cold, with the diode at 0.47 V), within the reference's
+* compliance.
 XMBSW BIASN PD IBIAS IBIAS sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ own well on the pin; off once PD reaches VDDD
 XMNB0 BIASN BIASN VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ IBIAS diode; long L for mirror accuracy
 XMNB1 VBP BIASN VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 1:1 copy into the PMOS diode
