@@ -12,4 +12,4 @@ RINN inn_pin inn 50
 
 * CHANNEL
 XADC vdda vddd 0 vdds inp inn vref ibias pd sample comp_clk dp3 dp2 dp1 dp0 dn3 dn2 dn1 dn0
-+ pump_a pump_b reg_clk decision vdds_high lapwing_adc
++ pump_a pump_b reg_clk boost preamp_on decision vdds_high lapwing_adc

@@ -14,7 +14,7 @@ VCM cm 0 0.2
 VIN vin 0 DC 0 AC 1
 EP topp cm vin 0 0.5
 EN topn cm vin 0 -0.5
-XDUT vdda vddd vss ibias pd topp topn ck out out_b lapwing_comparator
+XDUT vdda vddd vss ibias pd vddd topp topn ck out out_b lapwing_comparator
 .nodeset v(out)=0 v(out_b)={vdd}
 .control
 op

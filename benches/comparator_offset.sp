@@ -40,7 +40,7 @@ RSP srcp topp 125
 RSN srcn topn 125
 CTP topp vss 600f
 CTN topn vss 600f
-XDUT vdda vddd vss ibias pd topp topn ck out out_b lapwing_comparator
+XDUT vdda vddd vss ibias pd vddd topp topn ck out out_b lapwing_comparator
 XSH vdda vddd vss out out_b dec lapwing_shifter_dec
 CDEC dec vss 10f
 * the SR latch is symmetric: start it in a state so that the operating point is not its metastable one

@@ -93,7 +93,7 @@ XMPART part_level part vdds part_well sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68
 
 * LOGIC
 XSAR vddd 0 clk pd decision vdds_high sample comp_clk dp3 dp2 dp1 dp0 dn3 dn2 dn1 dn0
-+ pump_a pump_b reg_clk dout4 dout3 dout2 dout1 dout0 dvalid lapwing_sar_cosim
++ pump_a pump_b reg_clk boost preamp_on dout4 dout3 dout2 dout1 dout0 dvalid lapwing_sar_cosim
 
 .tran 100p {stop}n
 .control

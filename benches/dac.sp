@@ -52,7 +52,7 @@ XBN0 dn0 dn0_reg vddd 0 sg13g2_buf_2
 * The comparator is biased and held in reset (PD and CLK low), so only its input pair acts on the plates.
 XSW 0 gate inp inn topp topn lapwing_sampler
 XDAC vdda 0 topp topn dp3 dp2 dp1 dp0 dn3 dn2 dn1 dn0 lapwing_dac
-XCMP vdda vddd 0 ibias 0 topp topn 0 cmp_out cmp_out_b lapwing_comparator
+XCMP vdda vddd 0 ibias 0 vddd topp topn 0 cmp_out cmp_out_b lapwing_comparator
 
 * the SR latch holds in reset, so start it away from its metastable point
 .nodeset v(cmp_out)=0 v(cmp_out_b)={vdd}

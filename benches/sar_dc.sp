@@ -17,10 +17,10 @@ XSHIFT vddd vdds 0 sample gate_in gate_in_b lapwing_shifter_up
 XDRV vdds 0 gate_in gate lapwing_driver
 XSW 0 gate inp inn topp topn lapwing_sampler
 XDAC vdda 0 topp topn dp3 dp2 dp1 dp0 dn3 dn2 dn1 dn0 lapwing_dac
-XCMP vdda vddd 0 ibias pd topp topn comp_clk cmp_out cmp_out_b lapwing_comparator
+XCMP vdda vddd 0 ibias pd preamp_on topp topn comp_clk cmp_out cmp_out_b lapwing_comparator
 XDEC vdda vddd 0 cmp_out cmp_out_b decision lapwing_shifter_dec
 XSAR vddd 0 clk pd decision vdds_high sample comp_clk dp3 dp2 dp1 dp0 dn3 dn2 dn1 dn0
-+ pump_a pump_b reg_clk dout4 dout3 dout2 dout1 dout0 dvalid lapwing_sar_cosim
++ pump_a pump_b reg_clk boost preamp_on dout4 dout3 dout2 dout1 dout0 dvalid lapwing_sar_cosim
 .tran 100p 700n
 .control
 run

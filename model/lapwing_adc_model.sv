@@ -234,7 +234,7 @@ module lapwing_adc_model;
   logic CLK = 1'b0;
   logic PD = 1'b0;
   logic VDDS_HIGH = 1'b0;
-  logic DECISION, SAMPLE, COMP_CLK, PUMP_A, PUMP_B, REG_CLK, DVALID;
+  logic DECISION, SAMPLE, COMP_CLK, PUMP_A, PUMP_B, REG_CLK, BOOST, PREAMP_ON, DVALID;
   logic [3:0] DP, DN;
   logic [4:0] DOUT;
 

@@ -6,7 +6,7 @@ import sys
 
 PORTS = ["CLK", "PD", "DECISION", "VDDS_HIGH", "SAMPLE", "COMP_CLK",
          "DP3", "DP2", "DP1", "DP0", "DN3", "DN2", "DN1", "DN0",
-         "PUMP_A", "PUMP_B", "REG_CLK",
+         "PUMP_A", "PUMP_B", "REG_CLK", "BOOST", "PREAMP_ON",
          "DOUT4", "DOUT3", "DOUT2", "DOUT1", "DOUT0", "DVALID"]
 SUPPLY = {"VDD": "VDDD", "VSS": "VSS"}
 OUTPUT_CELL = "sg13g2_buf_2"

@@ -13,6 +13,8 @@ module lapwing_sar (
     output logic       PUMP_A,
     output logic       PUMP_B,
     output logic       REG_CLK,
+    output logic       BOOST,
+    output logic       PREAMP_ON,
     output logic [4:0] DOUT,
     output logic       DVALID
 );
@@ -49,6 +51,7 @@ module lapwing_sar (
   logic regulate;  // REG_CLK enable for the low half of this period
   logic comparing;  // COMP_CLK enable, also releases the DAC registers
   logic pump;
+  logic preamp;  // preamplifier bias, from one period ahead of the sampling edge to the LSB capture
   logic vdds_high;
   logic vdds_low;
   logic start;
@@ -77,6 +80,7 @@ module lapwing_sar (
       SAMPLE     <= 1'b0;
       DVALID     <= 1'b0;
       pump       <= 1'b0;
+      preamp     <= 1'b0;
     end else begin
       k          <= k_next;
       holdoff    <= settled ? holdoff : holdoff + 5'd1;
@@ -90,6 +94,11 @@ module lapwing_sar (
       SAMPLE     <= converting_next & ((k_next == 3'd7) | (k_next <= 3'd1));
       DVALID     <= converting & (k_next == 3'd7);
 
+      // The preamplifier turns on one period ahead of the sampling edge, so the
+      // charge that its input pair takes as it turns on comes from the tracking
+      // input rather than from the held top plates.
+      preamp     <= converting_next & (k_next >= 3'd1) & (k_next <= 3'd6);
+
       // Until the first valid VDDS high the pump steps on every edge that
       // no fresh comparison holds back. After it, one fresh low comparison
       // allows exactly one step.
@@ -98,6 +107,11 @@ module lapwing_sar (
 
   assign PUMP_A = pump;
   assign PUMP_B = ~pump;
+  assign PREAMP_ON = preamp;
+
+  // The pump's wake-up capacitors run from release until the first valid
+  // VDDS high, and stop at that same edge, where the phase register holds.
+  assign BOOST = reset_n & ~awake;
 
   // Raw CLK rather than the gated clock, so that PD rising in the high half
   // cannot cut a short pulse out of either output.

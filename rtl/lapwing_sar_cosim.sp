@@ -3,7 +3,7 @@
 .include ../build/cosim/lapwing_sar_cosim_model.sp
 
 .subckt lapwing_sar_cosim VDDD VSS CLK PD DECISION VDDS_HIGH SAMPLE COMP_CLK
-+ DP3 DP2 DP1 DP0 DN3 DN2 DN1 DN0 PUMP_A PUMP_B REG_CLK
++ DP3 DP2 DP1 DP0 DN3 DN2 DN1 DN0 PUMP_A PUMP_B REG_CLK BOOST PREAMP_ON
 + DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 DVALID
 
 * INPUT PIN LOADS
@@ -21,7 +21,7 @@ Ain [CLK PD DECISION VDDS_HIGH] [clk_d pd_d decision_d vdds_high_d] input_bridge
 * LOGIC
 Alogic [clk_d pd_d decision_d vdds_high_d]
 + [sample_z comp_clk_z dp3_z dp2_z dp1_z dp0_z dn3_z dn2_z dn1_z dn0_z
-+  pump_a_z pump_b_z reg_clk_z dout4_z dout3_z dout2_z dout1_z dout0_z dvalid_z]
++  pump_a_z pump_b_z reg_clk_z boost_z preamp_on_z dout4_z dout3_z dout2_z dout1_z dout0_z dvalid_z]
 + null lapwing_sar_logic
 
 * OUTPUT DELAYS
@@ -62,6 +62,8 @@ Adout0 dout0_z dout0_d captured
 Advalid dvalid_z dvalid_d clocked
 Acomp_clk comp_clk_z comp_clk_d comparator_gate
 Areg_clk reg_clk_z reg_clk_d regulator_gate
+Aboost boost_z boost_d clocked
+Apreamp_on preamp_on_z preamp_on_d clocked
 * clock gate, then a flop
 .model clocked d_buffer rise_delay={clocked_delay} fall_delay={clocked_delay}
 * clock gate, flop and sg13g2_inv_1
@@ -76,9 +78,9 @@ Areg_clk reg_clk_z reg_clk_d regulator_gate
 * OUTPUT BRIDGES
 * Edges of the sg13g2_dfrbpq_1 output at the same load
 Aout [sample_d comp_clk_d dp3_d dp2_d dp1_d dp0_d dn3_d dn2_d dn1_d dn0_d
-+  pump_a_d pump_b_d reg_clk_d dout4_d dout3_d dout2_d dout1_d dout0_d dvalid_d]
++  pump_a_d pump_b_d reg_clk_d boost_d preamp_on_d dout4_d dout3_d dout2_d dout1_d dout0_d dvalid_d]
 + [sample_a comp_clk_a dp3_a dp2_a dp1_a dp0_a dn3_a dn2_a dn1_a dn0_a
-+  pump_a_a pump_b_a reg_clk_a DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 DVALID] output_bridge
++  pump_a_a pump_b_a reg_clk_a boost_a preamp_on_a DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 DVALID] output_bridge
 .model output_bridge dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=31p t_fall=25p
 
 * OUTPUT CELLS
@@ -97,5 +99,7 @@ Xout_dn0 DN0 dn0_a VDDD VSS sg13g2_buf_2
 Xout_pump_a PUMP_A pump_a_a VDDD VSS sg13g2_buf_2
 Xout_pump_b PUMP_B pump_b_a VDDD VSS sg13g2_buf_2
 Xout_reg_clk REG_CLK reg_clk_a VDDD VSS sg13g2_buf_2
+Xout_boost BOOST boost_a VDDD VSS sg13g2_buf_2
+Xout_preamp_on PREAMP_ON preamp_on_a VDDD VSS sg13g2_buf_2
 
 .ends lapwing_sar_cosim

@@ -1,4 +1,4 @@
-.subckt lapwing_comparator VDDA VDDD VSS IBIAS PD TOPP TOPN CLK OUT OUT_B
+.subckt lapwing_comparator VDDA VDDD VSS IBIAS PD PREAMP_ON TOPP TOPN CLK OUT OUT_B
 
 * PREAMPLIFIER SUPPLY
 * The tail runs from VDDD behind a filter, because on VDDA it would be in triode at the 0.2 V MSB
@@ -15,7 +15,16 @@ XMBSW BIASN PD IBIAS IBIAS sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8
 XMNB0 BIASN BIASN VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ IBIAS diode; long L for mirror accuracy
 XMNB1 VBP BIASN VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 1:1 copy into the PMOS diode
 XMPB0 VBP VBP VDDP VDDP sg13_lv_pmos w=15u l=0.3u ng=3 as=3.6p ad=3.6p ps=21.44u pd=21.44u  $ same L and 5 um fingers as the tail, 1:10
-XMPT TAIL VBP VDDP VDDP sg13_lv_pmos w=150u l=0.3u ng=30 as=30p ad=28.5p ps=172u pd=161.4u  $ 100 uA; wide and short for a low Vsd,sat
+XMPT TAILD VBP VDDP VDDP sg13_lv_pmos w=150u l=0.3u ng=30 as=30p ad=28.5p ps=172u pd=161.4u  $ 100 uA; wide and short for a low Vsd,sat
+XCVBP VBP VDDP cap_cmim w=8u l=8u  $ 0.5 pF holds the mirror's Vsg while the tail switch moves
+
+* PREAMPLIFIER ENABLE
+* The tail is switched at its drain, so its gate and source stay put and the current is back
+* within a few hundred ps. The preamplifier is on from one period ahead of the sampling edge
+* to the LSB capture, 30 of the 40 ns of a conversion.
+XMENN PREB PREAMP_ON VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMENP PREB PREAMP_ON VDDD VDDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPSW TAIL PREB TAILD VDDP sg13_lv_pmos w=40u l=0.13u ng=8 as=9.6p ad=8.4p ps=56.4u pd=48.4u  $ 5 mV at 100 uA
 
 * POWER-DOWN
 XMPDN BIASN PD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ mirror gate to VSS
@@ -77,6 +86,8 @@ CWVDDL VDDL VSS 3f
 CWBIASN BIASN VSS 2f
 CWVBP VBP VSS 3f
 CWTAIL TAIL VSS 3f
+CWTAILD TAILD VSS 2f
+CWPREB PREB VSS 2f
 CWPDB PDB VSS 2f
 CWDP DP VSS 3f
 CWDN DN VSS 3f

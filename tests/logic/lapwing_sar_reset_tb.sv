@@ -8,7 +8,7 @@ module lapwing_sar_reset_tb;
   logic PD = 1'b0;
   logic DECISION = 1'b0;
   logic VDDS_HIGH = 1'b0;
-  logic SAMPLE, COMP_CLK, PUMP_A, PUMP_B, REG_CLK, DVALID;
+  logic SAMPLE, COMP_CLK, PUMP_A, PUMP_B, REG_CLK, BOOST, PREAMP_ON, DVALID;
   logic [3:0] DP, DN;
   logic [4:0] DOUT;
 
@@ -28,9 +28,9 @@ module lapwing_sar_reset_tb;
   bit reset_seen = 1'b0;
 
   task automatic count_unknowns();
-    logic [18:0] outputs;
-    outputs = {SAMPLE, COMP_CLK, DP, DN, PUMP_A, PUMP_B, REG_CLK, DOUT, DVALID};
-    for (int i = 0; i < 19; i++) if ($isunknown(outputs[i])) unknowns++;
+    logic [20:0] outputs;
+    outputs = {SAMPLE, COMP_CLK, DP, DN, PUMP_A, PUMP_B, REG_CLK, BOOST, PREAMP_ON, DOUT, DVALID};
+    for (int i = 0; i < 21; i++) if ($isunknown(outputs[i])) unknowns++;
     samples++;
   endtask
 

@@ -19,7 +19,7 @@ module lapwing_sar_tb;
   logic PD = 1'b0;
   logic DECISION;
   logic VDDS_HIGH = 1'b0;
-  logic SAMPLE, COMP_CLK, PUMP_A, PUMP_B, REG_CLK, DVALID;
+  logic SAMPLE, COMP_CLK, PUMP_A, PUMP_B, REG_CLK, BOOST, PREAMP_ON, DVALID;
   logic [3:0] DP, DN;
   logic [4:0] DOUT;
 
