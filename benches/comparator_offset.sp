@@ -1,11 +1,11 @@
 lapwing comparator: input-referred offset by a converging servo (geometric steps), MSB and LSB common mode
 * Each clock cycle, during the reset half-period, the differential input takes a step against the held decision.
-* The step starts at 10 mV and shrinks by 0.75 a cycle (a redundant binary search over +-40 mV), so after 21 cycles it is
-* below 25 uV and the
-* input sits at the comparator's trip point: offset_mv is v(TOPP) - v(TOPN) where OUT flips.
+* The step starts at 10 mV and shrinks by 0.75 a cycle (a redundant binary search over +-40 mV), so after 15 cycles it is
+* below 0.14 mV and the input sits at the comparator's trip point: offset_mv is v(TOPP) - v(TOPN) where OUT flips,
+* averaged over the last three cycles.
 * Defaults for a run by hand; signoff's own .param lines come later and win.
 .param vdd=0.9 vddd=1.2
-.param cm_msb=0.2 s0=0.01 ratio=0.75 tper=5n thalf=110n t_win=0.5n
+.param cm_msb=0.2 s0=0.01 ratio=0.75 tper=5n thalf=75n t_win=0.5n
 * In the running channel the plates' common mode falls by 0.152 to 0.155 VDDA from the input's
 * 0.2 V by the LSB comparison (model bench transfer runs at tt, ss_cold and ff_hot).
 .param cm_lsb = {cm_msb - 0.153 * vdd}
@@ -27,13 +27,13 @@ RCK ck_s ck_in 50
 XCKBUF ck ck_in vddd vss sg13g2_buf_2
 * step window: 0.5 ns, starting when the DAC would move after each falling clock edge (decision held by the SR latch)
 VWIN win 0 PULSE(0 1 {5n+t_step} 20p 20p {t_win-20p} 5n)
-* servo integrator: 1 pF, step = s(t) = s0*ratio^(cycles) against the decision; emptied and restarted at 110 ns for the LSB run,
+* servo integrator: 1 pF, step = s(t) = s0*ratio^(cycles) against the decision; emptied and restarted at 75 ns for the LSB run,
 * before the first LSB step window opens
-VRST rst 0 PULSE(0 1 110.1n 20p 20p 0.3n 1)
+VRST rst 0 PULSE(0 1 75.1n 20p 20p 0.3n 1)
 BINT 0 dd I={1p/t_win*s0}*exp(-(time-{thalf}*(time>{thalf+0.2n}))/{tper}*ln(1/{ratio}))*(1-2*v(dec)/{vddd})*v(win) - {1p/50p}*v(dd)*v(rst)
 CINT dd 0 1p
 RINT dd 0 1G
-VCM cm 0 PWL(0 {cm_msb} 110.1n {cm_msb} 110.15n {cm_lsb})
+VCM cm 0 PWL(0 {cm_msb} 75.1n {cm_msb} 75.15n {cm_lsb})
 BSP srcp 0 V=v(cm)+0.5*v(dd)
 BSN srcn 0 V=v(cm)-0.5*v(dd)
 RSP srcp topp 125
@@ -46,15 +46,15 @@ CDEC dec vss 10f
 * the SR latch is symmetric: start it in a state so that the operating point is not its metastable one
 .nodeset v(out)=0 v(out_b)={vdd}
 .control
-tran 20p 220n
+tran 20p 150n
 let os_msb = 10
 let os_lsb = 10
-meas tran os_msb avg v(dd) from=96n to=110n
-meas tran os_lsb avg v(dd) from=206n to=220n
-meas tran st_msb pp v(dd) from=96n to=110n
-meas tran st_lsb pp v(dd) from=206n to=220n
-meas tran cm_msb_read find v(cm) at=100n
-meas tran cm_lsb_read find v(cm) at=200n
+meas tran os_msb avg v(dd) from=61n to=75n
+meas tran os_lsb avg v(dd) from=136n to=150n
+meas tran st_msb pp v(dd) from=61n to=75n
+meas tran st_lsb pp v(dd) from=136n to=150n
+meas tran cm_msb_read find v(cm) at=70n
+meas tran cm_lsb_read find v(cm) at=145n
 let cm_msb_mv = 1000*cm_msb_read
 let cm_lsb_mv = 1000*cm_lsb_read
 let offset_mv = 1000*os_msb

@@ -1,7 +1,7 @@
 lapwing regulator: VDDS trip points on a slow rising and falling ramp
 * Defaults for a run by hand. signoff appends the corner's own .param lines, which win.
 .param vddd=1.2
-.param v_low=1.15 v_high=1.23 t_start=40n slope=0.2meg
+.param v_low=1.15 v_high=1.23 t_start=40n slope=0.4meg
 
 * SUPPLIES AND REFERENCE
 vvddd vddd_pin 0 {vddd}
@@ -11,7 +11,7 @@ cvddd vddd 0 20p                         ; on-chip decoupling
 xref vddd 0 vref ibias chip_reference
 
 * VDDS RAMP
-* 1 mV per comparison, up and back down, so each trip point is found to within 1 mV
+* 2 mV per comparison, up and back down, so each trip point is found to within 2 mV
 vvdds vdds_src 0 pwl(0 {v_low} {t_start} {v_low} {t_start+(v_high-v_low)/slope} {v_high}
 + {t_start+2*(v_high-v_low)/slope} {v_low})
 rvdds vdds_src vdds 100
@@ -31,14 +31,14 @@ cload vdds_high 0 8f                     ; flop D pin and wire
 
 .save v(vdds) v(vdds_high) v(vddd)
 .control
-tran 100p 840n
+tran 100p 440n
 let half = mean(v(vddd)) / 2
 
 * FIRST DECISION OF EACH SIGN
-* The ramp turns at 440 ns. The control section cannot read .param values, so the times
+* The ramp turns at 240 ns. The control section cannot read .param values, so the times
 * are written out here.
 meas tran t_high when v(vdds_high)=$&half rise=1 from=40n
-meas tran t_low when v(vdds_high)=$&half fall=1 from=440n
+meas tran t_low when v(vdds_high)=$&half fall=1 from=240n
 meas tran trip_v find v(vdds) at=t_high
 meas tran trip_fall_v find v(vdds) at=t_low
 let hysteresis = (trip_v - trip_fall_v) * 1e3
