@@ -507,3 +507,35 @@ drawn pump of commit eac0626), and 1.247 V at ss_cold once the input level shift
   (waveforms to 400 ns at ff_hot). A chip whose VDDA rises before VDDD would meet the same
   start. The row is on the pending list with these three attempts (the input level shift,
   the clamp well, the gate-shift pair in it).
+
+Preamplifier at 70 uA
+---------------------
+
+To save power, the preamplifier's tail went from 100 uA to 70 uA, with its rsil loads
+lengthened to 7.1 kohm to keep the 0.25 V output common mode (comparator bench at tt and
+ss_cold, run by hand on the working copy after commit 64d5117). At tt the resolve time was
+0.769 ns and the offset at ff_hot 2.60 mV (sigma of 30 samples). At ss_cold the MSB cases took
+5.9 ns to resolve and the first comparison after the bias returned 2.25 ns, against the 2 ns
+limit, with the tail at 62 uA.
+
+- Cause: the longer loads carry more of their own capacitance, and at ss_cold the smaller
+  current leaves the preamplifier too slow to recover from a full-scale decision of the other
+  sign within the reset half-period.
+- Fix: the tail stays at 100 uA, and the power is cut by switching the tail off outside the
+  comparisons instead (PREAMP_ON, 30 of the 40 ns of a conversion).
+
+Tail current overshoot at the preamplifier's turn-on
+----------------------------------------------------
+
+With the tail switched at its drain and 0.5 pF from the mirror gate to its source, the tail
+ran at 147 uA on average over the first 4 ns after PREAMP_ON rose, against 103 uA steady
+(comparator bench at tt with the tail current saved, on the working copy after commit
+64d5117). The comparator's VDDD current while the tail was off was still 33 uA.
+
+- Cause: the tail's drain rises to VDDP while the switch is open, and falls by about 0.3 V as
+  it closes. Through the tail's gate-drain capacitance this pulls the mirror gate down, and
+  the 10 uA diode takes about 9 ns to restore it. The current while off is the preamplifier
+  filter's capacitor recharging, which the tail takes back when it turns on.
+- Fix: 1.5 pF from the mirror gate to VDDP. The overshoot fell to 120 uA averaged over the
+  same 4 ns, and the first two comparisons after the bias returns resolve in 1.378 and
+  1.404 ns at ss_cold, against 1.428 ns for the slowest steady case (comparator bench).
