@@ -195,9 +195,9 @@ def main():
         figures = {key: float(value) for key, value in values.items()}
     except ValueError as error:
         raise SystemExit(f"power bench: unreadable figure in {run_dir / 'power.log'}: {error}") from None
-    needed = ["power_uw", "vdda_uw", "vddd_uw", "bias_uw", "rail_vdda_v", "rail_vddd_v", "rail_vdds_v",
-              "current_logic_vddd_ua", "current_latch_vddd_ua"]
-    needed += [f"current_{instance[1:]}_{rail}_ua" for _, _, instance, rail in names[:-1]]
+    needed = ["power_uw", "bias_ua", "vdda_uw", "vddd_uw", "bias_uw", "window_ns", "first_valid_ns", "vdds_low_v",
+              "rail_vdda_v", "rail_vddd_v", "rail_vdds_v", "current_logic_vddd_ua"]
+    needed += [f"current_{instance[1:]}_{rail}_ua" for _, _, instance, rail in names]
     missing = [key for key in needed if key not in figures]
     if missing:
         raise SystemExit(f"power bench: no {', '.join(missing)} in {run_dir / 'power.log'}")
@@ -209,12 +209,15 @@ def main():
 
 def breakdown(figures):
     """Each block's power (uW) at its rails, and the VDDS loads that the pump carries (uA)."""
-    va, vd, vs = figures["rail_vdda_v"], figures["rail_vddd_v"], figures["rail_vdds_v"]
+    va, vd = figures["rail_vdda_v"], figures["rail_vddd_v"]
 
     def current(instance, rail):
-        return figures.get(f"current_{instance}_{rail}_ua", 0.0)
+        key = f"current_{instance}_{rail}_ua"
+        if key not in figures:
+            raise SystemExit(f"power bench: no {key}")
+        return figures[key]
 
-    latch = figures["current_latch_vddd_ua"]
+    latch = current("latch", "vddd")
     parts = {
         "preamp": (current("cmp", "vddd") - latch) * vd,
         "latch": latch * vd + current("cmp", "vdda") * va,
