@@ -46,7 +46,8 @@ CDEC dec vss 10f
 * the SR latch is symmetric: start it in a state so that the operating point is not its metastable one
 .nodeset v(out)=0 v(out_b)={vdd}
 .control
-tran 20p 150n
+* 50 ps steps moved the offsets of three seeds at tt by at most 0.1 mV against 20 ps, in 0.75 of the time
+tran 50p 150n
 let os_msb = 10
 let os_lsb = 10
 meas tran os_msb avg v(dd) from=61n to=75n
