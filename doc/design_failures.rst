@@ -507,3 +507,39 @@ drawn pump of commit eac0626), and 1.247 V at ss_cold once the input level shift
   (waveforms to 400 ns at ff_hot). A chip whose VDDA rises before VDDD would meet the same
   start. The row is on the pending list with these three attempts (the input level shift,
   the clamp well, the gate-shift pair in it).
+
+Stock hold repair at a 0.3 ns margin
+------------------------------------
+
+With `HOLD_SLACK_MARGIN = 0.3` in flow/config.mk (0.25 as well), the flow stopped in the
+clock tree step with `[ERROR RSZ-3009] insert_buffer failed on drvr_pin 'DN[0]$_DFF_PN0_/Q'`.
+
+- Cause: the stock hold repair works on every endpoint below the margin, the output ports
+  included. Each port's output cell is kept (set_dont_touch), so the repair found no load
+  to put a delay cell in front of, and stopped instead of passing over the port.
+- Fix: the margin stays at 0.05 ns, and flow/hold_delays.tcl pads the D pins of the flops
+  and latches and the enable pins of the clock gates after the clock tree step, to 0.3 ns
+  at the fast corner, with the smallest delay cell that covers the shortfall and 0.2 ns of
+  setup slack kept. Its first cut read the slacks with the clocks still ideal, which hid the
+  gated clocks' latency (DOUT read 0.13 ns against 0.07 ns routed), so it now propagates the
+  clocks first. Routed, every register and clock-gate hold is at least 0.29 ns and the
+  release's removal check 0.247 ns (flow bench, commit of this entry).
+
+Analog clock margins short of 0.25 ns
+-------------------------------------
+
+The margin aimed at on every path was 0.25 ns of setup and of hold. COMP_CLK kept
+0.030 ns of setup, and COMP_CLK and REG_CLK 0.079 and 0.084 ns of hold (flow bench).
+
+- Cause: both checks run from a CLK edge to the same gate's output. DECISION's arrival
+  counts 0.3 ns for the comparator clock gate and its output cell, so 0.25 ns of setup
+  would leave 0.05 ns for a NOR gate driving 20 fF. The hold check on each analog clock
+  is its gate's own fall delay from the rising edge at the fast corner, and any delay
+  added there comes out of the setup budget at the slow corner, where the same cells are
+  about 2.5 times slower.
+- Tried: the sg13g2_nor2b_2 gate with an sg13g2_buf_4 output cell on COMP_CLK in place of
+  the sg13g2_buf_2 (0.018 to 0.030 ns of setup, hold 0.082 to 0.079 ns). The Liberty
+  tables give about 0.10 ns of setup and 0.05 ns of hold for the NOR gate driving the pin
+  with no output cell, which was not run through the flow.
+- Left open: the analog clocks' margins are set by the 0.3 ns that DECISION's arrival
+  counts, which stays as it is.

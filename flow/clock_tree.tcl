@@ -6,8 +6,12 @@
 # step then finds the net buffered and leaves it.
 repair_clock_inverters
 
-# The clock gate drives eight loads, so it gets the double-drive cell
+# The clock gate drives eight loads, so it gets the double-drive cell. So does
+# the wake-up gate, whose nine flops would otherwise clock late enough to cut
+# into the hold of the paths from the conversion registers.
 replace_cell [get_cells clock_gate/*] sg13g2_and2_2
+replace_cell [get_cells -of_objects [get_pins -of_objects [get_nets wake_clock] \
+  -filter "direction == output"]] sg13g2_and2_2
 
 set block [ord::get_db_block]
 set dbu [$block getDbUnitsPerMicron]

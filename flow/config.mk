@@ -32,7 +32,8 @@ export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.6
 export MAKE_TRACKS = $(LAPWING_FLOW)/make_tracks.tcl
 
-# Each output leaves through the output cell that the analog benches carry
+# Each output leaves through the output cell that the analog benches carry,
+# set per port in the script below
 export BUFFER_PORTS_ARGS = -buffer_cell sg13g2_buf_2
 export POST_GLOBAL_PLACE_TCL = $(LAPWING_FLOW)/output_cells.tcl
 
@@ -43,6 +44,7 @@ export POST_GLOBAL_PLACE_TCL = $(LAPWING_FLOW)/output_cells.tcl
 # analog clock gates, and a root buffer there would delay COMP_CLK.
 export PRE_CTS_TCL = $(LAPWING_FLOW)/clock_tree.tcl
 export CTS_ARGS = -clk_nets clock -apply_ndr none
+export POST_CTS_TCL = $(LAPWING_FLOW)/hold_delays.tcl
 
 # ROUTING
 export FASTROUTE_TCL = $(LAPWING_FLOW)/fastroute.tcl

@@ -10,12 +10,14 @@ set_timing_derate -late 1.05
 # Every input is driven from a kit cell of moderate drive
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 
-# Loads beyond each output cell (sg13g2_buf_2), gate and wire together
+# Loads beyond each output cell, gate and wire together
 set_load 0.010 [get_ports {DP[*] DN[*]}]     ;# DAC inverter, up to 3.6 um of gate on the MSB
 set_load 0.010 [get_ports SAMPLE]            ;# input inverter and pull-down of the gate shifter
 set_load 0.020 [get_ports COMP_CLK]          ;# comparator clock inverter, 7 um of gate
 set_load 0.012 [get_ports REG_CLK]           ;# regulator tail and reset switches, 4 um of gate
 set_load 0.010 [get_ports {PUMP_A PUMP_B}]   ;# input inverter and kick inverter of the pump phase drivers
+set_load 0.010 [get_ports PREAMP_ON]         ;# preamplifier enable inverter on VDDD, about 3 um of gate
+set_load 0.008 [get_ports BOOST]             ;# level-down pass device and inverter in the pump, about 2 um of gate
 set_load 0.010 [get_ports {DOUT[*] DVALID}]  ;# a digital flop and its wire
 
 # POWER-DOWN
@@ -35,7 +37,7 @@ set_false_path -fall_through [get_pins {release_sync[1]*/Q}]
 # DECISION
 # Launched by the falling edge of CLK, through the comparator clock gate and its
 # output cell, then the comparator and the decision level shifter. The gate and
-# output cell take 0.26 ns in the routed flow at the slow corner with the
+# output cell take 0.27 ns in the routed flow at the slow corner with the
 # derate, so 0.3 ns is counted, and COMP_CLK is held to it below. The rest is
 # the comparator bench's resolve time at ss_cold, which runs from the
 # comparator's clock pin to the shifter's output and so already holds the
@@ -48,7 +50,7 @@ if {![info exists ::env(LAPWING_RESOLVE_NS)]
 set_input_delay -clock clk -clock_fall -max [expr {0.3 + $::env(LAPWING_RESOLVE_NS)}] [get_ports DECISION]
 
 # The SR latch holds the decision until the next falling edge, plus the gate and
-# output cell (0.09 ns in the flow at the fast corner, 0.05 ns counted). The
+# output cell (0.08 ns in the flow at the fast corner, 0.05 ns counted). The
 # resolve time is left out, because a large input resolves far faster than the
 # 1 mV case that was measured.
 set_input_delay -clock clk -clock_fall -min 0.05 [get_ports DECISION]
@@ -87,6 +89,11 @@ set_output_delay -clock clk -min 0.0 [get_ports {COMP_CLK REG_CLK}]
 # The flying capacitors have the rest of the period, so half of it is ample
 set_output_delay -clock clk -max 2.5 [get_ports {PUMP_A PUMP_B}]
 set_output_delay -clock clk -min 0.0 [get_ports {PUMP_A PUMP_B}]
+
+# PREAMPLIFIER BIAS AND PUMP BOOST
+# Both are static between clock edges and only need to settle within the period
+set_output_delay -clock clk -max 0.0 [get_ports {PREAMP_ON BOOST}]
+set_output_delay -clock clk -min 0.0 [get_ports {PREAMP_ON BOOST}]
 
 # DIGITAL OUTPUTS
 # Read by the chip's digital block on the next rising edge, with half a period

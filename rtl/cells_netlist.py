@@ -9,7 +9,22 @@ PORTS = ["CLK", "PD", "DECISION", "VDDS_HIGH", "SAMPLE", "COMP_CLK",
          "PUMP_A", "PUMP_B", "REG_CLK", "BOOST", "PREAMP_ON",
          "DOUT4", "DOUT3", "DOUT2", "DOUT1", "DOUT0", "DVALID"]
 SUPPLY = {"VDD": "VDDD", "VSS": "VSS"}
-OUTPUT_CELL = "sg13g2_buf_2"
+
+# OUTPUT CELLS
+# Sized to the load that each pin drives (flow/lapwing_sar.sdc). The DAC, sampling
+# and regulator clock pins keep the double drive for their timing, COMP_CLK drives
+# the comparator's 7 um clock inverter, and static pins take the smallest buffer.
+OUTPUT_CELLS = {
+    "SAMPLE": "sg13g2_buf_2",
+    "COMP_CLK": "sg13g2_buf_4",
+    "DP3": "sg13g2_buf_2", "DP2": "sg13g2_buf_2", "DP1": "sg13g2_buf_2", "DP0": "sg13g2_buf_2",
+    "DN3": "sg13g2_buf_2", "DN2": "sg13g2_buf_2", "DN1": "sg13g2_buf_2", "DN0": "sg13g2_buf_2",
+    "PUMP_A": "sg13g2_buf_1", "PUMP_B": "sg13g2_buf_1",
+    "REG_CLK": "sg13g2_buf_2",
+    "BOOST": "sg13g2_buf_1", "PREAMP_ON": "sg13g2_buf_1",
+    "DOUT4": "sg13g2_buf_1", "DOUT3": "sg13g2_buf_1", "DOUT2": "sg13g2_buf_1",
+    "DOUT1": "sg13g2_buf_1", "DOUT0": "sg13g2_buf_1", "DVALID": "sg13g2_buf_1",
+}
 
 
 def kit_ports(spice_path):
@@ -85,9 +100,11 @@ def convert(design, kit):
         lines.append(f"X{number} {' '.join(nodes)} {kind}")
 
     # OUTPUT CELLS
+    if sorted(outputs) != sorted(OUTPUT_CELLS):
+        raise SystemExit("cells_netlist: output cell table differs from the outputs")
     for pin in PORTS:
         if pin in outputs:
-            lines.append(f"Xout_{pin} {pin} {pin}_core VDDD VSS {OUTPUT_CELL}")
+            lines.append(f"Xout_{pin} {pin} {pin}_core VDDD VSS {OUTPUT_CELLS[pin]}")
     return lines
 
 

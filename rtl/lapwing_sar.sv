@@ -36,10 +36,6 @@ module lapwing_sar (
       .clock (clock)
   );
 
-  always_ff @(posedge clock or posedge PD)
-    if (PD) release_sync <= 2'b00;
-    else release_sync <= {release_sync[0], 1'b1};
-
   assign reset_n = release_sync[1];
 
   // SEQUENCE
@@ -69,12 +65,38 @@ module lapwing_sar (
   assign k_next = k + 3'd1;
   assign converting_next = converting | start;
 
-  always_ff @(posedge clock or negedge reset_n)
+  // WAKE-UP REGISTERS
+  // The synchroniser, the hold-off count, awake and converting have all settled
+  // by the edge that starts the first conversion, so their clock stops there
+  // until the next power-down. They share one enable latch, because each latch
+  // is clocked on every edge and would cost more than the few wake-up edges
+  // that a finer split saves.
+  logic wake_enable;  // latched while the clock is low
+  logic wake_clock;
+
+  always_latch if (!clock) wake_enable <= ~converting;
+
+  assign wake_clock = clock & wake_enable;
+
+  always_ff @(posedge wake_clock or posedge PD)
+    if (PD) release_sync <= 2'b00;
+    else release_sync <= {release_sync[0], 1'b1};
+
+  always_ff @(posedge wake_clock or negedge reset_n)
     if (!reset_n) begin
-      k          <= 3'd0;
       holdoff    <= 5'd0;
       awake      <= 1'b0;
       converting <= 1'b0;
+    end else begin
+      holdoff    <= settled ? holdoff : holdoff + 5'd1;
+      awake      <= awake | vdds_high;
+      converting <= converting_next;
+    end
+
+  // CONVERSION REGISTERS
+  always_ff @(posedge clock or negedge reset_n)
+    if (!reset_n) begin
+      k          <= 3'd0;
       regulate   <= 1'b0;
       comparing  <= 1'b0;
       SAMPLE     <= 1'b0;
@@ -83,9 +105,6 @@ module lapwing_sar (
       preamp     <= 1'b0;
     end else begin
       k          <= k_next;
-      holdoff    <= settled ? holdoff : holdoff + 5'd1;
-      awake      <= awake | vdds_high;
-      converting <= converting_next;
 
       // Outside a conversion the regulator compares on every falling edge.
       // While converting it compares only ahead of the tracking edges.
@@ -120,15 +139,16 @@ module lapwing_sar (
 
   // BIT CAPTURE CLOCKS
   // The capture half-period has no room for a steering mux ahead of the D
-  // pins, so each bit register gets its own clock, enabled on the falling
-  // edge before its capture edge. DN takes DECISION through one inverter,
-  // because the kit's only flop with a set input has a scan mux ahead of D.
+  // pins, so each bit register gets its own clock, enabled by a latch that is
+  // open while the clock is low ahead of its capture edge. DN takes DECISION
+  // through one inverter, because the kit's only flop with a set input has a
+  // scan mux ahead of D. The latches have no reset: PD holds the clock low,
+  // so they stay open and follow comparing, which the reset clears.
   logic [4:0] capture_enable;  // [4] MSB at the k = 3 edge ... [0] LSB at the k = 7 edge
   logic [4:0] capture_clock;
 
-  always_ff @(negedge clock or negedge reset_n)
-    if (!reset_n) capture_enable <= 5'd0;
-    else
+  always_latch
+    if (!clock)
       for (int i = 0; i < 5; i++)
         capture_enable[i] <= comparing & (k == 3'(6 - i));
 
@@ -157,7 +177,7 @@ module lapwing_sar (
 endmodule
 
 // Kept as a module of its own, so that synthesis cannot merge PD into other
-// gates and every flop is clocked from this one AND gate.
+// gates and every flop is clocked through this one AND gate.
 module lapwing_sar_clock_gate (
     input  logic CLK,
     input  logic enable,

@@ -85,9 +85,10 @@ Aout [sample_d comp_clk_d dp3_d dp2_d dp1_d dp0_d dn3_d dn2_d dn1_d dn0_d
 
 * OUTPUT CELLS
 * DOUT and DVALID leave the IP as digital pins and feed no analog block, so the
-* benches read them at the bridge. Every other output goes through a kit buffer.
+* benches read them at the bridge. Every other output goes through the kit buffer
+* that rtl/cells_netlist.py gives it, sized to its load.
 Xout_sample SAMPLE sample_a VDDD VSS sg13g2_buf_2
-Xout_comp_clk COMP_CLK comp_clk_a VDDD VSS sg13g2_buf_2
+Xout_comp_clk COMP_CLK comp_clk_a VDDD VSS sg13g2_buf_4
 Xout_dp3 DP3 dp3_a VDDD VSS sg13g2_buf_2
 Xout_dp2 DP2 dp2_a VDDD VSS sg13g2_buf_2
 Xout_dp1 DP1 dp1_a VDDD VSS sg13g2_buf_2
@@ -96,10 +97,10 @@ Xout_dn3 DN3 dn3_a VDDD VSS sg13g2_buf_2
 Xout_dn2 DN2 dn2_a VDDD VSS sg13g2_buf_2
 Xout_dn1 DN1 dn1_a VDDD VSS sg13g2_buf_2
 Xout_dn0 DN0 dn0_a VDDD VSS sg13g2_buf_2
-Xout_pump_a PUMP_A pump_a_a VDDD VSS sg13g2_buf_2
-Xout_pump_b PUMP_B pump_b_a VDDD VSS sg13g2_buf_2
+Xout_pump_a PUMP_A pump_a_a VDDD VSS sg13g2_buf_1
+Xout_pump_b PUMP_B pump_b_a VDDD VSS sg13g2_buf_1
 Xout_reg_clk REG_CLK reg_clk_a VDDD VSS sg13g2_buf_2
-Xout_boost BOOST boost_a VDDD VSS sg13g2_buf_2
-Xout_preamp_on PREAMP_ON preamp_on_a VDDD VSS sg13g2_buf_2
+Xout_boost BOOST boost_a VDDD VSS sg13g2_buf_1
+Xout_preamp_on PREAMP_ON preamp_on_a VDDD VSS sg13g2_buf_1
 
 .ends lapwing_sar_cosim

@@ -27,6 +27,7 @@ yosys -q -l "$out/yosys.log" -p "
   hierarchy -top lapwing_sar
   setattr -mod -set keep_hierarchy 1 lapwing_sar_clock_gate*
   synth -top lapwing_sar -flatten
+  techmap -map $root/rtl/latch_map.v
   dfflibmap -liberty $liberty
   abc -liberty $liberty -dont_use sg13g2_sighold -dont_use *dlygate*
   chtype -map sg13g2_and2_1 sg13g2_and2_2 lapwing_sar_clock_gate*

@@ -130,6 +130,7 @@ module lapwing_sar_tb;
     if (PD) begin
       check(!SAMPLE && !COMP_CLK && !REG_CLK && DP == 4'd0 && DN == 4'd0 && !DVALID && DOUT == 5'd0,
             "outputs not in reset while PD is high");
+      check(PREAMP_ON === 1'b0 && BOOST === 1'b0, "PREAMP_ON or BOOST high while PD is high");
       check(PUMP_A === pump_before && PUMP_B === ~PUMP_A, "pump phases moved during power-down");
     end else begin
       edge_count++;
@@ -144,6 +145,10 @@ module lapwing_sar_tb;
 
       if (fresh && vdds_high_before && high_edge < 0) high_edge = edge_count;
 
+      // Boost from the end of the synchroniser to the first fresh VDDS high
+      if (edge_count >= 2) check(BOOST === (high_edge < 0), $sformatf("BOOST wrong at clock %0d", edge_count));
+      else if (!high_release) check(BOOST === 1'b0, "BOOST high inside the reset synchroniser");
+
       // First conversion after release: R3 and hold-off
       if (sample_rose && start_edge < 0) begin
         start_edge = edge_count;
@@ -157,6 +162,7 @@ module lapwing_sar_tb;
       if (start_edge < 0) begin
         check(!SAMPLE && !COMP_CLK && DP == 4'd0 && DN == 4'd0, "conversion activity before the first conversion");
         check(!DVALID, "DVALID before the first conversion");
+        check(PREAMP_ON === 1'b0, "PREAMP_ON before the first conversion");
       end
 
       // Pump rules
@@ -186,6 +192,7 @@ module lapwing_sar_tb;
           check((DP[j] | DN[j]) == (phase >= 2 && phase <= 6 && phase >= 6 - j),
                 $sformatf("switch %0d wrong at k = %0d", j, phase));
         check(DVALID == (phase == 7 && edge_count > start_edge), $sformatf("DVALID wrong at k = %0d", phase));
+        check(PREAMP_ON === (phase >= 1 && phase <= 6), $sformatf("PREAMP_ON wrong at k = %0d", phase));
       end
 
       // Codes, against the noiseless code of the held sample where noise cannot move a decision
@@ -207,6 +214,7 @@ module lapwing_sar_tb;
       if (phase >= 0) begin
         check(COMP_CLK == (phase >= 2 && phase <= 6), $sformatf("COMP_CLK wrong at k = %0d", phase));
         check(REG_CLK == (phase == 6 || phase == 7 || phase == 0), $sformatf("REG_CLK wrong at k = %0d", phase));
+        check(PREAMP_ON === (phase >= 1 && phase <= 6), $sformatf("PREAMP_ON wrong in the low half of k = %0d", phase));
       end else begin
         check(!COMP_CLK, "COMP_CLK outside a conversion");
         check(REG_CLK, "no comparison on a falling edge outside a conversion");
