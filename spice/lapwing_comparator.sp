@@ -16,7 +16,13 @@ XMNB0 BIASN BIASN VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u
 XMNB1 VBP BIASN VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 1:1 copy into the PMOS diode
 XMPB0 VBP VBP VDDP VDDP sg13_lv_pmos w=15u l=0.3u ng=3 as=3.6p ad=3.6p ps=21.44u pd=21.44u  $ same L and 5 um fingers as the tail, 1:10
 XMPT TAILD VBP VDDP VDDP sg13_lv_pmos w=150u l=0.3u ng=30 as=30p ad=28.5p ps=172u pd=161.4u  $ 100 uA; wide and short for a low Vsd,sat
-XCVBP VBP VDDP cap_cmim w=32u l=32u  $ 1.5 pF holds the mirror's Vsg against the tail drain's swing at each switching
+XCVBP VBP VDDP cap_cmim w=8u l=8u  $ 0.5 pF holds the mirror's Vsg
+* The tail's drain falls about 0.4 V as its switch closes and pulls the mirror gate down through
+* the tail's gate-drain capacitance. PREAMP_ON rises by VDDD at the same moment, so a small
+* capacitor from it returns the same charge, and the tail is within 1% of its current by the
+* sampling edge. Without it the tail ran 12% high there, and the input pair's gate charge, taken
+* at the sampled input, changed as the current settled, which moved an LSB decision by 3 mV.
+XCC VBP PREAMP_ON cap_cmim w=3.7u l=3.7u  $ 20 fF, from the gate-drain capacitance times the drain's swing over VDDD
 
 * PREAMPLIFIER ENABLE
 * The tail is switched at its drain, so its gate and source stay put and the current is back
