@@ -536,9 +536,19 @@ ran at 147 uA on average over the first 4 ns after PREAMP_ON rose, against 103 u
   it closes. Through the tail's gate-drain capacitance this pulls the mirror gate down, and
   the 10 uA diode takes about 9 ns to restore it. The current while off is the preamplifier
   filter's capacitor recharging, which the tail takes back when it turns on.
-- Fix: 1.5 pF from the mirror gate to VDDP. The overshoot fell to 120 uA averaged over the
-  same 4 ns, and the first two comparisons after the bias returns resolve in 1.378 and
-  1.404 ns at ss_cold, against 1.428 ns for the slowest steady case (comparator bench).
+- First fix: 1.5 pF from the mirror gate to VDDP. The overshoot fell to 120 uA averaged over
+  the same 4 ns, and the comparator bench was met, but the larger capacitor also slowed the
+  mirror's recovery. In the channel the tail was still about 10% high at the sampling edge,
+  and three of the 32 codes of the converter bench at tt moved by one LSB against the same
+  channel with the preamplifier always on (converter bench at tt, run by hand on commit
+  e52f5a7 and on a copy with PREAMP_ON tied high). The input pair's gate charge is taken at the
+  sampled input with the current of that moment, so a current that settles during the
+  conversion shifts the top plates differentially, by about 3 mV at the LSB decision.
+- Fix: 0.5 pF from the mirror gate to VDDP, and 20 fF from PREAMP_ON to the mirror gate, which
+  rises as the drain falls and returns the same charge. The tail is then within 1% of its
+  steady current 5 ns after PREAMP_ON rises, at the sampling edge, against 12% without it
+  (comparator bench at tt with the tail current saved).
+
 Stock hold repair at a 0.3 ns margin
 ------------------------------------
 
