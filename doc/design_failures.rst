@@ -540,8 +540,8 @@ ran at 147 uA on average over the first 4 ns after PREAMP_ON rose, against 103 u
   the same 4 ns, and the comparator bench was met, but the larger capacitor also slowed the
   mirror's recovery. In the channel the tail was still about 10% high at the sampling edge,
   and three of the 32 codes of the converter bench at tt moved by one LSB against the same
-  channel with the preamplifier always on (converter bench at tt, run by hand on commit
-  e52f5a7 and on a copy with PREAMP_ON tied high). The input pair's gate charge is taken at the
+  channel with the preamplifier always on (converter bench at tt, run by hand on commits
+  22c1a9b and cb27ea3, the second also on a copy with PREAMP_ON tied high). The input pair's gate charge is taken at the
   sampled input with the current of that moment, so a current that settles during the
   conversion shifts the top plates differentially, by about 3 mV at the LSB decision.
 - Fix: 0.5 pF from the mirror gate to VDDP, and 20 fF from PREAMP_ON to the mirror gate, which
