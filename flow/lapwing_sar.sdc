@@ -38,7 +38,9 @@ set_false_path -fall_through [get_pins {release_sync[1]*/Q}]
 # Launched by the falling edge of CLK, through the comparator clock gate and its
 # output cell, then the comparator and the decision level shifter. The gate and
 # output cell take 0.27 ns in the routed flow at the slow corner with the
-# derate, so 0.3 ns is counted, and COMP_CLK is held to it below. The rest is
+# derate. 0.55 ns is counted, and COMP_CLK is held to it below, which splits the
+# half-period's spare time between the two checks: COMP_CLK keeps about 0.28 ns
+# and the bit registers about 0.5 ns. The rest is
 # the comparator bench's resolve time at ss_cold, which runs from the
 # comparator's clock pin to the shifter's output and so already holds the
 # shifter. flow/run.sh simulates it and passes it in LAPWING_RESOLVE_NS.
@@ -47,7 +49,7 @@ if {![info exists ::env(LAPWING_RESOLVE_NS)]
     || ![string is double -strict $::env(LAPWING_RESOLVE_NS)]} {
   error "lapwing_sar.sdc: LAPWING_RESOLVE_NS must hold the comparator's simulated resolve time in ns"
 }
-set_input_delay -clock clk -clock_fall -max [expr {0.3 + $::env(LAPWING_RESOLVE_NS)}] [get_ports DECISION]
+set_input_delay -clock clk -clock_fall -max [expr {0.55 + $::env(LAPWING_RESOLVE_NS)}] [get_ports DECISION]
 
 # The SR latch holds the decision until the next falling edge, plus the gate and
 # output cell (0.08 ns in the flow at the fast corner, 0.05 ns counted). The
@@ -56,10 +58,10 @@ set_input_delay -clock clk -clock_fall -max [expr {0.3 + $::env(LAPWING_RESOLVE_
 set_input_delay -clock clk -clock_fall -min 0.05 [get_ports DECISION]
 
 # VDDS_HIGH
-# The regulator fires on REG_CLK at the falling edge (0.5 ns budget, checked on
+# The regulator fires on REG_CLK at the falling edge (0.55 ns budget, checked on
 # REG_CLK below) and resolves in about 1 ns at the slow corner. Its SR latch
 # holds the result until the next falling edge.
-set_input_delay -clock clk -clock_fall -max [expr {0.5 + 1.0}] [get_ports VDDS_HIGH]
+set_input_delay -clock clk -clock_fall -max [expr {0.55 + 1.0}] [get_ports VDDS_HIGH]
 set_input_delay -clock clk -clock_fall -min 0.05 [get_ports VDDS_HIGH]
 
 # DAC AND SAMPLING OUTPUTS
@@ -79,10 +81,10 @@ set_multicycle_path -hold 2 -through [get_pins {DP[*]*/RESET_B DN[*]*/RESET_B}] 
   -to [get_ports {DP[*] DN[*]}]
 
 # ANALOG CLOCKS
-# Both follow the falling edge of CLK. COMP_CLK must rise within the 0.3 ns
-# that the DECISION budget counts, REG_CLK within the 0.5 ns of VDDS_HIGH.
-set_output_delay -clock clk -max [expr {2.5 - 0.3}] [get_ports COMP_CLK]
-set_output_delay -clock clk -max [expr {2.5 - 0.5}] [get_ports REG_CLK]
+# Both follow the falling edge of CLK. COMP_CLK must rise within the 0.55 ns
+# that the DECISION budget counts, REG_CLK within the 0.55 ns of VDDS_HIGH.
+set_output_delay -clock clk -max [expr {2.5 - 0.55}] [get_ports COMP_CLK]
+set_output_delay -clock clk -max [expr {2.5 - 0.55}] [get_ports REG_CLK]
 set_output_delay -clock clk -min 0.0 [get_ports {COMP_CLK REG_CLK}]
 
 # PUMP PHASES
