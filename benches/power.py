@@ -24,6 +24,10 @@ DECK = """* lapwing-sar power bench, each block's supply pins metered
 .include "{root}/rtl/lapwing_sar_cells.sp"
 .include "{root}/benches/channel_sources.inc"
 
+* The logic as kit cells at transistor level stops with "timestep too small" at the whole-
+* channel runs' reltol of 1e-3, so this bench takes the project's 1e-4 back.
+.options reltol=1e-4
+
 * POWER-DOWN
 VPD pd_pin 0 pwl(0 {{vddd}} 20n {{vddd}} 20.1n 0)
 RPD pd_pin pd 50

@@ -3,6 +3,9 @@
 .include "rtl/lapwing_sar_cells.sp"
 .include "benches/channel_sources.inc"
 
+* The logic as kit cells takes the project's reltol of 1e-4, as in the power bench
+.options reltol=1e-4
+
 * POWER-DOWN HELD WITH THE CLOCK RUNNING
 VPD pd_pin 0 {vddd}
 RPD pd_pin pd 50

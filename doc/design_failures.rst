@@ -121,6 +121,10 @@ with "timestep too small" on node vdda (power bench, tt, in a CI run on a fresh 
   logic with too little accuracy to converge.
 - Fix: the power and power-down benches keep the project's tolerance of 1e-4 and pay for it
   in CPU time.
+- Seen again: once the whole-channel runs with the logic in d_cosim took reltol = 1e-3, the
+  power bench ran through at tt on two logic netlists and stopped on a third at 143 ns, on
+  node vdda again (power bench at tt, after the merge of commit 4749fcc). The power and
+  power-down benches now set 1e-4 again after the shared sources.
 
 Power bench stops at ff_hot
 ---------------------------
