@@ -149,9 +149,9 @@ the benches include.
 | Driver | spice/lapwing_driver.sp | Two-stage driver on VDDS sized by `make sizing` |
 | Sampler | spice/lapwing_sampler.sp | Two 6.16/0.13 um NMOS switches sized by `make sizing` (tau_samp 0.18 ns at ss with 0.6 pF) |
 | DAC | spice/lapwing_dac.sp | Binary array of 10.3 fF cap_cmim units (8, 4, 2, 1 and a dummy a side), attenuation to 57.6 units, bottom-plate inverters on an rppd-filtered VDDA |
-| Comparator | spice/lapwing_comparator.sp | IBIAS through a PMOS switch that PD opens, x10 bias mirror and 24/0.2 um PMOS pair with 5 kohm rsil loads (100 uA tail) on an rppd-filtered VDDD, full StrongARM on its own filtered VDDD, NAND SR latch on VDDA |
+| Comparator | spice/lapwing_comparator.sp | IBIAS through a PMOS switch that PD opens, x10 bias mirror and 24/0.2 um PMOS pair with 5 kohm rsil loads (100 uA tail) on an rppd-filtered VDDD, the tail switched at its drain by PREAMP_ON (on for 30 of the 40 ns of a conversion) with a 20 fF capacitor from PREAMP_ON that cancels the switching's kick into the mirror gate, full StrongARM on its own filtered VDDD, NAND SR latch on VDDA |
 | Decision shifter | spice/lapwing_shifter_dec.sp | Cross-coupled VDDA to VDDD shifter for DECISION, its output pulled down straight from IN_B so that neither edge waits for the keeper |
-| Logic | rtl/lapwing_sar.sv | Eight-period SAR sequencer on sg13g2_stdcell, pump regulation, PD clock gate and reset synchroniser |
+| Logic | rtl/lapwing_sar.sv | Eight-period SAR sequencer on sg13g2_stdcell, pump regulation, PD clock gate and reset synchroniser, a second clock gate that stops the wake-up registers once the first conversion starts, bit capture enables in latches, PREAMP_ON and BOOST outputs, output cells sized to their loads |
 
 A conversion takes eight periods of the 200 MHz clock. The switches track for three periods,
 open at the rising edge of the fourth, and the comparator gives one bit at each of the next
@@ -164,7 +164,9 @@ comparator and the regulator are simulated from their schematics, which carry es
 wire loads as plain capacitors. In the benches that run the logic through d_cosim, each output
 carries the delay of its synthesised path (clock gate, capture gate, flop and output gate)
 from the kit's slow, typical or fast Liberty, picked by the corner's logic rail, and enters
-the analog blocks through a transistor-level sg13g2_buf_2.
+the analog blocks through its transistor-level output cell: sg13g2_buf_4 for COMP_CLK,
+sg13g2_buf_2 for SAMPLE, DP, DN and REG_CLK, and sg13g2_buf_1 for PUMP_A, PUMP_B, BOOST and
+PREAMP_ON.
 
 ## Layout
 
@@ -220,9 +222,10 @@ at tt.
 `flow/run.sh` runs the kit's stock OpenROAD-flow-scripts on `rtl/lapwing_sar.sv` with
 `flow/config.mk` and `flow/lapwing_sar.sdc`, and `lapwing/flow_report.py` reads the flow's
 own reports into setup_slack_ns (slow Liberty), hold_slack_ns (fast Liberty) and
-route_violations. DECISION is constrained as an input 0.3 ns of comparator clock path plus
-the comparator's resolve time at ss_cold after the falling clock edge, and the analog
-outputs carry their loads behind sg13g2_buf_2. The script first runs the comparator bench at
+route_violations. DECISION is constrained as an input 0.55 ns of comparator clock path plus
+the comparator's resolve time at ss_cold after the falling clock edge, and COMP_CLK is held
+to the same 0.55 ns, so the two checks share the half-period's spare time. The analog
+outputs carry their loads behind their output cells. The script first runs the comparator bench at
 ss_cold through `signoff sim`, and `lapwing/resolve_time.py` reads its resolve_ns, which is
 measured to the decision shifter's output, into the SDC. The bench prints the arrival that
 was timed as decision_arrival_ns (1.727 ns on 2dbef6b). The clock tree is built in one
