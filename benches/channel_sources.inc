@@ -2,7 +2,7 @@
 * Whole-channel runs take reltol = 1e-3 in place of the configuration's 1e-4. Over 300 ns of
 * the sampler bench at tt it moved the top plates by 0.3 mV or less over 99% of the run (up to
 * 10 mV within a switch edge, a few ps of timing) and VDDS by 0.2 mV, against an LSB of 28 mV,
-* and took 0.55 of the time. The converter bench's 34 codes at tt came out the same at both
+* and took 0.55 of the time. The converter bench's 43 codes at tt came out the same at both
 * tolerances but one, whose input lay 0.04 LSB from its transition. The power benches, with
 * the logic as kit cells, take 1e-4 back.
 .options reltol=1e-3
