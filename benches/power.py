@@ -212,7 +212,10 @@ def main():
 
 
 def breakdown(figures):
-    """Each block's power (uW) at its rails, and the VDDS loads that the pump carries (uA)."""
+    """Each block's power (uW) at its rails, and the VDDS loads that the pump carries (uA).
+
+    The bias, printed with the totals, counts towards what is left over as other_uw.
+    """
     va, vd = figures["rail_vdda_v"], figures["rail_vddd_v"]
 
     def current(instance, rail):
@@ -233,7 +236,7 @@ def breakdown(figures):
         "shifter_up": current("shift", "vddd") * vd,
         "bias": figures["bias_uw"],
     }
-    lines = [f"{name}_uw = {value:.2f}" for name, value in parts.items()]
+    lines = [f"{name}_uw = {value:.2f}" for name, value in parts.items() if name != "bias"]
     lines.append(f"other_uw = {figures['power_uw'] - sum(parts.values()):.2f}")
     for name, instance in (("regulator", "reg"), ("shifter_up", "shift"), ("driver", "drv")):
         lines.append(f"vdds_load_{name}_ua = {current(instance, 'vdds'):.3f}")

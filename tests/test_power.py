@@ -76,10 +76,10 @@ def test_breakdown_of_known_currents():
     assert parts["latch_uw"] == pytest.approx(10.0 * 1.2 + 2.0 * 0.9)
     assert parts["logic_uw"] == pytest.approx(120.0)
     assert parts["pump_uw"] == pytest.approx(18.0)
-    assert parts["bias_uw"] == pytest.approx(9.0)
+    assert "bias_uw" not in parts
     assert parts["vdds_load_driver_ua"] == pytest.approx(0.8)
     named = sum(value for key, value in parts.items() if key.endswith("_uw") and key != "other_uw")
-    assert parts["other_uw"] == pytest.approx(200.0 - named)
+    assert parts["other_uw"] == pytest.approx(200.0 - 9.0 - named)
 
 
 def test_breakdown_rails_not_swapped():
