@@ -586,5 +586,12 @@ The margin aimed at on every path was 0.25 ns of setup and of hold. COMP_CLK kep
   the sg13g2_buf_2 (0.018 to 0.030 ns of setup, hold 0.082 to 0.079 ns). The Liberty
   tables give about 0.10 ns of setup and 0.05 ns of hold for the NOR gate driving the pin
   with no output cell, which was not run through the flow.
-- Left open: the analog clocks' margins are set by the 0.3 ns that DECISION's arrival
-  counts, which stays as it is.
+- Fix for setup: the SDC counts 0.55 ns for each analog clock gate, in its own output check
+  and in the arrival of the comparator's or the regulator's decision, so the spare time of
+  the half-period is shared between the two checks instead of all lying on the decision's
+  side. COMP_CLK then kept 0.251 ns of setup and the DP and DN registers 0.529 ns from
+  DECISION (flow bench on commit eb10cf9), and the block's worst setup became the DAC
+  registers' own outputs, 0.117 ns inside their 1.1 ns settling bound.
+- Left open: the analog clocks' hold (0.078 ns) is their gates' own delay after the same
+  edge, and the DAC registers' output setup (0.117 ns) is set by the settling budget of the
+  array, so both stay under the 0.25 ns aimed at.
