@@ -25,7 +25,7 @@ xsar vddd 0 clk pd decision vdds_high sample comp_clk dp3 dp2 dp1 dp0 dn3 dn2 dn
 rpd pd_src pd 50
 
 * DEVICE UNDER TEST
-xpump vdda 0 vdds pump_a pump_b lapwing_pump
+xpump vdda 0 vdds pump_a pump_b boost lapwing_pump
 vsense vdds vdds_load 0
 xreg vddd 0 vdds_load vref reg_clk pd vdds_high lapwing_regulator
 xshift vddd vdds_load 0 sample gate_in gate_in_b lapwing_shifter_up
@@ -44,6 +44,8 @@ xcn topn 0 cap_cmim w=10u l=10u          ; DAC top plate, 150 fF
 + v(vdda) v(vddd) v(clk) v(vdds_high) v(sample) v(gate) v(topp) v(inp) v(reg_clk) v(xreg.tap)
 + i(vvdda) i(vvddd) i(vsense)
 + v(xpump.phasea) v(xpump.phaseb) v(xpump.wella) v(xpump.wellb) v(xpump.levela) v(xpump.levelb) v(xpump.gatewell)
++ v(boost) v(xpump.levelc) v(xpump.offc) v(xpump.kickc) v(xpump.stackc) v(xpump.phasec) v(xpump.pullc)
++ v(xpump.botc) v(xpump.flyc) v(xpump.gatec) v(xpump.wellc) v(xpump.kickr) v(xpump.gater) v(xpump.gatewellc)
 
 .control
 set num_threads=1
@@ -87,22 +89,33 @@ let n_vdda = v(vdda)
 let n_vdds = v(vdds)
 let n_pump_a = v(pump_a)
 let n_pump_b = v(pump_b)
+let n_boost = v(boost)
 foreach node levela levelb phasea phaseb kicka kickb bota botb auxa auxb flya flyb gatea gateb
-+ wella wellb gatewell
++ wella wellb gatewell levelc offc kickc stackc phasec pullc botc flyc gatec wellc kickr gater
++ gatewellc
   let n_$node = v(xpump.$node)
 end
 set drains = ( pump_a pump_b levela levelb phasea phasea phaseb phaseb kicka kicka kickb kickb
 + bota bota botb botb auxa auxb flya flyb vdda vdda vdda
 + gatea gateb gatea gateb flya flyb wella wella wellb wellb
-+ gatewell gatewell gatewell gatewell )
++ gatewell gatewell gatewell gatewell
++ boost vdda levelc offc offc kickc kickc kickc stackc phasec phasec
++ pullc botc botc botc flyc gatec gatec flyc wellc wellc
++ kickr kickr gater gater gatewellc gatewellc )
 set gates = ( vdda vdda levelb levela levelb levelb levela levela levela levela levelb levelb
 + phasea phasea phaseb phaseb auxb auxa auxb auxa vdda vdda vdda
 + gateb gatea gatea gateb gatea gateb flya vdds flyb vdds
-+ vdda vdda vdds vdds )
++ vdda vdda vdds vdds
++ vdda boost offc levelc levelc levela levelc levela levelc levela levela
++ offc phasec phasec offc auxa gater gatec gatec flyc vdds
++ phasec phasec gatec gater vdda vdds )
 set sources = ( levela levelb vdda vdda vdda vss vdda vss vdda vss vdda vss
 + vdda vss vdda vss vdda vdda vdda vdda vdds auxa auxb
 + vdds vdds kickb kicka vdds vdds vdds flya vdds flyb
-+ vdds vdds vdda vdda )
++ vdds vdds vdda vdda
++ levelc levelc vdda vdda vss vdda vdda stackc vss vdda vss
++ vdda pullc vss vss vdda vdds kickc vdds vdds flyc
++ vdda vss vdds kickr vdds vdda )
 set groups = ( level_shift level_shift level_shift level_shift
 + input_inverter input_inverter input_inverter input_inverter
 + kick_driver kick_driver kick_driver kick_driver
@@ -110,9 +123,12 @@ set groups = ( level_shift level_shift level_shift level_shift
 + precharge precharge start_diode start_diode start_diode
 + gate_shift gate_shift gate_clamp gate_clamp output_switch output_switch
 + well_switch well_switch well_switch well_switch
-+ well_switch well_switch well_switch well_switch )
++ well_switch well_switch well_switch well_switch
++ wake_boost wake_boost wake_boost wake_boost wake_boost wake_boost wake_boost wake_boost wake_boost
++ wake_boost wake_boost wake_boost wake_boost wake_boost wake_boost wake_boost wake_boost wake_boost
++ wake_boost wake_boost wake_boost wake_boost wake_boost wake_boost wake_boost wake_boost wake_boost )
 set group_names = ( level_shift input_inverter kick_driver phase_driver boost_pair precharge
-+ start_diode gate_shift gate_clamp output_switch well_switch )
++ start_diode gate_shift gate_clamp output_switch well_switch wake_boost )
 foreach group $group_names
   let s_$group = 0
 end
@@ -166,7 +182,8 @@ echo vddd_max_v = $&vddd_peak
 * Forward bias of every drain and source junction in the pump: NMOS bodies at VSS, the level
 * shift's, phase drivers' and input inverters' PMOS bodies at VDDA, the gate-shift pair, the
 * gate clamps and their well switches in the gate well, and each output switch with its well
-* switches in a well of its own (wella, wellb).
+* switches in a well of its own (wella, wellb, wellc). The wake-up boost's PMOS sit in the VDDA
+* well, apart from its gate-shift pair and clamps (gatewellc) and its output switch (wellc).
 * The control language has no two-vector max, so (a + b + |a - b|) / 2 stands for it.
 let below = -v(vdds)
 let above_vdda = v(xpump.bota) - v(vdda)
@@ -174,10 +191,12 @@ let above_gate_well = v(vdds) - v(xpump.gatewell)
 let above_well = v(xpump.flya) - v(xpump.wella)
 let below = (below - v(pump_a) + abs(below + v(pump_a))) / 2
 let below = (below - v(pump_b) + abs(below + v(pump_b))) / 2
+let below = (below - v(boost) + abs(below + v(boost))) / 2
 foreach node levela levelb bota botb phasea phaseb kicka kickb auxa auxb flya flyb
++ levelc offc kickc stackc phasec botc flyc kickr
   let below = (below - v(xpump.$node) + abs(below + v(xpump.$node))) / 2
 end
-foreach node levela levelb botb phasea phaseb kicka kickb
+foreach node levela levelb botb phasea phaseb kicka kickb levelc offc kickc phasec pullc botc kickr
   let excess = v(xpump.$node) - v(vdda)
   let above_vdda = (above_vdda + excess + abs(above_vdda - excess)) / 2
 end
@@ -187,7 +206,11 @@ foreach node gatea gateb kicka kickb
   let excess = v(xpump.$node) - v(xpump.gatewell)
   let above_gate_well = (above_gate_well + excess + abs(above_gate_well - excess)) / 2
 end
-foreach side a b
+foreach node vdda vdds xpump.gatec xpump.gater xpump.kickc xpump.kickr
+  let excess = v($node) - v(xpump.gatewellc)
+  let above_gate_well = (above_gate_well + excess + abs(above_gate_well - excess)) / 2
+end
+foreach side a b c
   let excess = v(xpump.fly$side) - v(xpump.well$side)
   let above_well = (above_well + excess + abs(above_well - excess)) / 2
   let excess = v(vdds) - v(xpump.well$side)

@@ -507,3 +507,34 @@ drawn pump of commit eac0626), and 1.247 V at ss_cold once the input level shift
   (waveforms to 400 ns at ff_hot). A chip whose VDDA rises before VDDD would meet the same
   start. The row is on the pending list with these three attempts (the input level shift,
   the clamp well, the gate-shift pair in it).
+
+Wake-up boost plate driven from its own kick node
+-------------------------------------------------
+
+The first wake-up boost drove C's bottom plate with an inverter from kickc, the NAND that
+also kicks C's output switch gate. In the pump's block bench at ss_cold (schematic, BOOST
+high) each B edge added about 15 mV but the A edge that followed only about 0.5 mV, against
+10 mV without the boost.
+
+- Cause: kickc turns the output switch off and the plate driver on together, so C's plate
+  fell while its switch still conducted and pulled charge back out of VDDS at the end of
+  every transfer. A weaker plate pull-down (0.5/0.3 um) let the plate rise back to 0.3 to
+  0.45 V when C's precharge lifted its top plate, and the wake-up took 176 ns instead of
+  131 ns.
+- Fix: the plate driver is a NOR of its own inverted phase (phasec) and the inverted
+  BOOST, one inverter after kickc, with 2 um of pull-down. The switch is off before the plate
+  falls, and the A edges are back to about 10 mV.
+
+Wake-up boost level shift stuck at ss_cold
+------------------------------------------
+
+At ss_cold the keeper of the BOOST level shift had still not latched 12 ns after BOOST rose,
+with either inverter sizing tried (1/0.13 um against 0.3/0.13 um, then 2/0.13 um against
+0.3/0.5 um), so the boost started late (pump block bench, schematic).
+
+- Cause: the pass NMOS with its gate at VDDA lifts the level node only to VDDA - Vth, which
+  is 0.41 V at ss_cold and exactly the trip point of the keeper's inverter (0.40 V with a
+  2/0.13 um NMOS against a 0.3/0.5 um PMOS), so the keeper never latched.
+- Fix: an NMOS follower from VDDA with BOOST on its gate lifts the node to BOOST - Vth, about
+  0.5 V at ss_cold, and the keeper latches about 4.5 ns after BOOST rises, inside the first
+  phase. The wake-up in that bench fell from 148 ns to 128 ns.

@@ -1,4 +1,5 @@
-"""Charge pump: the two phases mirrored about a vertical axis, the hold capacitors beneath and beside them."""
+"""Charge pump: the two phases mirrored about a vertical axis, the wake-up boost in a strip beneath
+them, and the hold capacitors below and beside."""
 import pya
 
 from common import Block, CONT, METALS, TIE_WIDTH
@@ -43,6 +44,29 @@ LEVEL_CROSS = (0.6, 1.405, -26.85, -27.45)
 LEVEL_X = 2.6
 LEVEL_Y = -25.75
 INPUT_Y = -1.66
+
+# WAKE-UP BOOST STRIP
+# Drawn in the top cell between the core and the lower hold capacitor, devices on the left
+# and C on the right of the VDDS strap. Rows: substrate tie, NMOS, channel, VDDA PMOS and
+# their tie; below them the gate-shift caps, the gate well and the output switch's well.
+# Horizontal wires run on Metal3 tracks, drops on Metal2, long verticals on Metal4.
+WAKE_TIE = (-30.66, -30.30)
+WAKE_NMOS = -32.1           # NMOS active bottoms, gates below
+WAKE_TRACK = -33.2          # first channel track
+PITCH = 0.6
+WAKE_PMOS = -39.6           # VDDA PMOS active tops, gates above
+C_MIM = (5.3, -51.0, 15.4, 19.0)        # x, y, w, l: 0.44 pF
+GATEC_MIM = (-20.7, -51.8, 8.2, 8.2)    # 100 fF
+GATER_MIM = (-10.5, -51.8, 4.5, 3.3)    # 22 fF
+WAKE_BOTTOM = -53.5         # the output switch well, below the lowest Metal5
+LEVELA_X = -1.405           # levela, from the A side's level-shift crossing
+VDDA_CORE = -4.85           # VDDA, from the A side's level-shift tie
+VDDA_X = 2.6                # VDDA down the strip, right of the rows
+VDDA_JOG = -29.6
+AUXA_X = -11.75             # auxa, on TopMetal1 from the A side's boost capacitor
+KICKC_X = -21.0             # over the ring, to the gatec plate's outer margin
+KICKR_X = -20.4
+KICKR_PLATE_X = -9.0
 
 
 def stack(block, x, y, bottom, top, pad=(PAD, PAD)):
@@ -436,9 +460,10 @@ def hold(block):
     """Hold capacitors below and beside the core, ring beneath their outer edges."""
     below_w, below_l = HOLD_BELOW
     side_w, side_l = HOLD_SIDE
-    below_top = BOOST_MIM[1] - TM1_SPACE - 0.12    # the PCell's TopMetal1 may reach past its MIM
+    below_top = WAKE_BOTTOM - 2 * PLATE - 0.2
     below = (-EDGE + PLATE, below_top - below_l)
-    side = (EDGE + 0.6 + PLATE, below[1])        # M5.f from the column's plates
+    side_bottom = BOOST_MIM[1] - TM1_SPACE - 0.12 - below_l
+    side = (EDGE + 0.6 + PLATE, side_bottom)     # M5.f from the column's plates
     block.pcell("cmim", *below, w=f"{below_w}u", l=f"{below_l}u")
     block.pcell("cmim", *side, w=f"{side_w}u", l=f"{side_l}u")
 
@@ -447,13 +472,323 @@ def hold(block):
     right, top = side[0] + side_w + PLATE, TIE_WIDTH
     block.tie_ring("ptap", left, bottom, right, top)
     strap(block, (left, bottom, EDGE, below_top + PLATE), ("left", "bottom"))
-    strap(block, (side[0] - PLATE, bottom, right, top), ("bottom", "right", "top"))
+    strap(block, (side[0] - PLATE, side[1] - PLATE, right, top), ("right", "top"))
 
     # top plates joined on TopMetal1, the core's VDDS strap from the axis
     middle = below[1] + below_l / 2
     block.box("TopMetal1", EDGE - 5, middle - 5, EDGE + 6, middle + 5)
     block.box("TopMetal1", -4.88, -19.82, 4.88, -18.18)
     block.box("TopMetal1", -1.5, below_top - 1.0, 1.5, -18.18)
+
+
+class Channel:
+    """Metal3 tracks, one a net, reached by drops on Metal2 (NMOS) or Metal4 (PMOS).
+
+    Drops of different nets on one metal must not come closer than a wire pitch where they
+    overlap in height; clashes() finds those that would.
+    """
+
+    def __init__(self, block, nets, top):
+        self.block = block
+        self.y = {net: round(top - index * PITCH, 3) for index, net in enumerate(nets)}
+        self.xs = {net: [] for net in nets}
+        self.drops = {"Metal2": [], "Metal4": []}
+
+    def clashes(self, net, x, y, layer="Metal2"):
+        track = self.y[net]
+        reach = 0.505 if layer == "Metal2" else 0.6
+        return [other for other_x, low, high, other in self.drops[layer]
+                if abs(other_x - x) < reach and min(high, max(y, track)) > max(low, min(y, track)) - 0.45
+                and other != net]
+
+    def reserve(self, net, x, low, high, layer="Metal4"):
+        self.drops[layer].append((x, low, high, net))
+
+    def drop(self, net, x, y, layer="Metal2"):
+        """A via up from Metal1 at x, y and a wire on layer to the net's track."""
+        track = self.y[net]
+        if self.clashes(net, x, y, layer):
+            raise ValueError(f"drop {net} at {x} meets {self.clashes(net, x, y, layer)}")
+        self.drops[layer].append((x, min(y, track), max(y, track), net))
+        if layer == "Metal2":
+            self.block.via(x, y, "Metal1", "Metal2")
+            self.block.via(x, track, "Metal2", "Metal3")
+        else:
+            stack(self.block, x, y, "Metal1", "Metal4")
+            self.block.via(x, track, "Metal3", "Metal4")
+        self.block.wire(layer, [(x, y), (x, track)], W)
+        self.xs[net].append(x)
+
+    def tap(self, net, x):
+        self.xs[net].append(x)
+
+    def draw(self):
+        for net, xs in self.xs.items():
+            if len(xs) > 1:
+                self.block.wire("Metal3", [(min(xs), self.y[net]), (max(xs), self.y[net])], W)
+
+
+def drops_of(block, kind, devices, x, edge, gate, supply, layer):
+    """Places a row on block; returns its devices, the drops that it needs and its combs.
+
+    On Metal4 the stacks are too wide for neighbouring strips, so a net on several strips of
+    one device is joined by a Metal2 comb across the fingers and drops from one strip only.
+    """
+    gap, reach = (0.8, 0.37) if layer == "Metal2" else (1.0, 0.47)
+    placed, drops, combs = [], [], []
+    for w, l, ng, nets, gate_net in devices:
+        y = edge if gate == "bottom" else round(edge - w / ng, 3)
+        device = block.mos(kind, x, y, w, l, ng, gate=gate)
+        strips = sorted(device["source"] + device["drain"])
+        bar = device["gate"]
+        pad_y = y + 0.2 if gate == "bottom" else edge - 0.2
+        if gate_net:
+            drops.append((gate_net, x - reach, round((bar[1] + bar[3]) / 2, 3)))
+        chosen = []
+        for net in dict.fromkeys(nets):
+            if not net or net == supply:
+                continue
+            mine = [centre(strip) for strip, other in zip(strips, nets) if other == net]
+            if layer == "Metal4" and len(mine) > 1:
+                combs.append((mine, round(edge - 0.9 - 0.6 * len(combs), 3) if gate == "top"
+                              else round(edge + 0.9 + 0.6 * len(combs), 3)))
+                mine = [max(mine, key=lambda at: min([abs(at - c) for c in chosen] or [9]))]
+            for at in mine:
+                drops.append((net, at, pad_y))
+                chosen.append(at)
+        placed.append((device, strips, x, reach))
+        x = round(device["active"][2] + gap, 3)
+    return placed, drops, combs
+
+
+def row(block, channel, kind, devices, x, edge, gate, supply_y=None, supply=None, layer="Metal2"):
+    """A row of transistors from the first clear start at or right of x.
+
+    Each device is (w, l, ng, strip nets, gate net). NMOS rows (gate="bottom") have their
+    active bottoms at edge, PMOS rows their tops. Strips of the supply net run to the tie at
+    supply_y, the others drop to the channel, and each gate bar runs out to the left of its
+    device to a drop of its own. Returns the active boxes and the sorted strips.
+    """
+    scratch = Block("scratch")
+    for step in range(80):
+        start = round(x + 0.05 * step, 3)
+        _, drops, _ = drops_of(scratch, kind, devices, start, edge, gate, supply, layer)
+        if not any(channel.clashes(net, dx, dy, layer) for net, dx, dy in drops):
+            break
+    else:
+        raise ValueError("no clear start for the row")
+    placed, drops, combs = drops_of(block, kind, devices, start, edge, gate, supply, layer)
+    for (device, strips, left, reach), (w, l, ng, nets, gate_net) in zip(placed, devices):
+        bar = device["gate"]
+        block.box("Metal1", left - reach - 0.15, bar[1], bar[2], bar[3])
+        for strip, net in zip(strips, nets):
+            if net == supply:
+                extend(block, strip, supply_y)
+    for xs, y in combs:
+        for at in xs:
+            block.via(at, y, "Metal1", "Metal2")
+        block.wire("Metal2", [(min(xs), y), (max(xs), y)], W)
+    gates = {round(left - reach, 3) for device, strips, left, reach in placed}
+    for net, dx, dy in drops:
+        if round(dx, 3) not in gates:
+            block.box("Metal1", dx - 0.145, dy - 0.16, dx + 0.145, dy + 0.16)
+        channel.drop(net, dx, dy, layer)
+    return [(device["active"], strips) for device, strips, left, reach in placed]
+
+
+def cap_tab(block, mim, x, y):
+    """A via stack from Metal3 to a capacitor's top plate, outside its bottom plate."""
+    left, bottom, w, l = mim
+    if x < left:
+        block.box("TopMetal1", x - 0.82, y - 0.82, left + 0.9, y + 0.82)
+    elif x > left + w:
+        block.box("TopMetal1", left + w - 0.9, y - 0.82, x + 0.82, y + 0.82)
+    else:
+        block.box("TopMetal1", x - 0.82, bottom + l - 0.9, x + 0.82, y + 0.82)
+    stack(block, x, y, "Metal3", "TopMetal1")
+
+
+def wake_boost(block):
+    """The wake-up boost: level shift, gates and drivers, precharge, output switch and capacitors."""
+    # NETS ON THE TRACKS
+    upper = Channel(block, ["auxa", "VDDA", "flyc", "levelc", "offc", "levela", "phasec", "kickc", "botc",
+                            "kickr"], WAKE_TRACK)
+    block.tie("ptap", -EDGE + TIE_WIDTH, WAKE_TIE[0], 3.0, WAKE_TIE[1])
+    block.box("Metal1", -EDGE + 0.2, WAKE_TIE[0] + 0.02, -EDGE + 0.5, WAKE_TIE[1] - 0.02)
+    vss_y = WAKE_TIE[0] + 0.1
+
+    # NMOS: level shift, inverter, NAND, input inverter, slow kick, NOR and precharge
+    nmos = [(1.0, L, 1, ["levelc", None], "VDDA"),          # xnlc: BOOST to levelc
+            (0.5, L, 1, ["levelc", "VDDA"], None),          # xnuc: follower, gate BOOST
+            (2.0, L, 2, ["VSS", "offc", "VSS"], "levelc"),  # xnoc
+            (0.5, L, 1, ["VSS", None], "levelc"),           # xnkd, drain stackc
+            (0.5, L, 1, [None, "kickc"], "levela"),         # xnkc, source stackc
+            (1.0, L, 1, ["VSS", "phasec"], "levela"),       # xnic
+            (0.3, 1.0, 1, ["VSS", "kickr"], "phasec"),      # xnkr
+            (2.0, L, 2, ["VSS", "botc", "VSS"], "phasec"),  # xnc1
+            (0.5, L, 1, ["VSS", "botc"], "offc"),           # xnc2
+            (4.0, L, 4, ["VDDA", "flyc", "VDDA", "flyc", "VDDA"], "auxa")]     # xnpc
+    placed = row(block, upper, "nmos", nmos, -19.6, WAKE_NMOS, "bottom", vss_y, "VSS")
+
+    # BOOST: the pass device's drain to the follower's gate bar, on Metal2 above the track
+    boost_strip = placed[0][1][1]
+    follower = placed[1][0]
+    bar_y = WAKE_NMOS - 0.26
+    block.via(centre(boost_strip), WAKE_NMOS + 0.2, "Metal1", "Metal2")
+    block.via(follower[0] - 0.37, bar_y, "Metal1", "Metal2")
+    block.wire("Metal2", [(centre(boost_strip), WAKE_NMOS + 0.2), (centre(boost_strip), WAKE_TRACK + 0.35),
+                          (follower[0] - 0.37, WAKE_TRACK + 0.35), (follower[0] - 0.37, bar_y)], W)
+    block.label("BOOST", "Metal2", centre(boost_strip), WAKE_TRACK + 0.35)
+
+    # stackc: a Metal1 bridge between the NAND's two NMOS, under the substrate tie
+    lower_strip = placed[3][1][1]
+    upper_strip = placed[4][1][0]
+    bridge = (WAKE_TIE[0] - 0.36, WAKE_TIE[0] - 0.2)
+    for strip in (lower_strip, upper_strip):
+        block.box("Metal1", strip[0], strip[3], strip[2], bridge[1])
+    block.box("Metal1", lower_strip[0], bridge[0], upper_strip[2], bridge[1])
+
+    # LONG VERTICALS ON METAL4
+    tie_top = WAKE_PMOS - 2.0 - 0.48
+    tie_y = (tie_top - 0.36, tie_top)
+    lower_nets = ["gatec", "VDDS", "gater", "kickr", "kickc", "VDDA", "flyc"]
+    well_tie_top = tie_y[0] - 0.24 - 0.66 - 0.24
+    gate_tie = (well_tie_top - 0.36, well_tie_top)
+    gate_edge = gate_tie[0] - 0.48
+    lower = Channel(block, lower_nets, gate_edge - 0.5 - 0.9)
+    gx, gy, gw, gl = GATEC_MIM
+    rx, ry, rw, rl = GATER_MIM
+    verticals = [("VDDA", VDDA_X, lower.y["VDDA"], VDDA_JOG), ("levela", LEVELA_X, upper.y["levela"], LEVEL_CROSS[2]),
+                 ("kickc", KICKC_X, lower.y["kickc"], upper.y["kickc"]),
+                 ("kickr", KICKR_X, lower.y["kickr"], upper.y["kickr"]),
+                 ("kickr", KICKR_PLATE_X, ry + rl + 0.3, lower.y["kickr"])]
+    for net, x, low, high in verticals:
+        upper.reserve(net, x, low, high)
+        lower.reserve(net, x, low, high)
+
+    # VDDA PMOS: keeper, inverter, NAND, input inverter, NOR and slow kick
+    pmos = [(0.3, 0.5, 1, ["VDDA", "levelc"], "offc"),     # xplc
+            (0.3, 0.5, 1, ["VDDA", "offc"], "levelc"),     # xpoc
+            (1.0, L, 1, ["VDDA", "kickc"], "levelc"),      # xpkd
+            (1.0, L, 1, ["VDDA", "kickc"], "levela"),      # xpkc
+            (2.0, L, 2, ["VDDA", "phasec", "VDDA"], "levela"),     # xpic
+            (8.0, L, 4, ["VDDA", None, "VDDA", None, "VDDA"], "offc"),          # xpc1, drains pullc
+            (8.0, L, 4, [None, "botc", None, "botc", None], "phasec"),          # xpc2, sources pullc
+            (1.0, L, 1, ["VDDA", "kickr"], "phasec")]      # xpkr
+    placed = row(block, upper, "pmos", pmos, -19.6, WAKE_PMOS, "top", tie_y[1] - 0.02, "VDDA", "Metal4")
+    first, last = placed[0][0], placed[-1][0]
+    block.box("pSD", first[0] - 0.18, WAKE_PMOS - 2.3, last[2] + 0.18, WAKE_PMOS + 0.3)
+    block.tie("ntap", first[0] - 0.2, tie_y[0], VDDA_X + 0.3, tie_y[1])
+    nwell(block, first[0] - 0.44, tie_y[0] - 0.24, VDDA_X + 0.54, WAKE_PMOS + 0.31)
+    stack(block, VDDA_X, sum(tie_y) / 2, "Metal1", "Metal4")
+
+    # pullc: drains of the first NOR device to sources of the second, on Metal2
+    pull_y = WAKE_PMOS - 1.5
+    pull = [strip for strip in placed[5][1][1::2]] + [strip for strip in placed[6][1][0::2]]
+    for strip in pull:
+        block.via(centre(strip), pull_y, "Metal1", "Metal2")
+    block.wire("Metal2", [(min(map(centre, pull)), pull_y), (max(map(centre, pull)), pull_y)], W)
+
+    # LOWER ROWS: GATE WELL AND OUTPUT SWITCH WELL
+    gate_well = [(0.5, L, 1, ["VDDS", "gatec"], "gater"),     # xpgc
+                 (0.3, L, 1, ["VDDS", "gater"], "gatec"),     # xpgr
+                 (0.3, L, 1, ["kickc", "gatec"], "gatec"),    # xpcc
+                 (0.3, L, 1, ["kickr", "gater"], "gater"),    # xpcr
+                 (0.3, L, 1, ["VDDS", "gatewellc"], "VDDA"),  # xpvc
+                 (0.3, L, 1, ["VDDA", "gatewellc"], "VDDS")]  # xpac
+    # the gate well row hangs from its tie, tops at gate_edge
+    gate_devices = [(w, l, ng, nets, g) for w, l, ng, nets, g in gate_well]
+    placed = []
+    x = -4.05
+    for w, l, ng, nets, gate_net in gate_devices:
+        y = round(gate_edge - w, 3)
+        device = block.mos("pmos", x, y, w, l, ng, gate="bottom")
+        strips = sorted(device["source"] + device["drain"])
+        bar = device["gate"]
+        block.box("Metal1", x - 0.52, bar[1], bar[2], bar[3])
+        lower.drop(gate_net, x - 0.37, round((bar[1] + bar[3]) / 2, 3))
+        for strip, net in zip(strips, nets):
+            if net == "gatewellc":
+                extend(block, strip, gate_tie[1] - 0.02)
+            else:
+                block.box("Metal1", centre(strip) - 0.145, y, centre(strip) + 0.145, y + 0.32)
+                lower.drop(net, centre(strip), round(y + 0.15, 3))
+        placed.append(device["active"])
+        x = round(device["active"][2] + 0.8, 3)
+    first, last = placed[0], placed[-1]
+    block.box("pSD", first[0] - 0.18, gate_edge - 0.8, last[2] + 0.18, gate_edge + 0.3)
+    block.tie("ntap", first[0] - 0.2, gate_tie[0], last[2] + 0.2, gate_tie[1])
+    nwell(block, first[0] - 0.44, gate_edge - 0.5 - 0.31, last[2] + 0.44, gate_tie[1] + 0.24)
+
+    switch_edge = lower.y["flyc"] - 0.9
+    switch_tie = (switch_edge - 2.0 - 0.84, switch_edge - 2.0 - 0.48)
+    switch = [(8.0, L, 4, ["VDDS", "flyc", "VDDS", "flyc", "VDDS"], "gatec"),    # xppc
+              (2.0, L, 1, ["VDDS", "wellc"], "flyc"),       # xpwc1
+              (2.0, L, 1, ["flyc", "wellc"], "VDDS")]       # xpwc2
+    placed = row(block, lower, "pmos", switch, -4.05, switch_edge, "top", switch_tie[1] - 0.02, "wellc", "Metal4")
+    first, last = placed[0][0], placed[-1][0]
+    block.box("pSD", first[0] - 0.18, switch_edge - 2.3, last[2] + 0.18, switch_edge + 0.3)
+    block.tie("ntap", first[0] - 0.2, switch_tie[0], last[2] + 0.2, switch_tie[1])
+    nwell(block, first[0] - 0.44, switch_tie[0] - 0.24, last[2] + 0.44, switch_edge + 0.31)
+
+    # CAPACITORS
+    for x, y, w, l in (C_MIM, GATEC_MIM, GATER_MIM):
+        block.pcell("cmim", x, y, w=f"{w}u", l=f"{l}u")
+    cx, cy, cw, cl = C_MIM
+    block.box("Metal5", cx - PLATE, cy - PLATE, EDGE, cy + cl + PLATE)
+    for x, y, w, l in (GATEC_MIM, GATER_MIM):
+        block.box("Metal5", x - PLATE, y - PLATE, x + w + PLATE, y + l + PLATE)
+
+    # C: top plate to both channels, bottom plate from the NOR
+    tab_x = cx - PLATE - 0.61
+    cap_tab(block, C_MIM, tab_x, upper.y["flyc"])
+    cap_tab(block, C_MIM, tab_x, lower.y["flyc"])
+    upper.tap("flyc", tab_x)
+    lower.tap("flyc", tab_x)
+    stack(block, cx - 0.3, upper.y["botc"], "Metal3", "Metal5")
+    upper.tap("botc", cx - 0.3)
+
+    # gate-shift capacitors: top plates to the lower channel, bottom plates on Metal4 from
+    # the upper one
+    cap_tab(block, GATEC_MIM, gx + gw + PLATE + 0.61, lower.y["gatec"])
+    lower.tap("gatec", gx + gw + PLATE + 0.61)
+    cap_tab(block, GATER_MIM, rx + rw - 1.4, lower.y["gater"])
+    lower.tap("gater", rx + rw - 1.4)
+    for x, net in ((KICKC_X, "kickc"), (KICKR_X, "kickr")):
+        block.via(x, upper.y[net], "Metal3", "Metal4")
+        block.via(x, lower.y[net], "Metal3", "Metal4")
+        block.wire("Metal4", [(x, upper.y[net]), (x, lower.y[net])], W)
+        upper.tap(net, x)
+        lower.tap(net, x)
+    stack(block, KICKC_X, gy + gl - 0.3, "Metal4", "Metal5")
+    plate_y = ry + rl + 0.3
+    block.via(KICKR_PLATE_X, lower.y["kickr"], "Metal3", "Metal4")
+    block.wire("Metal4", [(KICKR_PLATE_X, lower.y["kickr"]), (KICKR_PLATE_X, plate_y)], W)
+    stack(block, KICKR_PLATE_X, plate_y, "Metal4", "Metal5")
+    lower.tap("kickr", KICKR_PLATE_X)
+
+    # SUPPLIES AND INPUTS FROM THE CORE
+    stack(block, VDDA_CORE, VDDA_JOG, "Metal3", "Metal4")
+    block.wire("Metal4", [(VDDA_CORE, -24.66), (VDDA_CORE, VDDA_JOG)], W)
+    block.wire("Metal3", [(VDDA_CORE, VDDA_JOG), (VDDA_X, VDDA_JOG)], W)
+    stack(block, VDDA_X, VDDA_JOG, "Metal3", "Metal4")
+    block.via(VDDA_X, upper.y["VDDA"], "Metal3", "Metal4")
+    block.via(VDDA_X, lower.y["VDDA"], "Metal3", "Metal4")
+    block.wire("Metal4", [(VDDA_X, VDDA_JOG), (VDDA_X, lower.y["VDDA"])], W)
+    upper.tap("VDDA", VDDA_X)
+    lower.tap("VDDA", VDDA_X)
+    stack(block, LEVELA_X, LEVEL_CROSS[2], "Metal3", "Metal4")
+    block.via(LEVELA_X, upper.y["levela"], "Metal3", "Metal4")
+    block.wire("Metal4", [(LEVELA_X, LEVEL_CROSS[2]), (LEVELA_X, upper.y["levela"])], W)
+    upper.tap("levela", LEVELA_X)
+    block.box("TopMetal1", AUXA_X - 0.82, upper.y["auxa"] - 0.82, AUXA_X + 0.82, -28.5)
+    stack(block, AUXA_X, upper.y["auxa"], "Metal3", "TopMetal1")
+    upper.tap("auxa", AUXA_X)
+    stack(block, 0, lower.y["VDDS"], "Metal3", "TopMetal1")
+    lower.tap("VDDS", 0)
+
+    upper.draw()
+    lower.draw()
 
 
 def draw():
@@ -475,6 +810,7 @@ def draw():
     for y in (0.18, -17.53, -28.12):
         stack(block, 0, y, "Metal1", "Metal2")
 
+    wake_boost(block)
     hold(block)
 
     block.label("PUMP_A", "Metal1", input_x, -26.7)

@@ -9,7 +9,7 @@ XCDD1 VDDD VSS cap_cmim w=58u l=58u
 XCDD2 VDDD VSS cap_cmim w=58u l=58u
 
 * BOOSTED SUPPLY
-XPUMP VDDA VSS VDDS PUMP_A PUMP_B lapwing_pump
+XPUMP VDDA VSS VDDS PUMP_A PUMP_B BOOST lapwing_pump
 XREG VDDD VSS VDDS VREF REG_CLK PD VDDS_HIGH lapwing_regulator
 
 * SAMPLING PATH

@@ -1,4 +1,4 @@
-.subckt lapwing_pump VDDA VSS VDDS PUMP_A PUMP_B
+.subckt lapwing_pump VDDA VSS VDDS PUMP_A PUMP_B BOOST
 
 * INPUT LEVEL SHIFT
 * PUMP_A and PUMP_B swing to the logic rail, and the logic's buffers put up to 0.08 V more
@@ -100,6 +100,56 @@ xpwb2 wellb VDDS flyb wellb sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=
 
 * The switched wells' junctions to the substrate are in neither the kit's models nor Magic's
 * extraction, so the simulated well follows its flying node a little more easily than the real one.
+
+* WAKE-UP BOOST
+* A third flying capacitor C, twice a main one, transfers with the B phase while BOOST is
+* high, from the release to the first valid VDDS_HIGH. It pairs with B because the logic holds
+* PUMP_A low in power-down, so C is precharging when BOOST rises and its first transfer is
+* the first pump edge. BOOST turns C's output switch off and then drops its bottom plate,
+* which leaves C precharged to VDDA and isolated from VDDS: neither edge of BOOST moves charge
+* into VDDS. The sharing ratio of a B edge is 0.66/12.66 = 0.052 while boosting, so the last
+* step lands at most 0.052 x (2 x 0.95 - 1.19) = 37 mV above the trip point at ff, and VDDS
+* stays under 1.19 + 0.025 + 0.037 = 1.252 V with the regulator's offset.
+xnlc BOOST VDDA levelc VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u      ; beats the keeper
+xnuc VDDA BOOST levelc VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u   ; follower, BOOST - Vth is above VDDA - Vth at ss_cold
+xplc levelc offc VDDA VDDA sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u   ; keeper, lifts VDDA - Vth to VDDA
+xpoc offc levelc VDDA VDDA sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u    ; trips low, from VDDA - Vth at ss_cold
+xnoc offc levelc VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u        ; trips low, from VDDA - Vth at ss_cold
+
+* C's output switch takes its gate from a NAND of the B phase and BOOST, fast to rise and slow
+* to fall like the main kick drivers. The bottom plate is a NOR of the inverted B phase and
+* the inverted BOOST, one inverter later, so the switch is off before the plate falls.
+xpkc kickc levela VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u      ; fast rise
+xpkd kickc levelc VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u      ; fast rise at the end of boost
+xnkc kickc levela stackc VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u   ; slow fall
+xnkd stackc levelc VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u     ; slow fall
+xpic phasec levela VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u      ; 40 fF of driver gate
+xnic phasec levela VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u        ; 40 fF of driver gate
+xpc1 pullc offc VDDA VDDA sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u    ; edge rate with 0.44 pF
+xpc2 botc phasec pullc VDDA sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u   ; edge rate with 0.44 pF
+xnc1 botc phasec VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u       ; holds the plate while C precharges
+xnc2 botc offc VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u     ; holds the plate low without BOOST
+
+* Twice a main flying capacitor, with a precharge and an output switch twice as wide
+xcfc flyc botc cap_cmim w=15.4u l=19u          ; 0.44 pF, total sharing ratio 0.052 while boosting
+xnpc flyc auxa VDDA VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u      ; refills 0.44 pF in 1 ns
+xppc flyc gatec VDDS wellc sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u    ; transfer within the edge
+xpwc1 wellc flyc VDDS wellc sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u   ; well to VDDS
+xpwc2 wellc VDDS flyc wellc sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u   ; well to flyc
+
+* C's output switch gate has a gate-shift pair of its own, so the boost is drawn apart from
+* the main pump with no wire to its gate nodes. Without BOOST kickc stays at VDDA and gatec
+* at VDDS, while gater keeps swinging with the phase and restores it.
+xpkr kickr phasec VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u       ; fast rise
+xnkr kickr phasec VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u       ; slow fall
+xcgc gatec kickc cap_cmim w=8.2u l=8.2u          ; 100 fF, five times the gate load
+xcgr gater kickr cap_cmim w=4.5u l=3.3u          ; 22 fF, seven times the gate load
+xpgc gatec gater VDDS gatewellc sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u   ; restores 100 fF
+xpgr gater gatec VDDS gatewellc sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u   ; restores 22 fF
+xpcc gatec gatec kickc gatewellc sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u  ; wake-up only
+xpcr gater gater kickr gatewellc sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u  ; wake-up only
+xpvc gatewellc VDDA VDDS gatewellc sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u  ; well to VDDS
+xpac gatewellc VDDS VDDA gatewellc sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u  ; well to VDDA
 
 * HOLD CAPACITOR
 * 12 pF keeps the droop of one conversion (about 120 fC of switch drive and divider) near 10 mV
