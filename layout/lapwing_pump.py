@@ -16,8 +16,9 @@ OUTER = 8.0             # inner edge of the capacitor column
 TAB = OUTER - 0.61      # top-plate via stacks, just inside the column
 FLY = 12.1
 SMALL = 6.3
-HOLD_BELOW = (41.4, 65.2)   # w, l: 4.06 pF, as wide as the core's capacitor columns
+HOLD_BELOW = (41.4, 52.3)   # w, l: 3.26 pF, as wide as the core's capacitor columns
 HOLD_SIDE = (55.4, 95.5)    # w, l: 7.95 pF, under the kit's 8 pF maximum, plate from ring edge to ring edge
+HOLD_CORNER = (55.4, 9.6)   # w, l: 0.80 pF beneath the side capacitor, level with the lower one
 PLATE = 0.6             # Metal5 beyond the MIM
 EDGE = OUTER + 2 * PLATE + FLY      # outer edge of the column's Metal5
 TM1_SPACE = 1.64
@@ -457,15 +458,20 @@ def strap(block, plate, sides):
 
 
 def hold(block):
-    """Hold capacitors below and beside the core, ring beneath their outer edges."""
+    """Hold capacitors below the boost strip, beside the core and beneath that, ring beneath their outer edges."""
     below_w, below_l = HOLD_BELOW
     side_w, side_l = HOLD_SIDE
+    corner_w, corner_l = HOLD_CORNER
     below_top = WAKE_BOTTOM - 2 * PLATE - 0.2
     below = (-EDGE + PLATE, below_top - below_l)
-    side_bottom = BOOST_MIM[1] - TM1_SPACE - 0.12 - below_l
-    side = (EDGE + 0.6 + PLATE, side_bottom)     # M5.f from the column's plates
+    side = (EDGE + 0.6 + PLATE, TIE_WIDTH - PLATE - side_l)     # M5.f from the column's plates
+    corner = (side[0], below[1])
+    corner_top = corner[1] + corner_l
+    if side[1] - corner_top < 3 * PLATE:
+        raise ValueError("the corner capacitor's plate meets the side capacitor's")
     block.pcell("cmim", *below, w=f"{below_w}u", l=f"{below_l}u")
     block.pcell("cmim", *side, w=f"{side_w}u", l=f"{side_l}u")
+    block.pcell("cmim", *corner, w=f"{corner_w}u", l=f"{corner_l}u")
 
     # ring under the plates' outer edges
     left, bottom = -EDGE, below[1] - PLATE
@@ -473,10 +479,12 @@ def hold(block):
     block.tie_ring("ptap", left, bottom, right, top)
     strap(block, (left, bottom, EDGE, below_top + PLATE), ("left", "bottom"))
     strap(block, (side[0] - PLATE, side[1] - PLATE, right, top), ("right", "top"))
+    strap(block, (corner[0] - PLATE, bottom, right, corner_top + PLATE), ("bottom", "right"))
 
     # top plates joined on TopMetal1, the core's VDDS strap from the axis
     middle = below[1] + below_l / 2
     block.box("TopMetal1", EDGE - 5, middle - 5, EDGE + 6, middle + 5)
+    block.box("TopMetal1", side[0] + 20, corner_top - 1.5, side[0] + 30, side[1] + 1.5)
     block.box("TopMetal1", -4.88, -19.82, 4.88, -18.18)
     block.box("TopMetal1", -1.5, below_top - 1.0, 1.5, -18.18)
 

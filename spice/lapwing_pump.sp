@@ -154,6 +154,7 @@ xpac gatewellc VDDS VDDA gatewellc sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad
 * HOLD CAPACITOR
 * 12 pF keeps the droop of one conversion (about 120 fC of switch drive and divider) near 10 mV
 xch1 VDDS VSS cap_cmim w=55.4u l=95.5u          ; 7.95 pF beside the core, under the 8 pF maximum
-xch2 VDDS VSS cap_cmim w=41.4u l=65.2u          ; 4.06 pF beneath the core
+xch2 VDDS VSS cap_cmim w=41.4u l=52.3u          ; 3.26 pF beneath the core and the boost
+xch3 VDDS VSS cap_cmim w=55.4u l=9.6u           ; 0.80 pF beneath the first, level with the second
 
 .ends lapwing_pump
