@@ -680,8 +680,8 @@ def wake_boost(block):
             (1.0, L, 1, ["VDDA", "kickc"], "levelc"),      # xpkd
             (1.0, L, 1, ["VDDA", "kickc"], "levela"),      # xpkc
             (2.0, L, 2, ["VDDA", "phasec", "VDDA"], "levela"),     # xpic
-            (8.0, L, 4, ["VDDA", None, "VDDA", None, "VDDA"], "offc"),          # xpc1, drains pullc
-            (8.0, L, 4, [None, "botc", None, "botc", None], "phasec"),          # xpc2, sources pullc
+            (8.0, 0.3, 4, ["VDDA", None, "VDDA", None, "VDDA"], "offc"),        # xpc1, drains pullc
+            (8.0, 0.3, 4, [None, "botc", None, "botc", None], "phasec"),        # xpc2, sources pullc
             (1.0, L, 1, ["VDDA", "kickr"], "phasec")]      # xpkr
     placed = row(block, upper, "pmos", pmos, -19.6, WAKE_PMOS, "top", tie_y[1] - 0.02, "VDDA", "Metal4")
     first, last = placed[0][0], placed[-1][0]

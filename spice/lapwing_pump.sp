@@ -125,8 +125,8 @@ xnkc kickc levela stackc VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145
 xnkd stackc levelc VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u     ; slow fall
 xpic phasec levela VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u      ; 40 fF of driver gate
 xnic phasec levela VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u        ; 40 fF of driver gate
-xpc1 pullc offc VDDA VDDA sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u    ; edge rate with 0.44 pF
-xpc2 botc phasec pullc VDDA sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u   ; edge rate with 0.44 pF
+xpc1 pullc offc VDDA VDDA sg13_lv_pmos w=8u l=0.3u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u     ; long, for plate edges of about 1 ns like bota
+xpc2 botc phasec pullc VDDA sg13_lv_pmos w=8u l=0.3u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u    ; long, for plate edges of about 1 ns like bota
 xnc1 botc phasec VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u       ; holds the plate while C precharges
 xnc2 botc offc VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u     ; holds the plate low without BOOST
 
