@@ -538,3 +538,39 @@ with either inverter sizing tried (1/0.13 um against 0.3/0.13 um, then 2/0.13 um
 - Fix: an NMOS follower from VDDA with BOOST on its gate lifts the node to BOOST - Vth, about
   0.5 V at ss_cold, and the keeper latches about 4.5 ns after BOOST rises, inside the first
   phase. The wake-up in that bench fell from 148 ns to 128 ns.
+
+Wake-up boost switch stressed at its first transfers
+----------------------------------------------------
+
+With C's plate driver on 8/0.13 um PMOS the whole pump reached 1.157 V at ss_cold over the
+run (vdds_block bench, drawn pump of commit 3a198ae), against 1.027 V before the boost, all
+of it in the boost stage. The pump alone from a discharged VDDS at ss_cold put 1.223 V across
+C's output switch and its well switches at 7.6 ns.
+
+- Cause: the NOR lifted C's plate in a fraction of a nanosecond, ahead of the slow fall of
+  kickc, so flyc reached nearly 2 VDDA before the output switch conducted while VDDS was
+  still near 0.5 V.
+- Fix: the NOR's PMOS are 8/0.3 um, long like the main phase drivers, so C moves charge
+  during its plate edge. The pump alone then reached 1.083 V at ss_cold. A faster kickc
+  (1 um NAND NMOS) instead moved the worst device to the NOR itself (1.152 V) and was not
+  kept.
+- In the channel (vdds_block bench, drawn pump of commit 56f863c) the whole pump then
+  reached 1.087 V at ss_cold, all of it in the boost stage, and 1.202 V at ff_hot, where the
+  main output switches' first-nanosecond figure still governs (the boost stage carries
+  1.118 V there).
+
+Wake-up stretch goal missed after the power-on ramp
+---------------------------------------------------
+
+With the boost, the converter bench at ss_cold (drawn pump, commit 56f863c) woke in 283.1 ns
+after the discharged release but in 323.1 ns after the power-on ramp (VDDD first), against
+the 300 ns stretch goal.
+
+- Cause: a conversion starts only at k = 6, once every 40 ns. After the ramp VDDS crossed the
+  1.19 V trip point 246 ns after the release (230 ns after the discharged one), 3 ns after a
+  k = 6 edge, so the first conversion waited a whole frame. The long NOR PMOS that cured the
+  boost switch's stress (above) cost about 6 ns of the pump's start-up at ss_cold (pump block
+  bench, 157.4 ns before, 163.3 ns after).
+- Not fixed yet: a larger C would take those nanoseconds back (0.52 pF gives a last step of
+  41 mV at ff, 1.256 V with the regulator's offset), as would a faster BOOST level shift,
+  whose keeper latches about 4.5 ns after BOOST rises at ss_cold.
