@@ -43,6 +43,7 @@ module lapwing_sar (
   logic [4:0] holdoff;
   logic settled;
   logic awake;  // a fresh comparison has reported VDDS high since release
+  logic boost;  // from the first fresh low comparison to the first fresh high one
   logic converting;
   logic regulate;  // REG_CLK enable for the low half of this period
   logic comparing;  // COMP_CLK enable, also releases the DAC registers
@@ -61,8 +62,11 @@ module lapwing_sar (
   assign vdds_low = regulate & ~VDDS_HIGH;
 
   assign settled = holdoff == HOLDOFF_COUNT[4:0];
-  assign start = (k == 3'd6) & settled & (awake | vdds_high);
-  assign k_next = k + 3'd1;
+  // The first conversion starts at the first edge that allows it, whatever k
+  // was, because k means nothing until then. Waiting for k = 6 cost up to
+  // seven clocks of wake-up.
+  assign start = ~converting & settled & (awake | vdds_high);
+  assign k_next = start ? 3'd7 : k + 3'd1;
   assign converting_next = converting | start;
 
   // WAKE-UP REGISTERS
@@ -86,10 +90,12 @@ module lapwing_sar (
     if (!reset_n) begin
       holdoff    <= 5'd0;
       awake      <= 1'b0;
+      boost      <= 1'b0;
       converting <= 1'b0;
     end else begin
       holdoff    <= settled ? holdoff : holdoff + 5'd1;
       awake      <= awake | vdds_high;
+      boost      <= ~vdds_high & ~awake & (boost | vdds_low);
       converting <= converting_next;
     end
 
@@ -128,9 +134,12 @@ module lapwing_sar (
   assign PUMP_B = ~pump;
   assign PREAMP_ON = preamp;
 
-  // The pump's wake-up capacitors run from release until the first valid
-  // VDDS high, and stop at that same edge, where the phase register holds.
-  assign BOOST = reset_n & ~awake;
+  // The pump's wake-up capacitor runs from the first fresh low comparison to
+  // the first fresh high one, and stops at that edge, where the phase register
+  // holds. The first edge after release steps the pump with no comparison
+  // behind it, so the boost waits for one: after a power-down with VDDS still
+  // in its window that blind step is one small step, not a boosted one.
+  assign BOOST = boost;
 
   // Raw CLK rather than the gated clock, so that PD rising in the high half
   // cannot cut a short pulse out of either output.

@@ -103,9 +103,10 @@ xpwb2 wellb VDDS flyb wellb sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=
 
 * WAKE-UP BOOST
 * A third flying capacitor C, twice a main one, transfers with the B phase while BOOST is
-* high, from the release to the first valid VDDS_HIGH. It pairs with B because the logic holds
-* PUMP_A low in power-down, so C is precharging when BOOST rises and its first transfer is
-* the first pump edge. BOOST turns C's output switch off and then drops its bottom plate,
+* high, from the first fresh low comparison after release to the first valid VDDS_HIGH. It
+* pairs with B because PUMP_A is low when BOOST rises, as in power-down (the blind first edge
+* and the first fresh low comparison have each stepped the pump once), so C is precharging
+* when BOOST rises and its first transfer is the next pump edge. BOOST turns C's output switch off and then drops its bottom plate,
 * which leaves C precharged to VDDA and isolated from VDDS: neither edge of BOOST moves charge
 * into VDDS. The sharing ratio of a B edge is 0.66/12.66 = 0.052 while boosting, so the last
 * step lands at most 0.052 x (2 x 0.95 - 1.19) = 37 mV above the trip point at ff, and VDDS

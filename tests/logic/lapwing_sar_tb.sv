@@ -93,6 +93,7 @@ module lapwing_sar_tb;
   int pump_steps = 0;  // pump edges since release
   int start_edge = -1;  // edge that started the first conversion
   int high_edge = -1;  // edge that registered the first fresh VDDS high
+  int low_edge = -1;  // edge that registered the first fresh VDDS low before it
   int phase = -1;  // conversion period k, -1 outside conversion
   bit high_release = 1'b0;  // PD fell in a high half, the synchroniser may or may not see that edge
   realtime release_time = 0.0;
@@ -106,6 +107,7 @@ module lapwing_sar_tb;
     pump_steps = 0;
     start_edge = -1;
     high_edge = -1;
+    low_edge = -1;
     phase = -1;
     high_release = CLK;
     release_time = $realtime;
@@ -144,9 +146,11 @@ module lapwing_sar_tb;
       else if (phase >= 0) phase = (phase + 1) % 8;
 
       if (fresh && vdds_high_before && high_edge < 0) high_edge = edge_count;
+      if (fresh && !vdds_high_before && high_edge < 0 && low_edge < 0) low_edge = edge_count;
 
-      // Boost from the end of the synchroniser to the first fresh VDDS high
-      if (edge_count >= 2) check(BOOST === (high_edge < 0), $sformatf("BOOST wrong at clock %0d", edge_count));
+      // Boost from the first fresh VDDS low to the first fresh VDDS high
+      if (edge_count >= 2)
+        check(BOOST === (low_edge > 0 && high_edge < 0), $sformatf("BOOST wrong at clock %0d", edge_count));
       else if (!high_release) check(BOOST === 1'b0, "BOOST high inside the reset synchroniser");
 
       // First conversion after release: R3 and hold-off
@@ -156,8 +160,8 @@ module lapwing_sar_tb;
         check(pump_steps > 0, "conversion started before the pump had run");
         check($realtime - release_time >= HOLDOFF * PERIOD && edge_count > HOLDOFF,
               $sformatf("conversion started %0.1f ns after release", $realtime - release_time));
-        check(edge_count <= (high_edge > HOLDOFF + 2 ? high_edge : HOLDOFF + 2) + 7,
-              "conversion started later than the next k = 7");
+        check(edge_count <= (high_edge > HOLDOFF + 2 ? high_edge : HOLDOFF + 2) + 1,
+              "conversion started later than the first edge that allows it");
       end
       if (start_edge < 0) begin
         check(!SAMPLE && !COMP_CLK && DP == 4'd0 && DN == 4'd0, "conversion activity before the first conversion");
