@@ -344,3 +344,59 @@ from that run's headers. The covering runs below are the ones that now show each
      - The junction forward bias over the whole run, the wake-up included, is judged
        by its own row at 0.3 V. The texts of the rows on the extracted core say so.
      - vdds_block.pump_junction_forward_v (own row pump_junction_wake)
+
+Faults met in the power and wake-up changes
+-------------------------------------------
+
+The preamplifier's bias gating, the pump's wake-up boost, the logic's clock gating and the
+earlier first conversion change the architecture: two new logic outputs (PREAMP_ON and
+BOOST), a third flying capacitor and a new start rule. The cases below were met in
+simulation while those changes were made, and each is now covered by a run that CI makes.
+They were not put to reviewers who had no part in the changes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - With the preamplifier's tail switched at its drain, its current overshot by 12% at the
+       sampling edge and settled during the conversion. The input pair's gate charge, taken
+       at the sampled input, then moved the top plates differentially, and three of the
+       converter bench's codes at tt moved by one LSB against the same channel with the
+       preamplifier always on.
+     - Accuracy, hidden by the 1 LSB limit
+     - A 20 fF capacitor from PREAMP_ON to the mirror gate returns the charge that the
+       tail's drain takes from it, so the tail is within 1% at the sampling edge. The codes
+       then matched the always-on channel's at tt and ss_cold.
+     - converter.code_error_lsb and model_gap_db at every corner; the comparator bench's
+       first two comparisons after the bias returns (resolve_bias_return_rise_ns and
+       _fall_ns, inside resolve_ns)
+   * - P2
+     - The logic steps the pump on the first edge after release with no comparison behind
+       it. With BOOST high from the release, that blind step was a boosted one, up to 37 mV
+       at ff_hot, which after a power-down with VDDS near the top of its window (trip point
+       plus 25 mV of offset plus one step) could take VDDS to about 1.27 V.
+     - Passes a bad circuit at a mismatch corner
+     - BOOST is a register set by the first fresh low comparison and cleared by the first
+       fresh high one, so the blind step is always a plain one of at most 14 mV.
+     - the logic bench's BOOST check; wake.vdds_max_v (charged release) and
+       converter.vdds_max_v at every corner
+   * - P3
+     - The first conversion waited for k = 6, up to seven clocks after VDDS reached its
+       window. At ss_cold the power-on release woke in 323.1 ns, one conversion frame after
+       the discharged release's 283.1 ns.
+     - Stretch goal missed
+     - The first conversion starts at the first edge that allows it, with k set to 7.
+     - the logic bench's start bound (at most one edge after the later of the hold-off and
+       the first fresh VDDS high); converter.wake_ns and wake.wake_ns
+   * - P4
+     - A preamplifier at 70 uA with longer loads to keep its common mode resolved the MSB
+       cases in 5.9 ns at ss_cold.
+     - Blocks comparator_resolve
+     - The tail stays at 100 uA and is switched off outside the comparisons instead.
+     - comparator.resolve_ns at every corner, crossed rails included
