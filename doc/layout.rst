@@ -150,6 +150,13 @@ Matching and placement
   beneath. Each level node runs up to its kick driver and input inverter on Metal5, and each
   clamp reaches the kick node under its capacitor on Metal5 from the drivers' kick wire.
   Nothing else between the capacitor columns uses Metal5.
+- Pump wake-up boost: the boost stage is a strip of its own between the core and the lower
+  hold capacitor, with its devices left of the VDDS strap and its 0.44 pF flying capacitor
+  right of it. Its rows follow the core's (substrate tie, NMOS, a channel of Metal3 tracks,
+  the VDDA PMOS), and its gate-shift capacitors, gate well and output switch well lie below
+  them. It takes levela and auxa from the A side's column and VDDA from the level shift's
+  tie, so it adds no wire to the main gate nodes. To make room, the lower hold capacitor is
+  split into 3.26 and 0.80 pF, and the hold capacitance stays 12 pF.
 - Gate shifter: the cross-coupled pair and the output inverters are mirrored about the
   axis; one crossing cannot be, so ``low`` runs on Metal1 and ``high`` over it on Metal2.
   The shifter is ratioed, so OUT and OUT_B do not switch alike; only OUT drives the driver.
