@@ -143,7 +143,7 @@ the benches include.
 
 | Block | File | Contents |
 |---|---|---|
-| Charge pump | spice/lapwing_pump.sp | Cross-coupled doubler from VDDA with 2 x 0.22 pF flying and 12 pF hold capacitors (sharing ratio 0.018), PUMP_A and PUMP_B taken down to VDDA through NMOS pass devices and a cross-coupled PMOS pair, a gate-boost doubler for the precharge switches, a gate-shift pair for the output switches, phase drivers behind input inverters on the opposite phase, output switches in wells switched to the higher of their flying node and VDDS, PMOS gate clamps to the kick nodes in a well at the higher of VDDA and VDDS |
+| Charge pump | spice/lapwing_pump.sp | Cross-coupled doubler from VDDA with 2 x 0.22 pF flying and 12 pF hold capacitors (sharing ratio 0.018), PUMP_A and PUMP_B taken down to VDDA through NMOS pass devices and a cross-coupled PMOS pair, a gate-boost doubler for the precharge switches, a gate-shift pair for the output switches, phase drivers behind input inverters on the opposite phase, output switches in wells switched to the higher of their flying node and VDDS, PMOS gate clamps to the kick nodes in a well at the higher of VDDA and VDDS, and a wake-up boost: a third flying capacitor of 0.44 pF with its own switches and gate shift that transfers on the B phase while BOOST is high (sharing ratio 0.052 on those edges), from the first fresh low comparison after release to the first fresh high one |
 | Regulator | spice/lapwing_regulator.sp | Compensated rhigh divider (1.9 uA) opened at its top by PD with its top node grounded, so the tap is right at the first comparison after release; NMOS StrongARM on VDDD with an 8 um2 pair; reference input through the tap's resistance and capacitance; SR latch cleared by PD |
 | Shifter | spice/lapwing_shifter_up.sp | Cross-coupled VDDD to VDDS shifter for SAMPLE |
 | Driver | spice/lapwing_driver.sp | Two-stage driver on VDDS sized by `make sizing` |
