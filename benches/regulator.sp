@@ -48,7 +48,9 @@ echo hysteresis_mv = $&hysteresis
 
 * WINDOW WITH ONE STEP AND ONE DROOP
 * A pump edge fires only after a low decision, so VDDS peaks at most one step above the
-* highest VDDS that still gives one. Without a pump edge VDDS can fall to the lowest VDDS
+* highest VDDS that still gives one. The largest step is the wake-up boost's last, a sharing
+* ratio of 0.052 on 2 x 0.95 - 1.19 V at ff (37 mV), against 14 mV for a step of the main
+* pair while converting. Without a pump edge VDDS can fall to the lowest VDDS
 * that still gives a high decision, and one conversion's droop takes it further before the
 * next comparison. Either trip point can be the higher, because the kick's slow decay on
 * both inputs can give the comparator a little hysteresis of either sign.
@@ -57,7 +59,7 @@ if trip_fall_v > trip_v
   let upper = trip_fall_v
 end
 let lower = trip_v + trip_fall_v - upper
-let peak = upper + 0.014
+let peak = upper + 0.037
 let trough = lower - 0.015
 echo vdds_peak_v = $&peak
 echo vdds_trough_v = $&trough
