@@ -89,8 +89,10 @@ which the benches take from the logic rail. The power bench was last run at ss_c
 44a2666 (297.9 and 499.5 uW); it was not run there on the drawn core.
 
 The regulator's trip point spreads by 6.3 to 8.3 mV (sigma) over the seeds, about 19 to
-25 mV at 3 sigma against the plan's 14 mV. The window rows add one pump step (14 mV) and the
-droop of one conversion (15 mV) from the plan's VDDS table, and every seed stays inside.
+25 mV at 3 sigma against the plan's 14 mV. The window rows add the largest pump step and the
+droop of one conversion (15 mV) from the plan's VDDS table, and every seed stays inside. The
+largest step is the wake-up boost's last, 37 mV at ff (a sharing ratio of 0.052 on 0.71 V),
+where the main pair's steps while converting are 14 mV.
 
 Every whole-channel run starts with VDDA and VDDD at 0 V. Each rail ramps up in 20 ns, the
 second 10 ns after the first, and PD follows VDDD up and is released 5 ns after the second
