@@ -659,6 +659,12 @@ the 300 ns stretch goal.
   k = 6 edge, so the first conversion waited a whole frame. The long NOR PMOS that cured the
   boost switch's stress (above) cost about 6 ns of the pump's start-up at ss_cold (pump block
   bench, 157.4 ns before, 163.3 ns after).
-- Not fixed yet: a larger C would take those nanoseconds back (0.52 pF gives a last step of
+- Not taken: a larger C would take those nanoseconds back (0.52 pF gives a last step of
   41 mV at ff, 1.256 V with the regulator's offset), as would a faster BOOST level shift,
   whose keeper latches about 4.5 ns after BOOST rises at ss_cold.
+- Fix: the logic starts the first conversion at the first edge that allows it, with k set
+  to 7, instead of waiting for k = 6. The power-on release then woke in 298.1 ns at ss_cold,
+  the discharged one in 283.1 ns, and 207.9 and 172.8 ns at tt and ff_hot (converter bench
+  on commit d78c950, run by hand at each corner). The same change let BOOST wait for the
+  first fresh low comparison, so the blind first step after a release is never a boosted
+  one.
