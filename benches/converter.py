@@ -60,7 +60,7 @@ SEQUENCES = {
     "converter": dict(
         power_downs=[PowerDown("ramp_vddd_first", 0, 60, vdds_range=(0.0, 0.55), ramps=("vddd", "vdda")),
                      PowerDown("discharged", 680, 760, ("full", 690, 760), (0.0, 0.1))],
-        conversions=32, stop=2540, model=True),
+        conversions=32, stop=2420, model=True),
     "wake": dict(
         power_downs=[PowerDown("ramp_vdda_first", 0, 60, vdds_range=(0.0, 0.55), ramps=("vdda", "vddd")),
                      PowerDown("charged", 600, 1600, vdds_range=(1.12, 1.26)),

@@ -11,7 +11,7 @@ RPD pd_pin pd 50
 XSAR vddd 0 clk pd decision vdds_high sample comp_clk dp3 dp2 dp1 dp0 dn3 dn2 dn1 dn0
 + pump_a pump_b reg_clk boost preamp_on dout4 dout3 dout2 dout1 dout0 dvalid lapwing_sar_cosim
 
-.tran 100p 1850n
+.tran 100p 1700n
 .control
 save v(xadc.topp) v(xadc.topn) v(xadc.gate) v(comp_clk) v(vdds)
 run

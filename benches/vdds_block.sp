@@ -6,6 +6,10 @@
 
 * SUPPLIES, REFERENCE AND CLOCK
 .include "benches/sources.inc"
+
+* The whole-channel runs' tolerance, with the logic in d_cosim (see benches/channel_sources.inc)
+.options reltol=1e-3
+
 vpd pd_src 0 pwl(0 {vddd} {t_release} {vddd} {t_release+50p} 0)
 
 * INPUT TONE
