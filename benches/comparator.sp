@@ -22,7 +22,7 @@ VVSS vss 0 0
 .include "benches/reference.inc"
 XREF vddd_s vss vref ibias chip_reference
 VPD pd 0 0
-* Clock: 200 MHz, 50 ps edges through 50 ohm into a kit buffer on VDDD; its output is the comparator CLK.
+* Clock: 200 MHz, 50 ps edges through 50 ohm into the logic's COMP_CLK output cell (sg13g2_buf_4) on VDDD.
 * As in the channel, it stops for the three periods from the LSB capture to the sampling edge (k = 7, 0, 1).
 VCK ck_s 0 PWL(0 0 2.5n 0 2.55n {vddd} 5n {vddd} 5.05n 0 7.5n 0 7.55n {vddd} 10n {vddd} 10.05n 0
 + 12.5n 0 12.55n {vddd} 15n {vddd} 15.05n 0 17.5n 0 17.55n {vddd} 20n {vddd} 20.05n 0
@@ -31,12 +31,12 @@ VCK ck_s 0 PWL(0 0 2.5n 0 2.55n {vddd} 5n {vddd} 5.05n 0 7.5n 0 7.55n {vddd} 10n
 + 42.5n 0 42.55n {vddd} 45n {vddd} 45.05n 0 62.5n 0 62.55n {vddd} 65n {vddd} 65.05n 0
 + 67.5n 0 67.55n {vddd} 70n {vddd} 70.05n 0)
 RCK ck_s ck_in 50
-XCKBUF ck ck_in vddd vss sg13g2_buf_2
+XCKBUF ck ck_in vddd vss sg13g2_buf_4
 * Preamplifier enable: off at the LSB capture (45 ns) and on again one period ahead of the sampling edge
-* (55 ns), each after the logic's clock-to-output delay at the corner's logic rail, through a kit buffer
+* (55 ns), each after the logic's clock-to-output delay at the corner's logic rail, through its output cell
 .param t_pre = {vddd < 1.14 ? 0.593n : (vddd > 1.26 ? 0.269n : 0.39n)}
 VPRE pre_s 0 PWL(0 {vddd} {45n+t_pre} {vddd} {45.05n+t_pre} 0 {55n+t_pre} 0 {55.05n+t_pre} {vddd})
-XPREBUF pre pre_s vddd vss sg13g2_buf_2
+XPREBUF pre pre_s vddd vss sg13g2_buf_1
 * Inputs: common mode (PWL) and differential (PWL), each moved t_dac after a falling clock edge;
 * VCMOFF moves the common mode for the operating points. Each top plate: 125 ohm source (the DAC switches), 600 fF.
 VCM cm cmx PWL(0 {cm_msb} {25n+t_step} {cm_msb} {25.05n+t_step} {cm_lsb} {45n+t_step} {cm_lsb}

@@ -24,7 +24,7 @@ XREF vddd_s vss vref ibias chip_reference
 VPD pd 0 0
 VCK ck_s 0 PULSE(0 {vddd} 2.5n 50p 50p 2.45n 5n)
 RCK ck_s ck_in 50
-XCKBUF ck ck_in vddd vss sg13g2_buf_2
+XCKBUF ck ck_in vddd vss sg13g2_buf_4
 * step window: 0.5 ns, starting when the DAC would move after each falling clock edge (decision held by the SR latch)
 VWIN win 0 PULSE(0 1 {5n+t_step} 20p 20p {t_win-20p} 5n)
 * servo integrator: 1 pF, step = s(t) = s0*ratio^(cycles) against the decision; emptied and restarted at 75 ns for the LSB run,

@@ -1,5 +1,5 @@
 * lapwing-sar pump wake-up from the start-up level
-* The pump alone, one edge every 5 ns from the logic's output buffers, into the hold
+* The pump alone, one edge every 5 ns from the logic's output cells (sg13g2_buf_1), into the hold
 * capacitor and a 5 uA load, with BOOST high throughout as it is from the release to the
 * first valid VDDS_HIGH.
 
@@ -7,10 +7,10 @@ VVDDA vdda 0 {vdd}
 VVDDD vddd 0 {vddd}
 VPHASEA phase_a 0 pulse({vddd} 0 1n 50p 50p 4.95n 10n)
 VPHASEB phase_b 0 pulse(0 {vddd} 1n 50p 50p 4.95n 10n)
-XBUFA pump_a phase_a vddd 0 sg13g2_buf_2
-XBUFB pump_b phase_b vddd 0 sg13g2_buf_2
+XBUFA pump_a phase_a vddd 0 sg13g2_buf_1
+XBUFB pump_b phase_b vddd 0 sg13g2_buf_1
 VBOOST boost_in 0 {vddd}
-XBUFC boost boost_in vddd 0 sg13g2_buf_2
+XBUFC boost boost_in vddd 0 sg13g2_buf_1
 XPUMP vdda 0 vdds pump_a pump_b boost lapwing_pump
 ILOAD vdds 0 5u
 .ic v(vdds)=0.6
