@@ -3,6 +3,7 @@
 
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -156,8 +157,16 @@ def main():
     run_dir = Path(os.environ["SIGNOFF_DIR"])
     vdda, vddd = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDD"])
 
+    # The model's block runs need nothing from the transistor run, so they go beside it and
+    # the bench takes the time of the longer of the two, not of both.
     (run_dir / f"{bench}.sp").write_text(deck(bench, sequence))
-    ngspice(run_dir / f"{bench}.sp", run_dir / f"{bench}.log")
+    with ThreadPoolExecutor(1) as pool:
+        blocks = None
+        if sequence["model"]:
+            blocks = pool.submit(characterise, run_dir / "blocks", os.environ["SIGNOFF_HEADER"],
+                                 os.environ["SIGNOFF_NETLIST"], vdda, vddd, mismatch=False)
+        ngspice(run_dir / f"{bench}.sp", run_dir / f"{bench}.log")
+        characterised = blocks.result() if blocks else None
     wave = read_wrdata(run_dir / f"{bench}.txt", SIGNALS)
     found = edges(wave, vddd)
 
@@ -197,18 +206,16 @@ def main():
         for name, instant, differential, code in rows:
             table.write(f"{name} {instant:.6e} {differential:.6f} {code}\n")
 
-    if sequence["model"]:
-        against_model(run_dir, wave, stretches, downs, vdda, vddd)
+    if characterised:
+        against_model(run_dir, wave, stretches, downs, *characterised)
 
 
-def against_model(run_dir, wave, stretches, downs, vdda, vddd):
+def against_model(run_dir, wave, stretches, downs, parameters, runs):
     """The model at this corner, characterised as the transistors above ran, on their very samples.
 
     The blocks run without mismatch, as the transistor run does, and the model runs without noise,
     because the transistors in a transient make none.
     """
-    parameters, runs = characterise(run_dir / "blocks", os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                                    vdda, vddd, mismatch=False)
     print(*running_dac_lines(runs), sep="\n")
     write_parameters(run_dir / "model.params", parameters,
                      [f"Model parameters at {os.environ.get('SIGNOFF_CORNER', '')} without mismatch, "

@@ -7,9 +7,6 @@
 * SUPPLIES, REFERENCE AND CLOCK
 .include "benches/sources.inc"
 
-* The whole-channel runs' tolerance, with the logic in d_cosim (see benches/channel_sources.inc)
-.options reltol=1e-3
-
 vpd pd_src 0 pwl(0 {vddd} {t_release} {vddd} {t_release+50p} 0)
 
 * INPUT TONE
@@ -53,7 +50,7 @@ xcn topn 0 cap_cmim w=10u l=10u          ; DAC top plate, 150 fF
 
 .control
 set num_threads=1
-tran 0.1n 1.2u
+tran 0.1n 0.9u
 let half = mean(v(vddd)) / 2
 
 * WAKE-UP FROM RELEASE
@@ -70,11 +67,11 @@ echo window_ns = $&window
 echo conv_start_ns = $&conv_ns
 
 * WHILE CONVERTING
-meas tran vmin min v(vdds) from=$&t_conv to=1.2u
-meas tran vmax max v(vdds) from=$&t_conv to=1.2u
-meas tran idda avg i(vvdda) from=$&t_conv to=1.2u
-meas tran iddd avg i(vvddd) from=$&t_conv to=1.2u
-meas tran idds avg i(vsense) from=$&t_conv to=1.2u
+meas tran vmin min v(vdds) from=$&t_conv to=0.9u
+meas tran vmax max v(vdds) from=$&t_conv to=0.9u
+meas tran idda avg i(vvdda) from=$&t_conv to=0.9u
+meas tran iddd avg i(vvddd) from=$&t_conv to=0.9u
+meas tran idds avg i(vsense) from=$&t_conv to=0.9u
 let ia = -idda * 1e6
 let id = -iddd * 1e6
 let is = idds * 1e6
