@@ -243,7 +243,8 @@ linearize v(vdds) v(pump_a)
 let step = 0
 let edges = 0
 let edge = $first_edge
-while edge < 11950
+let last_edge = length(vdds) - 50
+while edge < last_edge
   let before = edge - 1
   let after = edge + 25
   if abs(pump_a[after] - pump_a[before]) > $threshold

@@ -9,7 +9,7 @@ holds in a window of 1.12 to 1.26 V, because sg13_lv thresholds are too high for
 core or the 1.08 V logic rail to give the switches a constant overdrive. A conversion takes
 eight periods of a 200 MHz clock, and the channel wakes from power-down in under 1 us.
 
-Every figure below comes from ``.ci/run`` on a fresh clone of commit 8f239fc on 2026-12-21
+Every figure below comes from ``.ci/run`` on a fresh clone of commit {commit} on 2026-12-21
 (the CI run), unless it names another run. Each says what it was measured on:
 
 - model: the real-number model of ``model/lapwing_adc_model.sv``, characterised at the same
@@ -366,6 +366,9 @@ so the comparator decks and the model take the LSB common mode as 0.2 V - 0.153 
 Full scale
 ----------
 
+The figures of this section come from the CI run of 8f239fc, before the power and wake-up
+work; they were not read again from the CI run above.
+
 The DAC's references are VDDA and VSS, so the full scale follows VDDA. Nominally it is
 2 x VDDA x 16/57.6 (0.5 Vpp differential at 0.9 V), and the benches drive their tone at
 -0.5 dBFS of that figure at their corner. The measured full scale below is 32 LSB, with the
@@ -441,33 +444,62 @@ channel's whole area is not known yet.
 Power
 -----
 
-At tt, converting, the power bench reads 382.1 uW over both rails and the bias (limit
-600 uW), with the logic as the kit's cells at transistor level.
+At tt, converting, the power bench reads {power} uW over both rails and the bias (limit
+600 uW, own stretch goal 250 uW), with the logic as the kit's cells at transistor level.
+Each block's supply pins, and the logic's, go through meters of their own in the bench's
+copy of the channel, and the comparator's VDDD current is split at its latch filter. The
+figures are averages over two whole conversions.
 
 .. list-table::
    :header-rows: 1
 
-   * - Supply
+   * - Block
      - Power (uW)
-     - Draws it
-   * - VDDD
-     - 365.0
-     - logic with its output cells, comparator preamplifier and latch on their filtered
-       VDDD, regulator
-   * - VDDA
-     - 8.6
-     - DAC references, pump, SR latch and decision shifter
-   * - IBIAS
-     - 8.5
-     - 9.5 uA into the pin, counted at VDDA as the chip's reference would draw it
+     - Supply
+   * - Logic with its output cells
+     - {logic}
+     - VDDD
+   * - Preamplifier with its bias mirror and enable (on 30 of the 40 ns)
+     - {preamp}
+     - VDDD through its filter
+   * - StrongARM and SR latch
+     - {latch}
+     - VDDD through its filter, VDDA
+   * - Regulator (its divider is on VDDS)
+     - {regulator}
+     - VDDD
+   * - Bias, {bias_ua} uA into IBIAS, counted at VDDA
+     - {bias}
+     - IBIAS
+   * - Pump, with every load on VDDS
+     - {pump}
+     - VDDA
+   * - Decision shifter
+     - {shifter_dec}
+     - VDDA, VDDD
+   * - DAC references
+     - {dac}
+     - VDDA
+   * - Gate shifter
+     - {shifter_up}
+     - VDDD
+   * - Decoupling and rounding
+     - {other}
+     -
    * - Total
-     - 382.1
+     - {power}
      -
 
-In power-down at typical process, 0.95 V, 1.32 V and 85 C the channel draws 0.225 uA
+On VDDS the pump carries the regulator's divider ({vdds_reg} uA), the gate shifter
+({vdds_shift} uA) and the switch driver ({vdds_drv} uA). Against the plan's budget of 404 uW the logic
+takes less than its 250 uW and the preamplifier more than its 90 uW, because its tail runs
+from the 1.2 V logic rail. Before the power work the channel took 382.1 uW (CI run of
+8f239fc).
+
+In power-down at typical process, 0.95 V, 1.32 V and 85 C the channel draws {pd} uA
 (limit 5 uA) with CLK running. The chip's reference stays on through power-down and PD
-opens the IBIAS pin, so of that figure only 1.6 nA, the opened pin's leakage, flows from
-IBIAS. The power bench was not run at ss_cold or ff_hot on the drawn core.
+opens the IBIAS pin, so of that figure only about 1.6 nA, the opened pin's leakage, flows
+from IBIAS. The power bench was not run at ss_cold or ff_hot on the drawn core.
 
 Headroom
 --------
@@ -543,11 +575,15 @@ Logic timing
 ``flow/lapwing_sar.sdc`` and a one-level clock tree that keeps the DAC registers within
 1.1 ns of the clock. Setup is timed with the slow Liberty (1.08 V, 125 C) and hold with the
 fast one (1.32 V, -40 C), each with a 5% derate. DECISION is an input that arrives after
-the falling edge by 0.3 ns for the comparator clock gate and output cell plus the
-comparator's resolve time at ss_cold, which runs to the decision shifter's output. The flow
-script simulates the comparator bench for it before each run. In the CI run the resolve time
-was 1.428 ns and the arrival 1.728 ns. Every analog output carries its load behind a kit
-sg13g2_buf_2.
+the falling edge by 0.55 ns for the comparator clock gate and output cell plus the
+comparator's resolve time at ss_cold, which runs to the decision shifter's output, and
+COMP_CLK is held to the same 0.55 ns, so the two checks share the half-period's spare time.
+REG_CLK and VDDS_HIGH share 0.55 ns the same way. The flow script simulates the comparator
+bench for the resolve time before each run. In the CI run the arrival was {arrival} ns.
+Each analog output carries its load behind its output cell (sg13g2_buf_4 for COMP_CLK,
+sg13g2_buf_2 for SAMPLE, DP, DN and REG_CLK, sg13g2_buf_1 for the pump phases, BOOST and
+PREAMP_ON). After the clock tree ``flow/hold_delays.tcl`` pads the D pins of the registers
+and the enables of the clock gates to 0.3 ns of hold at the fast corner.
 
 .. list-table::
    :header-rows: 1
@@ -555,31 +591,41 @@ sg13g2_buf_2.
    * - Path
      - Check
      - Worst slack (ns)
-   * - Whole block (CLK to COMP_CLK within the 0.3 ns that DECISION counts)
+   * - Whole block (the DAC registers' outputs within their 1.1 ns)
      - setup, slow
-     - 0.0215
-   * - Whole block (DP[0] into the output register DOUT[1])
+     - {setup}
+   * - Whole block (REG_CLK and COMP_CLK, their gates' own delay)
      - hold, fast
-     - 0.0784
+     - {hold}
+   * - CLK to COMP_CLK within the 0.55 ns that DECISION counts
+     - setup, slow
+     - {compclk}
    * - DECISION to the DP registers
      - setup, slow
-     - 0.882
+     - {dp_setup}
    * - DECISION through the inverter to the DN registers
      - setup, slow
-     - 0.784
+     - {dn_setup}
    * - DECISION to the DP registers
      - hold, fast
-     - 2.403
+     - {dp_hold}
    * - DECISION through the inverter to the DN registers
      - hold, fast
-     - 2.434
+     - {dn_hold}
    * - Clear of DP through its reset pin into the output register at the k = 7 edge
      - hold, fast
-     - 0.379
+     - {clear_hold}
+
+The aim of 0.25 ns of setup and hold on every path is met by COMP_CLK's setup, DECISION's
+paths and every register and clock-gate hold (at least 0.29 ns after the hold delays, and
+0.25 ns for the release's removal check, in the flow bench on commit 4749fcc). It is
+missed by the DAC registers' outputs, whose 1.1 ns comes from the array's settling budget,
+and by the analog clocks' hold, which is their gates' own delay after the same edge; see
+the design failures.
 
 DP and DN of one bit are two registers, with an inverter ahead of DN. Because DECISION
-settles at least 0.78 ns before the capture edge and holds at least 2.4 ns after it at the
-library's corners, both registers take the same decision and DP and DN can never be set
+settles at least {dn_setup} ns before the capture edge and holds at least {dp_hold} ns after it at
+the library's corners, both registers take the same decision and DP and DN can never be set
 together. The routed block has no routing violation.
 
 Model
@@ -614,6 +660,9 @@ It then converts 4,096 samples of 12.08 MHz (1,979 cycles) at -0.5 dBFS with the
 The converter bench characterises its corner the same way, without mismatch as its own
 transistors run, and feeds the model the very inputs and VDDS at the very sampling instants
 of its transistor conversions, with the noise off.
+
+The parameters below come from the CI run of 8f239fc, before the power and wake-up work;
+they were not read again from the CI run above.
 
 .. list-table::
    :header-rows: 1
@@ -690,7 +739,7 @@ The model's spectrum at tt (``make sndr``).
 .. image:: wake_up.png
 
 VDDS and the first codes after the discharged release, transistors and model, at tt
-(``make wake``, then ``make plots``).
+(``make wake`` on commit 871e118, then ``make plots``).
 
 .. image:: vdds_ripple.png
 
@@ -701,12 +750,12 @@ VDDS while the channel converts, at tt (same run).
 The model's SNDR against input frequency and amplitude at each corner (``make sweeps``,
 see ``sweeps.rst``). The model holds each sample as a function of its input alone, with no
 lag, so its SNDR cannot fall with frequency. The transistors' sampled-signal THD is measured
-at 11.72 MHz only, at -64.5 dBc or better.
+at 11.72 MHz only, at {thd_worst} dBc or better.
 
 .. image:: logic_layout.png
 
-The routed logic from the stock OpenROAD flow, 123 cells in a 120.7 um square die
-(``make flow``, then ``make plots``).
+The routed logic from the stock OpenROAD flow (``make flow`` on commit 871e118, then
+``make plots``).
 
 .. image:: core_layout.png
 
@@ -721,13 +770,11 @@ Limits of these figures
   0.85 V and VDDD at 1.32 V (0.282 ns). Both are on the pending list. The falling
   half-period still closes at 1.95 ns of 2.5 ns, and with those rails the comparator's
   decision through the shifter resolves in 0.927 ns at ss_cold.
-- The wake-up stretch goal of 300 ns is met only at ff_hot.
-- The pump stress row takes every pump device over the whole run and misses at ff_hot
-  (1.226 V, on the pending list). The worst voltage falls on the output and well switches in
-  the bench's first nanosecond, when the logic starts with both PUMP inputs low and VDDS at
-  0 V, so both output switches are off as the first edge boosts a flying node. From the
-  release on every device stays within 1.2 V, and the gate clamps, which return to the kick
-  nodes, carry 0.49 to 0.57 V.
+- The wake-up stretch goal of 300 ns is met at every corner, at ss_cold by {wake_margin} ns.
+- The power goal of 250 uW at tt (an own stretch row) is missed, at {power} uW.
+- {stress_item}
+- The logic's setup and hold aim of 0.25 ns is missed by the DAC registers' outputs and the
+  analog clocks' hold (see Logic timing).
 - The extraction gives the pump's switched wells no junction to the substrate, so the pump
   junction figures flatter the drawn pump.
 - The DAC, the comparator and the regulator are not drawn.

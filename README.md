@@ -230,14 +230,19 @@ to the same 0.55 ns, so the two checks share the half-period's spare time. The a
 outputs carry their loads behind their output cells. The script first runs the comparator bench at
 ss_cold through `signoff sim`, and `lapwing/resolve_time.py` reads its resolve_ns, which is
 measured to the decision shifter's output, into the SDC. The bench prints the arrival that
-was timed as decision_arrival_ns (1.727 ns on 2dbef6b). The clock tree is built in one
+was timed as decision_arrival_ns ({arrival} ns in the CI run). The clock tree is built in one
 level by `flow/clock_tree.tcl`, because the stock tree put the DAC registers too far from the
-clock to meet their 1.1 ns output bound. The bench also prints the two named paths: DECISION
-into the DP registers and through an inverter into the DN registers (setup 0.786 ns, hold
-2.405 ns at worst on 2dbef6b, so the two registers of a bit never disagree), and the clear
-of DP racing the output register at the k = 7 edge (hold 0.375 ns).
+clock to meet their 1.1 ns output bound, and `flow/hold_delays.tcl` then pads the registers'
+D pins and the clock gates' enables to 0.3 ns of hold at the fast corner. The bench also
+prints the named paths: DECISION into the DP registers and through an inverter into the DN
+registers (setup {dn_setup} ns, hold {dp_hold} ns at worst, so the two registers of a bit never
+disagree), COMP_CLK within its 0.55 ns (setup {compclk} ns), and the clear of DP racing the
+output register at the k = 7 edge (hold {clear_hold} ns). The block's worst setup is the DAC
+registers' outputs within their 1.1 ns ({setup} ns) and its worst hold the analog clocks' own
+gate delay ({hold} ns); both are under the 0.25 ns aimed at, for the reasons in
+`doc/design_failures.rst`.
 
-![Routed logic: 123 kit cells in a 120.7 um square die](doc/logic_layout.png)
+![Routed logic, make flow on commit 871e118](doc/logic_layout.png)
 
 ## Pins
 
