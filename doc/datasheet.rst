@@ -9,7 +9,7 @@ holds in a window of 1.12 to 1.26 V, because sg13_lv thresholds are too high for
 core or the 1.08 V logic rail to give the switches a constant overdrive. A conversion takes
 eight periods of a 200 MHz clock, and the channel wakes from power-down in under 1 us.
 
-Every figure below comes from ``.ci/run`` on a fresh clone of commit {commit} on 2026-12-21
+Every figure below comes from ``.ci/run`` on a fresh clone of commit e775e9c on 2026-12-21
 (the CI run), unless it names another run. Each says what it was measured on:
 
 - model: the real-number model of ``model/lapwing_adc_model.sv``, characterised at the same
@@ -130,185 +130,217 @@ included, are under Headroom, and the drawn blocks' own rows are in the layout n
      - ss_cold
      - ff_hot
      - Status
-   * - SNDR at -0.5 dBFS, 12.08 MHz, 4,096 samples
+   * - model.sndr_db, -0.5 dBFS at 12.08 MHz, 4,096 samples
      - model
-     - at least 28 dB (stretch 29.5)
-     - 31.11
-     - 31.05
-     - 31.47
-     - met, stretch met
-   * - Model against transistors, 32 samples at 11.72 MHz
+     - at least 28 dB
+     - 30.95
+     - 31.34
+     - 31.44
+     - met
+   * - model.sndr_db, stretch
+     - model
+     - at least 29.5 dB
+     - 30.95
+     - 31.34
+     - 31.44
+     - met
+   * - converter.model_gap_db, 32 samples at 11.72 MHz
      - model and extracted
      - at most 1.5 dB
-     - 0.053
+     - 1.150
      - 0.851
-     - 0.031
+     - 0.000
      - met
-   * - Largest code error, power-on ramp with VDDD first and discharged release
+   * - converter.wake_code_error_lsb, first code after each release
+     - model and extracted
+     - at most 1 LSB
+     - 1
+     - 1
+     - 1
+     - met
+   * - converter.code_error_lsb, VDDD-first ramp and discharged releases
      - extracted
      - at most 1 LSB
      - 1
      - 1
      - 1
      - met
-   * - Wake-up from a discharged VDDS to VDDS in its window and the first code
-     - extracted
-     - at most 1000 ns (stretch 300)
-     - 362.9
-     - 443.1
-     - 282.8
-     - met, stretch met at ff_hot only
-   * - First code after each release against the model
-     - extracted and model
-     - at most 1 LSB
-     - 0
-     - 0
-     - 0
-     - met
-   * - VDDS while converting, lowest
-     - extracted
-     - at least 1.12 V
-     - 1.1858
-     - 1.1815
-     - 1.1762
-     - met
-   * - VDDS while converting, highest
-     - extracted
-     - at most 1.26 V
-     - 1.2091
-     - 1.2071
-     - 1.2053
-     - met
-   * - Sampled-signal THD at 11.72 MHz, VDDS from the pump
-     - extracted
-     - at most -40 dBc
-     - -65.63
-     - -64.48
-     - -70.90
-     - met
-   * - Comparator offset, sigma of 30 seeds
-     - schematic
-     - at most 5 mV
-     - 2.45
-     - 2.38
-     - 3.06
-     - met
-   * - Comparator resolves 1 mV after its clock edge, with wire loads
-     - schematic, decision shifter extracted
-     - at most 2 ns
-     - 0.744
-     - 1.428
-     - 0.494
-     - met
-   * - The same, VDDA at 0.85 V and VDDD at 1.32 V (own row)
-     - schematic, decision shifter extracted
-     - at most 2 ns
-     - 0.693
-     - 0.927
-     - 0.540
-     - met
-   * - The same, VDDA at 0.95 V and VDDD at 1.08 V (own row)
-     - schematic, decision shifter extracted
-     - at most 2 ns
-     - 0.890
-     - 1.275
-     - 0.682
-     - met
-   * - Power over both rails and the bias, converting
-     - extracted
-     - at most 600 uW
-     - 382.1
-     -
-     -
-     - met
-   * - Power-down current at 0.95 V, 1.32 V and 85 C (typical process), reference on
-     - extracted
-     - at most 5 uA
-     - 0.225
-     -
-     -
-     - met
-   * - Wake-up over a power-on ramp with VDDA first, a charged and a part-way power-down
-       (own row)
+   * - converter.wake_ns, worst of the same releases
      - extracted
      - at most 1000 ns
-     - 322.9
-     - 443.1
-     - 282.8
+     - 207.9
+     - 298.1
+     - 172.8
      - met
-   * - Largest code error over the same three releases (own row)
+   * - converter.wake_ns, stretch
+     - extracted
+     - at most 300 ns
+     - 207.9
+     - 298.1
+     - 172.8
+     - met
+   * - converter.vdds_min_v while converting
+     - extracted
+     - at least 1.12 V
+     - 1.1822
+     - 1.1812
+     - 1.1757
+     - met
+   * - converter.vdds_max_v while converting
+     - extracted
+     - at most 1.26 V
+     - 1.2255
+     - 1.2203
+     - 1.2230
+     - met
+   * - wake.code_error_lsb, VDDA-first ramp, charged and part-way releases (own row)
      - extracted
      - at most 1 LSB
-     - 0
+     - 1
      - 1
      - 1
      - met
-   * - VDDS while converting after the same releases, lowest / highest (own rows)
+   * - wake.wake_ns, the same releases (own row)
+     - extracted
+     - at most 1000 ns
+     - 197.9
+     - 283.1
+     - 167.8
+     - met
+   * - wake.vdds_min_v / vdds_max_v (own rows)
      - extracted
      - 1.12 to 1.26 V
-     - 1.1853 / 1.2077
-     - 1.1848 / 1.2055
-     - 1.1784 / 1.2065
+     - 1.1815 / 1.2281
+     - 1.1840 / 1.2092
+     - 1.1775 / 1.2268
      - met
-   * - DAC DNL / INL, worst of 30 seeds (own rows)
+   * - sampler.thd_dbc, VDDS from the pump
+     - extracted
+     - at most -40 dBc
+     - -72.49
+     - -65.54
+     - -71.83
+     - met
+   * - comparator.resolve_ns, the first two comparisons after the bias returns included
+     - schematic, decision shifter extracted
+     - at most 2 ns
+     - 0.739
+     - 1.418
+     - 0.490
+     - met
+   * - comparator.resolve_ns, VDDA 0.85 V with VDDD 1.32 V / 0.95 V with 1.08 V (own rows)
+     - schematic, decision shifter extracted
+     - at most 2 ns
+     - 0.688 / 0.882
+     - 0.922 / 1.265
+     - 0.537 / 0.675
+     - met
+   * - comparator_offset.offset_mv, sigma of 30 seeds (tt locked, ss_cold and ff_hot own row)
+     - schematic
+     - at most 5 mV
+     - 2.05
+     - 1.78
+     - 2.80
+     - met
+   * - comparator.headroom_pre_msb_mv (own row; crossed rails 116.3 mV at worst)
+     - schematic
+     - at least 50 mV
+     - 264.4
+     - 116.3
+     - 430.4
+     - met
+   * - comparator.headroom_pre_lsb_mv at 0.2 V - 0.153 VDDA (own row; crossed 209.5 mV at worst)
+     - schematic
+     - at least 50 mV
+     - 356.7
+     - 203.3
+     - 522.0
+     - met
+   * - comparator.headroom_latch_mv (own row; crossed 334.9 mV at worst)
+     - schematic
+     - at least 50 mV
+     - 386.1
+     - 343.5
+     - 455.9
+     - met
+   * - dac.dnl_lsb / inl_lsb, worst of 30 seeds (own rows)
      - schematic, switches extracted
      - at most 0.5 LSB
-     - 0.056 / 0.054
-     - 0.061 / 0.059
-     - 0.048 / 0.050
+     - 0.056 / 0.055
+     - 0.062 / 0.061
+     - 0.049 / 0.051
      - met
-   * - Regulator trip point plus one pump step, worst of 30 seeds (own row)
+   * - regulator.vdds_peak_v with the boost's last step, worst of 30 seeds (own row)
      - schematic
      - at most 1.26 V
-     - 1.2134
-     - 1.2137
-     - 1.2202
+     - 1.2384
+     - 1.2369
+     - 1.2442
      - met
-   * - Regulator trip point less one conversion's droop, worst of 30 seeds (own row)
+   * - regulator.vdds_trough_v, worst of 30 seeds (own row)
      - schematic
      - at least 1.12 V
-     - 1.1613
-     - 1.1615
-     - 1.1562
+     - 1.1603
+     - 1.1604
+     - 1.1542
      - met
-   * - Pump stress, largest gate-source, gate-drain or drain-source voltage of any pump
-       device over the whole run, wake-up included (own row)
-     - extracted pump
+   * - vdds_block.pump_stress_v, every pump device, whole run (own row)
+     - pump extracted
      - at most 1.2 V
-     - 1.181
-     - 1.027
-     - 1.226
-     - missed at ff_hot, pending
-   * - Pump junction forward bias while converting (own row)
-     - extracted pump
+     - 1.155
+     - 1.045
+     - 1.202
+     - missed at ff_hot (open)
+   * - vdds_block.pump_junction_forward_converting_v (own row)
+     - pump extracted
      - at most 0.3 V
-     - 0.125
-     - 0.103
-     - 0.125
-     - met
-   * - Pump junction forward bias over the whole run, wake-up from a discharged VDDS
-       included (own row)
-     - extracted pump
-     - at most 0.3 V
-     - 0.125
-     - 0.107
+     - 0.146
+     - 0.153
      - 0.144
      - met
-   * - Logic bench failures and unknown outputs after reset
-     - RTL and gate netlist around the model
+   * - vdds_block.pump_junction_forward_v, whole run (own row)
+     - pump extracted
+     - at most 0.3 V
+     - 0.182
+     - 0.244
+     - 0.157
+     - met
+   * - power.power_uw, converting
+     - extracted
+     - at most 600 uW
+     - 320.3
+     -
+     -
+     - met
+   * - power.power_uw, goal (own stretch row)
+     - extracted
+     - at most 250 uW
+     - 320.3
+     -
+     -
+     - missed
+   * - powerdown.current_ua at 0.95 V, 1.32 V and 85 C, reference live
+     - extracted
+     - at most 5 uA
+     - 0.224
+     -
+     -
+     - met
+   * - logic.failures, logic.reset_unknowns, around the model at tt
+     - RTL and gate netlist
      - 0
      - 0, 0
      -
      -
      - met
-   * - Worst setup slack (slow Liberty) and hold slack (fast Liberty), 5% derate
+   * - flow.setup_slack_ns (slow Liberty) / hold_slack_ns (fast Liberty), 5% derate
      - routed
      - at least 0 ns
-     - 0.0215 / 0.0784
+     - 0.126 / 0.078
      -
      -
      - met
-   * - Routing violations
+   * - flow.route_violations
      - routed
      - 0
      - 0
@@ -336,29 +368,29 @@ the kit's mismatch sections at its fixed seed.
      - ff_hot
    * - Transition levels reached, of 30
      - converter / model
-     - 25 / 25
-     - 21 / 21
-     - 27 / 26
+     - 25 / 26
+     - 25 / 26
+     - 24 / 24
    * - Largest transition error (LSB)
      - converter / model
-     - 0.1688 / 0.1612
-     - 0.4079 / 0.3952
-     - 0.2885 / 0.2934
+     - 0.1616 / 0.2482
+     - 0.4434 / 0.5130
+     - 0.2983 / 0.2394
    * - Largest error with the levels' gain taken out, INL (LSB)
      - converter / model
-     - 0.1593 / 0.1579
-     - 0.2310 / 0.2347
-     - 0.0995 / 0.0998
+     - 0.1523 / 0.1780
+     - 0.2091 / 0.2121
+     - 0.0924 / 0.0963
    * - Gain of the levels
      - converter / model
-     - 1.0012 / 1.0004
-     - 1.0176 / 1.0169
-     - 0.9828 / 0.9825
+     - 1.0012 / 1.0088
+     - 1.0233 / 1.0294
+     - 0.9819 / 0.9863
    * - Plates' common mode at the LSB comparison, mean (V)
      - converter / model
-     - 0.0626 / 0.0627
-     - 0.0709 / 0.0710
-     - 0.0533 / 0.0533
+     - 0.0623 / 0.0625
+     - 0.0713 / 0.0713
+     - 0.0518 / 0.0518
 
 At the LSB comparison the plates sit 0.152 to 0.154 VDDA below the 0.2 V input common mode,
 so the comparator decks and the model take the LSB common mode as 0.2 V - 0.153 VDDA.
@@ -414,7 +446,7 @@ Area
      - Area (um2)
    * - lapwing_pump
      - hand-drawn, klayout.db
-     - 9662.5
+     - 10806.8
    * - lapwing_shifter_up
      - hand-drawn
      - 41.26
@@ -429,10 +461,10 @@ Area
      - 53.21
    * - Drawn core
      -
-     - 9829
+     - 10974
    * - lapwing_sar (logic)
-     - stock OpenROAD flow, 123 cells
-     - 2538 of cells in a 7105 core (die 14,573)
+     - stock OpenROAD flow, 164 cells
+     - 3088 of cells in a 7225 core (die 14,973)
    * - lapwing_dac, lapwing_comparator, lapwing_regulator
      - not drawn
      -
@@ -444,7 +476,7 @@ channel's whole area is not known yet.
 Power
 -----
 
-At tt, converting, the power bench reads {power} uW over both rails and the bias (limit
+At tt, converting, the power bench reads 320.3 uW over both rails and the bias (limit
 600 uW, own stretch goal 250 uW), with the logic as the kit's cells at transistor level.
 Each block's supply pins, and the logic's, go through meters of their own in the bench's
 copy of the channel, and the comparator's VDDD current is split at its latch filter. The
@@ -457,46 +489,46 @@ figures are averages over two whole conversions.
      - Power (uW)
      - Supply
    * - Logic with its output cells
-     - {logic}
+     - 157.5
      - VDDD
    * - Preamplifier with its bias mirror and enable (on 30 of the 40 ns)
-     - {preamp}
+     - 111.9
      - VDDD through its filter
    * - StrongARM and SR latch
-     - {latch}
+     - 16.6
      - VDDD through its filter, VDDA
    * - Regulator (its divider is on VDDS)
-     - {regulator}
+     - 10.8
      - VDDD
-   * - Bias, {bias_ua} uA into IBIAS, counted at VDDA
-     - {bias}
+   * - Bias, 9.5 uA into IBIAS, counted at VDDA
+     - 8.5
      - IBIAS
    * - Pump, with every load on VDDS
-     - {pump}
+     - 8.0
      - VDDA
    * - Decision shifter
-     - {shifter_dec}
+     - 3.8
      - VDDA, VDDD
    * - DAC references
-     - {dac}
+     - 3.1
      - VDDA
    * - Gate shifter
-     - {shifter_up}
+     - 0.1
      - VDDD
    * - Decoupling and rounding
-     - {other}
+     - -0.1
      -
    * - Total
-     - {power}
+     - 320.3
      -
 
-On VDDS the pump carries the regulator's divider ({vdds_reg} uA), the gate shifter
-({vdds_shift} uA) and the switch driver ({vdds_drv} uA). Against the plan's budget of 404 uW the logic
+On VDDS the pump carries the regulator's divider (1.93 uA), the gate shifter
+(0.57 uA) and the switch driver (0.79 uA). Against the plan's budget of 404 uW the logic
 takes less than its 250 uW and the preamplifier more than its 90 uW, because its tail runs
 from the 1.2 V logic rail. Before the power work the channel took 382.1 uW (CI run of
 8f239fc).
 
-In power-down at typical process, 0.95 V, 1.32 V and 85 C the channel draws {pd} uA
+In power-down at typical process, 0.95 V, 1.32 V and 85 C the channel draws 0.224 uA
 (limit 5 uA) with CLK running. The chip's reference stays on through power-down and PD
 opens the IBIAS pin, so of that figure only about 1.6 nA, the opened pin's leakage, flows
 from IBIAS. The power bench was not run at ss_cold or ff_hot on the drawn core.
@@ -521,49 +553,49 @@ row, run at the corner's own supplies and with the two rails crossed.
      - ff_hot
    * - Preamplifier at the MSB common mode (0.2 V)
      - corner's own
-     - 284.2
-     - 132.3
-     - 454.3
+     - 264.4
+     - 116.3
+     - 430.4
    * -
      - 0.85 V / 1.32 V
-     - 393.0
-     - 344.8
-     - 454.3
+     - 370.7
+     - 323.4
+     - 430.4
    * -
      - 0.95 V / 1.08 V
-     - 176.5
-     - 132.3
-     - 234.0
+     - 159.2
+     - 116.3
+     - 215.1
    * - Preamplifier at the LSB common mode (0.2 V - 0.153 VDDA)
      - corner's own
-     - 411.5
-     - 251.0
-     - 584.6
+     - 356.7
+     - 203.3
+     - 522.0
    * -
      - 0.85 V / 1.32 V
-     - 513.6
-     - 465.2
-     - 571.8
+     - 455.5
+     - 402.4
+     - 515.5
    * -
      - 0.95 V / 1.08 V
-     - 310.2
-     - 265.0
-     - 365.7
+     - 259.0
+     - 209.5
+     - 315.5
    * - Latch at the preamplifier's output common mode
      - corner's own
-     - 385.0
-     - 342.7
-     - 453.9
+     - 386.1
+     - 343.5
+     - 455.9
    * -
      - 0.85 V / 1.32 V
-     - 436.1
-     - 439.8
-     - 453.5
+     - 437.6
+     - 441.1
+     - 455.5
    * -
      - 0.95 V / 1.08 V
-     - 334.2
-     - 342.5
-     - 341.9
+     - 334.9
+     - 343.4
+     - 343.0
 
 Because both pairs run from VDDD, their headroom follows VDDD rather than VDDA and is least
 with VDDD at 1.08 V.
@@ -579,7 +611,7 @@ the falling edge by 0.55 ns for the comparator clock gate and output cell plus t
 comparator's resolve time at ss_cold, which runs to the decision shifter's output, and
 COMP_CLK is held to the same 0.55 ns, so the two checks share the half-period's spare time.
 REG_CLK and VDDS_HIGH share 0.55 ns the same way. The flow script simulates the comparator
-bench for the resolve time before each run. In the CI run the arrival was {arrival} ns.
+bench for the resolve time before each run. In the CI run the arrival was 1.968 ns.
 Each analog output carries its load behind its output cell (sg13g2_buf_4 for COMP_CLK,
 sg13g2_buf_2 for SAMPLE, DP, DN and REG_CLK, sg13g2_buf_1 for the pump phases, BOOST and
 PREAMP_ON). After the clock tree ``flow/hold_delays.tcl`` pads the D pins of the registers
@@ -593,28 +625,28 @@ and the enables of the clock gates to 0.3 ns of hold at the fast corner.
      - Worst slack (ns)
    * - Whole block (the DAC registers' outputs within their 1.1 ns)
      - setup, slow
-     - {setup}
+     - 0.126
    * - Whole block (REG_CLK and COMP_CLK, their gates' own delay)
      - hold, fast
-     - {hold}
+     - 0.078
    * - CLK to COMP_CLK within the 0.55 ns that DECISION counts
      - setup, slow
-     - {compclk}
+     - 0.241
    * - DECISION to the DP registers
      - setup, slow
-     - {dp_setup}
+     - 0.617
    * - DECISION through the inverter to the DN registers
      - setup, slow
-     - {dn_setup}
+     - 0.510
    * - DECISION to the DP registers
      - hold, fast
-     - {dp_hold}
+     - 2.415
    * - DECISION through the inverter to the DN registers
      - hold, fast
-     - {dn_hold}
+     - 2.448
    * - Clear of DP through its reset pin into the output register at the k = 7 edge
      - hold, fast
-     - {clear_hold}
+     - 0.615
 
 The aim of 0.25 ns of setup and hold on every path is met by COMP_CLK's setup, DECISION's
 paths and every register and clock-gate hold (at least 0.29 ns after the hold delays, and
@@ -624,7 +656,7 @@ and by the analog clocks' hold, which is their gates' own delay after the same e
 the design failures.
 
 DP and DN of one bit are two registers, with an inverter ahead of DN. Because DECISION
-settles at least {dn_setup} ns before the capture edge and holds at least {dp_hold} ns after it at
+settles at least 0.510 ns before the capture edge and holds at least 2.415 ns after it at
 the library's corners, both registers take the same decision and DP and DN can never be set
 together. The routed block has no routing violation.
 
@@ -750,7 +782,7 @@ VDDS while the channel converts, at tt (same run).
 The model's SNDR against input frequency and amplitude at each corner (``make sweeps``,
 see ``sweeps.rst``). The model holds each sample as a function of its input alone, with no
 lag, so its SNDR cannot fall with frequency. The transistors' sampled-signal THD is measured
-at 11.72 MHz only, at {thd_worst} dBc or better.
+at 11.72 MHz only, at -65.5 dBc or better.
 
 .. image:: logic_layout.png
 
@@ -770,9 +802,13 @@ Limits of these figures
   0.85 V and VDDD at 1.32 V (0.282 ns). Both are on the pending list. The falling
   half-period still closes at 1.95 ns of 2.5 ns, and with those rails the comparator's
   decision through the shifter resolves in 0.927 ns at ss_cold.
-- The wake-up stretch goal of 300 ns is met at every corner, at ss_cold by {wake_margin} ns.
-- The power goal of 250 uW at tt (an own stretch row) is missed, at {power} uW.
-- {stress_item}
+- The wake-up stretch goal of 300 ns is met at every corner, at ss_cold by 1.9 ns.
+- The power goal of 250 uW at tt (an own stretch row) is missed, at 320.3 uW.
+- The pump stress row takes every pump device over the whole run and misses at ff_hot
+  (1.202 V, on the pending list; vdds_block by hand on commit 21946b7). The worst voltage
+  falls on the output and well switches in the bench's first nanosecond, when the logic
+  starts with both PUMP inputs low and VDDS at 0 V, so both output switches are off as the
+  first edge boosts a flying node. From the release on every device stays within 1.2 V.
 - The logic's setup and hold aim of 0.25 ns is missed by the DAC registers' outputs and the
   analog clocks' hold (see Logic timing).
 - The extraction gives the pump's switched wells no junction to the substrate, so the pump

@@ -668,3 +668,16 @@ the 300 ns stretch goal.
   on commit d78c950, run by hand at each corner). The same change let BOOST wait for the
   first fresh low comparison, so the blind first step after a release is never a boosted
   one.
+
+vdds_block stopped after its run was shortened
+----------------------------------------------
+
+With its run cut from 1.2 to 0.9 us to save CI time, the vdds_block bench stopped at every
+corner with "upper limit 9050 should be 9000" in the CI run of e775e9c, so the pump stress
+and junction rows gave no value.
+
+- Cause: the loop over the pump edges, which runs on the linearised waveform in 0.1 ns
+  samples, kept its bound of 11950 samples from the 1.2 us run.
+- Fix: the loop runs to the waveform's own length less one edge (commit 21946b7). Run by
+  hand at each corner with ``signoff sim``, the bench then gave 1.155 / 1.045 / 1.202 V of
+  pump stress and 0.146 / 0.153 / 0.144 V of junction forward bias while converting.

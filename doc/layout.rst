@@ -46,13 +46,14 @@ design failures note.
      - ss_cold
      - ff_hot
    * - lapwing_pump
-     - 9662.5
-     - 101.1
-     - pump_wake: VDDS from 0.6 V to the 1.19 V trip point, pump alone, 5 uA load
+     - 10806.8
+     - 195.5
+     - pump_wake: VDDS from 0.6 V to the 1.19 V trip point, pump alone with BOOST high, 5 uA
+       load (commit 9986b61); pump_wake_boost holds the same run to 200 ns
      - at most 500 ns
-     - 221.0
-     - 282.9
-     - 190.8
+     - 107.1
+     - 163.1
+     - 91.0
    * - lapwing_shifter_up
      - 41.26
      - 4.58
@@ -126,7 +127,8 @@ decision shifter from inverters as strong as the SR latch's NAND outputs into 10
 pump from two sg13g2_buf_2. The sampling switches are judged by their on-resistance at the
 top of the range, as make sizing defines tau_samp.
 
-The drawn core takes 9,829 um2, of which the pump's 12 pF hold capacitor is about 8,000.
+The drawn core takes 10,974 um2, of which the pump's 12 pF hold capacitor is about 8,000 (pump
+configuration run on commit 9986b61).
 The delay limits split the timing budget's 0.5 ns of tracking between the gate shifter and
 the driver, and give the decision shifter its 0.2 ns of the falling half-period.
 

@@ -21,78 +21,97 @@ rail to give the switches a constant overdrive.
 
 ## Results
 
-Every figure below comes from `.ci/run` on a fresh clone of commit 8f239fc on 2026-12-21,
-unless its row names another run. The run ended in SIGNOFF OPEN for `signoff/lapwing.toml` (the pump stress
-row at ff_hot is on the pending list) and for `signoff/lapwing_shifter_dec.toml` (its delay
-row and one crossed-rail row), and in SIGNOFF PASS for the pump, gate shifter, driver and
-sampling switches. "Extracted" means that the bench simulates the
-drawn pump, gate shifter, driver, sampling switches and decision shifter from their extracted
-netlists, with the DAC, the comparator and the regulator still schematics with estimated wire
-loads (signoff's own table therefore calls these rows "met on the schematic"). "Model" rows
-come from the real-number model, characterised at the same corner from block runs on the
-extracted core. Mismatch rows give the worst of 30 fixed seeds, or their sigma where the row
-is a sigma. `doc/datasheet.rst` has the same rows with the model's parameters, power,
-headroom and the logic's timing.
+Every figure below comes from `.ci/run` on a fresh clone of commit e775e9c on 2026-12-21,
+unless its row names another run. That run ended in SIGNOFF ERROR for `signoff/lapwing.toml`:
+the vdds_block deck of that commit kept the edge loop's bound of the longer run that it
+replaced, and stopped, so its three rows (pump stress and junctions) gave no value. The next
+commit (21946b7) mends the deck, and those three rows below come from it, run by hand with
+`signoff sim` at each corner. Every other row of the channel's configuration was met or on
+the pending list in that run. {other_configs}
+"Extracted" means that the bench simulates the drawn pump, gate shifter, driver, sampling
+switches and decision shifter from their extracted netlists, with the DAC, the comparator
+and the regulator still schematics with estimated wire loads (signoff's own table therefore
+calls these rows "met on the schematic"). "Model" rows come from the real-number model,
+characterised at the same corner from block runs on the extracted core. Mismatch rows give
+the worst of 30 fixed seeds, or their sigma where the row is a sigma. `doc/datasheet.rst`
+has the same rows with the model's parameters, power, headroom and the logic's timing.
 
 | Row | Netlist | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| model.sndr_db, -0.5 dBFS at 12.08 MHz, 4,096 samples | model | at least 28 dB | 31.11 | 31.05 | 31.47 | met |
-| model.sndr_db, stretch | model | at least 29.5 dB | 31.11 | 31.05 | 31.47 | met |
-| converter.model_gap_db, 32 samples at 11.72 MHz | model and extracted | at most 1.5 dB | 0.053 | 0.851 | 0.031 | met |
-| converter.wake_code_error_lsb, first code after each release | model and extracted | at most 1 LSB | 0 | 0 | 0 | met |
+| model.sndr_db, -0.5 dBFS at 12.08 MHz, 4,096 samples | model | at least 28 dB | 30.95 | 31.34 | 31.44 | met |
+| model.sndr_db, stretch | model | at least 29.5 dB | 30.95 | 31.34 | 31.44 | met |
+| converter.model_gap_db, 32 samples at 11.72 MHz | model and extracted | at most 1.5 dB | 1.150 | 0.851 | 0.000 | met |
+| converter.wake_code_error_lsb, first code after each release | model and extracted | at most 1 LSB | 1 | 1 | 1 | met |
 | converter.code_error_lsb, VDDD-first ramp and discharged releases | extracted | at most 1 LSB | 1 | 1 | 1 | met |
-| converter.wake_ns, worst of the same releases | extracted | at most 1000 ns | 362.9 | 443.1 | 282.8 | met |
-| converter.wake_ns, stretch | extracted | at most 300 ns | 362.9 | 443.1 | 282.8 | missed at tt and ss_cold |
-| converter.vdds_min_v while converting | extracted | at least 1.12 V | 1.1858 | 1.1815 | 1.1762 | met |
-| converter.vdds_max_v while converting | extracted | at most 1.26 V | 1.2091 | 1.2071 | 1.2053 | met |
-| wake.code_error_lsb, VDDA-first ramp, charged and part-way releases (own row) | extracted | at most 1 LSB | 0 | 1 | 1 | met |
-| wake.wake_ns, the same releases (own row) | extracted | at most 1000 ns | 322.9 | 443.1 | 282.8 | met |
-| wake.vdds_min_v / vdds_max_v (own rows) | extracted | 1.12 to 1.26 V | 1.1853 / 1.2077 | 1.1848 / 1.2055 | 1.1784 / 1.2065 | met |
-| sampler.thd_dbc, VDDS from the pump | extracted | at most -40 dBc | -65.63 | -64.48 | -70.90 | met |
-| comparator.resolve_ns | schematic, decision shifter extracted | at most 2 ns | 0.744 | 1.428 | 0.494 | met |
-| comparator.resolve_ns, VDDA 0.85 V with VDDD 1.32 V / 0.95 V with 1.08 V (own rows) | schematic, decision shifter extracted | at most 2 ns | 0.693 / 0.890 | 0.927 / 1.275 | 0.540 / 0.682 | met |
-| comparator_offset.offset_mv, sigma of 30 seeds (tt locked, ss_cold and ff_hot own row) | schematic | at most 5 mV | 2.45 | 2.38 | 3.06 | met |
-| comparator.headroom_pre_msb_mv (own row; crossed rails 132.3 mV at worst) | schematic | at least 50 mV | 284.2 | 132.3 | 454.3 | met |
-| comparator.headroom_pre_lsb_mv at 0.2 V - 0.153 VDDA (own row; crossed 265.0 mV at worst) | schematic | at least 50 mV | 411.5 | 251.0 | 584.6 | met |
-| comparator.headroom_latch_mv (own row; crossed 334.2 mV at worst) | schematic | at least 50 mV | 385.0 | 342.7 | 453.9 | met |
-| dac.dnl_lsb / inl_lsb, worst of 30 seeds (own rows) | schematic, switches extracted | at most 0.5 LSB | 0.056 / 0.054 | 0.061 / 0.059 | 0.048 / 0.050 | met |
-| regulator.vdds_peak_v, worst of 30 seeds (own row) | schematic | at most 1.26 V | 1.2134 | 1.2137 | 1.2202 | met |
-| regulator.vdds_trough_v, worst of 30 seeds (own row) | schematic | at least 1.12 V | 1.1613 | 1.1615 | 1.1562 | met |
-| vdds_block.pump_stress_v, every pump device, whole run (own row) | pump extracted | at most 1.2 V | 1.181 | 1.027 | 1.226 | missed at ff_hot (open) |
-| vdds_block.pump_junction_forward_converting_v (own row) | pump extracted | at most 0.3 V | 0.125 | 0.103 | 0.125 | met |
-| vdds_block.pump_junction_forward_v, whole run (own row) | pump extracted | at most 0.3 V | 0.125 | 0.107 | 0.144 | met |
-| power.power_uw, converting | extracted | at most 600 uW | 382.1 | | | met |
-| powerdown.current_ua at 0.95 V, 1.32 V and 85 C, reference live | extracted | at most 5 uA | 0.225 | | | met |
-| logic.failures, logic.reset_unknowns, around the model at tt | RTL and gate netlist | 0 | 0, 0 | | | met |
-| flow.setup_slack_ns (slow Liberty) / hold_slack_ns (fast Liberty), 5% derate | routed | at least 0 ns | 0.022 / 0.078 | | | met |
-| flow.route_violations | routed | 0 | 0 | | | met |
-| drawn blocks' own rows, crossed rails included | extracted | see Layout | | | | met, except shifter_dec_delay at ss_cold, uncrossed and with VDDA low and VDDD high (open) |
+| converter.wake_ns, worst of the same releases | extracted | at most 1000 ns | 207.9 | 298.1 | 172.8 | met |
+| converter.wake_ns, stretch | extracted | at most 300 ns | 207.9 | 298.1 | 172.8 | met |
+| converter.vdds_min_v while converting | extracted | at least 1.12 V | 1.1822 | 1.1812 | 1.1757 | met |
+| converter.vdds_max_v while converting | extracted | at most 1.26 V | 1.2255 | 1.2203 | 1.2230 | met |
+| wake.code_error_lsb, VDDA-first ramp, charged and part-way releases (own row) | extracted | at most 1 LSB | 1 | 1 | 1 | met |
+| wake.wake_ns, the same releases (own row) | extracted | at most 1000 ns | 197.9 | 283.1 | 167.8 | met |
+| wake.vdds_min_v / vdds_max_v (own rows) | extracted | 1.12 to 1.26 V | 1.1815 / 1.2281 | 1.1840 / 1.2092 | 1.1775 / 1.2268 | met |
+| sampler.thd_dbc, VDDS from the pump | extracted | at most -40 dBc | -72.49 | -65.54 | -71.83 | met |
+| comparator.resolve_ns, the first two comparisons after the bias returns included | schematic, decision shifter extracted | at most 2 ns | 0.739 | 1.418 | 0.490 | met |
+| comparator.resolve_ns, VDDA 0.85 V with VDDD 1.32 V / 0.95 V with 1.08 V (own rows) | schematic, decision shifter extracted | at most 2 ns | 0.688 / 0.882 | 0.922 / 1.265 | 0.537 / 0.675 | met |
+| comparator_offset.offset_mv, sigma of 30 seeds (tt locked, ss_cold and ff_hot own row) | schematic | at most 5 mV | 2.05 | 1.78 | 2.80 | met |
+| comparator.headroom_pre_msb_mv (own row; crossed rails 116.3 mV at worst) | schematic | at least 50 mV | 264.4 | 116.3 | 430.4 | met |
+| comparator.headroom_pre_lsb_mv at 0.2 V - 0.153 VDDA (own row; crossed 209.5 mV at worst) | schematic | at least 50 mV | 356.7 | 203.3 | 522.0 | met |
+| comparator.headroom_latch_mv (own row; crossed 334.9 mV at worst) | schematic | at least 50 mV | 386.1 | 343.5 | 455.9 | met |
+| dac.dnl_lsb / inl_lsb, worst of 30 seeds (own rows) | schematic, switches extracted | at most 0.5 LSB | 0.056 / 0.055 | 0.062 / 0.061 | 0.049 / 0.051 | met |
+| regulator.vdds_peak_v with the boost's last step, worst of 30 seeds (own row) | schematic | at most 1.26 V | 1.2384 | 1.2369 | 1.2442 | met |
+| regulator.vdds_trough_v, worst of 30 seeds (own row) | schematic | at least 1.12 V | 1.1603 | 1.1604 | 1.1542 | met |
+| vdds_block.pump_stress_v, every pump device, whole run (own row) | pump extracted | at most 1.2 V | 1.155 | 1.045 | 1.202 | missed at ff_hot (open) |
+| vdds_block.pump_junction_forward_converting_v (own row) | pump extracted | at most 0.3 V | 0.146 | 0.153 | 0.144 | met |
+| vdds_block.pump_junction_forward_v, whole run (own row) | pump extracted | at most 0.3 V | 0.182 | 0.244 | 0.157 | met |
+| power.power_uw, converting | extracted | at most 600 uW | 320.3 |  |  | met |
+| power.power_uw, goal (own stretch row) | extracted | at most 250 uW | 320.3 |  |  | missed |
+| powerdown.current_ua at 0.95 V, 1.32 V and 85 C, reference live | extracted | at most 5 uA | 0.224 |  |  | met |
+| logic.failures, logic.reset_unknowns, around the model at tt | RTL and gate netlist | 0 | 0, 0 |  |  | met |
+| flow.setup_slack_ns (slow Liberty) / hold_slack_ns (fast Liberty), 5% derate | routed | at least 0 ns | 0.126 / 0.078 |  |  | met |
+| flow.route_violations | routed | 0 | 0 |  |  | met |
+| drawn blocks' own rows, crossed rails included | extracted | see Layout |  |  |  | met, except shifter_dec_delay at ss_cold, uncrossed and with VDDA low and VDDD high (open) |
 
 The model and converter benches also print the running channel's DAC beside the DAC rows,
 from the plates at every comparison of their transfer run (converter bench, no mismatch,
-tt / ss_cold / ff_hot): the transitions that the conversions reach lie at most 0.169 / 0.408
-/ 0.289 LSB from the nominal steps, and 0.159 / 0.231 / 0.100 LSB once the levels' gain
-(1.0012 / 1.0176 / 0.9828) is taken out. At the LSB comparison the plates' common mode is
-0.063 / 0.071 / 0.053 V, 0.2 V less 0.152 to 0.155 VDDA, which the comparator decks use.
+tt / ss_cold / ff_hot): the transitions that the conversions reach lie at most 0.162 / 0.443 / 0.298
+LSB from the nominal steps, and 0.152 / 0.209 / 0.092 LSB once the levels' gain (1.0012 / 1.0233 / 0.9819) is taken
+out. At the LSB comparison the plates' common mode is 0.062 / 0.071 / 0.052 V, 0.2 V less 0.152 to
+0.155 VDDA, which the comparator decks use.
 
 The planted faults are all caught in the same run: the dropped wake-up guard in the logic
 (logic bench), a DAC unit on the wrong bit (dac_dnl), a missing via in the sampling switches
 (LVS of the sampler's configuration), and a fifth unit in the P side's 4-unit DAC group,
-which takes the model's SNDR to 25.9 to 26.9 dB at the three corners (sndr).
+which takes the model's SNDR to TBD dB at the three corners (sndr).
 
-The power and power-down rows are specified at the typical corner alone, so CI runs them
-there. Both power benches count the bias current at VDDA. The chip's reference stays on
-through power-down, as the pin table requires, and PD opens the IBIAS pin, so the
-power-down figure holds 1.6 nA through the opened pin. Every bench takes VREF and IBIAS from
-one model of that reference, whose current output has its compliance at its own supply,
-which the benches take from the logic rail. The power bench was last run at ss_cold and ff_hot on the schematic blocks of commit
-44a2666 (297.9 and 499.5 uW); it was not run there on the drawn core.
+The channel spends 320.3 uW at tt while converting, against 382.1 uW before the power
+work (CI run of 8f239fc) and the own stretch goal of 250 uW, which is missed. The power
+bench reads each block's supply pins through its own meter, and the logic's: the logic with
+its output cells takes 157.5 uW, the preamplifier with its bias mirror 111.9 uW, the
+StrongARM and SR latch 16.6 uW, the regulator 10.8 uW, the bias pin 8.5 uW, the pump
+with everything on VDDS 8.0 uW, the decision shifter 3.8 uW and the DAC 3.1 uW
+(`doc/datasheet.rst` has the table). The preamplifier is biased from one period ahead of the
+sampling edge to the LSB capture, 30 of the 40 ns of a conversion. The logic's wake-up
+registers stop once the first conversion starts, its bit capture enables are latches, and
+each output cell is sized to its load. The power and power-down rows are specified at the
+typical corner alone, so CI runs them there. Both power benches count the bias current at
+VDDA. The chip's reference stays on through power-down, as the pin table requires, and PD
+opens the IBIAS pin, so the power-down figure holds about 1.6 nA through the opened pin.
+Every bench takes VREF and IBIAS from one model of that reference, whose current output has
+its compliance at its own supply, which the benches take from the logic rail. The power
+bench was last run at ss_cold and ff_hot on the schematic blocks of commit 44a2666 (297.9
+and 499.5 uW); it was not run there on the drawn core or after the power work.
 
-The regulator's trip point spreads by 6.3 to 8.3 mV (sigma) over the seeds, about 19 to
-25 mV at 3 sigma against the plan's 14 mV. The window rows add the largest pump step and the
-droop of one conversion (15 mV) from the plan's VDDS table, and every seed stays inside. The
-largest step is the wake-up boost's last, 37 mV at ff (a sharing ratio of 0.052 on 0.71 V),
-where the main pair's steps while converting are 14 mV.
+The channel now meets the wake-up stretch goal of 300 ns at every corner, over every release
+of the converter and wake benches. The pump's wake-up boost, a third flying capacitor of
+0.44 pF with its own switches, transfers on the B phase from the first fresh low comparison
+after release to the first fresh high one, and the first conversion starts at the first edge
+that allows it rather than at the next k = 7. The boost's last step is the largest a pump
+edge can make (37 mV at ff), so the regulator's window row adds it.
+
+The regulator's trip point spreads by 5.4 to 6.3 mV (sigma) over the seeds on the rising ramp,
+about 16 to 19 mV at 3 sigma against the plan's 14 mV. The window rows add the largest pump
+step, the boost's last, and the droop of one conversion (15 mV) from the plan's VDDS table,
+and every seed stays inside.
 
 Every whole-channel run starts with VDDA and VDDD at 0 V. Each rail ramps up in 20 ns, the
 second 10 ns after the first, and PD follows VDDD up and is released 5 ns after the second
@@ -102,40 +121,29 @@ every corner. The VDDS rows are judged over every converting stretch: after powe
 after a power-down with VDDS held at 0 V (converter bench), and after power-on, a 1 us
 power-down with VDDS charged and one with VDDS pulled down to 0.9 V (wake bench). A ramp
 leaves VDDS below the start-up diode's level (0.08 to 0.23 V at the VDDD-first release,
-0.19 to 0.45 V at the VDDA-first one). Until VDDS reaches about 0.4 V the gate shifter cannot
-hold its state, and the switch gates sit part of the way up VDDS (at most 0.42 V at ff_hot);
-they are back at 0 V long before the first tracking period. While VDDD is below half its
-level the logic in d_cosim sees PD low and its outputs are unknown, a limit of the bridges;
-the kit buffers on VDDD keep them below the ramping rail.
+0.19 to 0.50 V at the VDDA-first one). Until VDDS reaches about 0.4 V the gate shifter cannot
+hold its state, and the switch gates sit part of the way up VDDS; they are back at 0 V long
+before the first tracking period. While VDDD is below half its level the logic in d_cosim
+sees PD low and its outputs are unknown, a limit of the bridges; the kit buffers on VDDD keep
+them below the ramping rail.
 
 The pump stress figure takes the gate-source, gate-drain and drain-source voltages of every
-pump device over the whole run, and prints the worst of each group. The pump takes PUMP_A
-and PUMP_B through NMOS pass devices at VDDA, because the kit buffer's own Miller
-feed-forward lifts its output 0.07 V above the 1.32 V rail, and its gate clamps go to the
-kick nodes instead of VSS. The figure misses at ff_hot in the bench's first nanosecond, when
-the logic's outputs start with both PUMP_A and PUMP_B low and VDDS at 0 V, so both output
-switches are off as the first edge lifts a flying node to 1.26 V. It is on the pending list
-after three recorded attempts. From the release on it is met at every corner.
+pump device over the whole run, and prints the worst of each group. The pump takes PUMP_A,
+PUMP_B and BOOST through NMOS pass devices at VDDA, because the kit buffer's own Miller
+feed-forward lifts its output above the 1.32 V rail, and its gate clamps go to the kick
+nodes instead of VSS. The figure misses at ff_hot (1.202 V) in the bench's first nanosecond, when the logic's outputs start with both PUMP_A and PUMP_B low and VDDS at 0 V, so both output switches are off as the first edge lifts a flying node. It is on the pending list after three recorded attempts. From the release on it is met at every corner, and the boost stage itself carries at most 1.118 V (vdds_block bench at ff_hot on the drawn pump of commit 56f863c).
 
 The blocks' benches were also run once at the crossings of process, supply, temperature and
-passives that the locked corners leave out, outside CI; see `doc/crossed_corners.rst`. Only
-the decision shifter's delay missed there, at ss with best-case passives, as at ss_cold.
-The two rails are crossed in CI by own rows at every corner (VDDA at 0.85 V with VDDD at
-1.32 V, and 0.95 V with 1.08 V) for the comparator and the decision shifter, and VDDD
-against both ends of the VDDS window for the gate shifter, which has no VDDA. The decision
-shifter misses with VDDA low and VDDD high at ss_cold (0.282 ns against 0.2 ns), and that
-row is on the pending list; every other crossed row is met.
+passives that the locked corners leave out, outside CI and before the power work; see
+`doc/crossed_corners.rst`. Only the decision shifter's delay missed there, at ss with
+best-case passives, as at ss_cold. The two rails are crossed in CI by own rows at every
+corner (VDDA at 0.85 V with VDDD at 1.32 V, and 0.95 V with 1.08 V) for the comparator and
+the decision shifter, and VDDD against both ends of the VDDS window for the gate shifter,
+which has no VDDA. The decision shifter misses with VDDA low and VDDD high at ss_cold
+(0.282 ns against 0.2 ns), and that row is on the pending list; every other crossed row is
+met.
 
-The whole of `.ci/run` took 86.6 minutes on this fresh clone with 8 cores (spec group
-3688 s, faults 1385 s, 477 minutes of CPU time), against the 45-minute bound, and it is on
-the pending list. `make wake` shared the cores for the first 20 minutes. The run is bound by
-CPU time: the whole-channel runs took 40 to 43 minutes each for the converter bench
-(transistors, then the model's characterisation), 21 to 24 for the sampler bench, 17 to 18
-for the wake bench and 23 for the power bench, and the 30-seed rows took 36 s a sample for
-the comparator offset (90 samples) and the regulator (90 samples). The earlier figure of 42.5
-minutes (1dfd410) was not repeated on this machine. The same vdds_block deck, run side by
-side on the pump before and after this change, took 11 and 12 minutes, so the circuit
-itself costs about a tenth more.
+TBD_CI
 
 ## Design
 
@@ -181,7 +189,7 @@ phases, the shifters' halves and the two sampling switches are mirrored about th
 
 | Block | Area (um2) | Wiring (fF) | Own row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
-| lapwing_pump | 9662.5 | 101.1 | pump_wake: VDDS from 0.6 V to the trip point, pump alone | at most 500 ns | 221.0 | 282.9 | 190.8 |
+| lapwing_pump | 10806.8 | 195.5 | pump_wake: VDDS from 0.6 V to the trip point, pump alone, boost on (pump_wake_boost holds the same run to 200 ns) | at most 500 ns | 107.1 | 163.1 | 91.0 |
 | lapwing_shifter_up | 41.26 | 4.58 | shifter_up_delay: SAMPLE to the driver input at VDDS 1.12 V | at most 0.25 ns | 0.164 | 0.236 | 0.120 |
 | lapwing_driver | 14.33 | 2.16 | driver_delay: into the switch gates at VDDS 1.12 V | at most 0.25 ns | 0.136 | 0.168 | 0.110 |
 | lapwing_sampler | 57.89 | 4.76 | sampler_tau: on-resistance at 0.325 V times 600 fF | at most 0.2 ns | 0.158 | 0.199 | 0.137 |
@@ -195,7 +203,8 @@ with the SR latch and the comparator's output wires driving it, and by 82 ps wit
 and VDDD high. It is on the pending list after three recorded attempts, and the falling
 half-period still closes there at 1.95 ns of 2.5 ns (`doc/design_failures.rst`).
 
-The drawn core takes 9,829 um2, most of it the pump's 12 pF hold capacitor. The extraction
+The drawn core takes 10,974 um2, most of it the pump's 12 pF hold capacitor (the pump's
+figures are from `signoff run signoff/lapwing_pump.toml` on commit 9986b61). The extraction
 gives no well a junction to the substrate, so the pump's switched wells follow their flying
 nodes a little more easily in simulation than on silicon (see `doc/layout.rst`).
 
@@ -230,16 +239,16 @@ to the same 0.55 ns, so the two checks share the half-period's spare time. The a
 outputs carry their loads behind their output cells. The script first runs the comparator bench at
 ss_cold through `signoff sim`, and `lapwing/resolve_time.py` reads its resolve_ns, which is
 measured to the decision shifter's output, into the SDC. The bench prints the arrival that
-was timed as decision_arrival_ns ({arrival} ns in the CI run). The clock tree is built in one
+was timed as decision_arrival_ns (1.968 ns in the CI run). The clock tree is built in one
 level by `flow/clock_tree.tcl`, because the stock tree put the DAC registers too far from the
 clock to meet their 1.1 ns output bound, and `flow/hold_delays.tcl` then pads the registers'
 D pins and the clock gates' enables to 0.3 ns of hold at the fast corner. The bench also
 prints the named paths: DECISION into the DP registers and through an inverter into the DN
-registers (setup {dn_setup} ns, hold {dp_hold} ns at worst, so the two registers of a bit never
-disagree), COMP_CLK within its 0.55 ns (setup {compclk} ns), and the clear of DP racing the
-output register at the k = 7 edge (hold {clear_hold} ns). The block's worst setup is the DAC
-registers' outputs within their 1.1 ns ({setup} ns) and its worst hold the analog clocks' own
-gate delay ({hold} ns); both are under the 0.25 ns aimed at, for the reasons in
+registers (setup 0.510 ns, hold 2.415 ns at worst, so the two registers of a bit never
+disagree), COMP_CLK within its 0.55 ns (setup 0.241 ns), and the clear of DP racing the
+output register at the k = 7 edge (hold 0.615 ns). The block's worst setup is the DAC
+registers' outputs within their 1.1 ns (0.126 ns) and its worst hold the analog clocks' own
+gate delay (0.078 ns); both are under the 0.25 ns aimed at, for the reasons in
 `doc/design_failures.rst`.
 
 ![Routed logic, make flow on commit 871e118](doc/logic_layout.png)
