@@ -27,7 +27,10 @@ the vdds_block deck of that commit kept the edge loop's bound of the longer run 
 replaced, and stopped, so its three rows (pump stress and junctions) gave no value. The next
 commit (21946b7) mends the deck, and those three rows below come from it, run by hand with
 `signoff sim` at each corner. Every other row of the channel's configuration was met or on
-the pending list in that run. {other_configs}
+the pending list in that run. The same run ended in SIGNOFF OPEN for
+`signoff/lapwing_shifter_dec.toml` (its delay row and one crossed-rail row, both pending) and in
+SIGNOFF PASS for the pump, gate shifter, driver and sampling switches, and `.ci/run` exited
+with 1 because of the channel's configuration.
 "Extracted" means that the bench simulates the drawn pump, gate shifter, driver, sampling
 switches and decision shifter from their extracted netlists, with the DAC, the comparator
 and the regulator still schematics with estimated wire loads (signoff's own table therefore
@@ -81,7 +84,7 @@ out. At the LSB comparison the plates' common mode is 0.062 / 0.071 / 0.052 V, 0
 The planted faults are all caught in the same run: the dropped wake-up guard in the logic
 (logic bench), a DAC unit on the wrong bit (dac_dnl), a missing via in the sampling switches
 (LVS of the sampler's configuration), and a fifth unit in the P side's 4-unit DAC group,
-which takes the model's SNDR to TBD dB at the three corners (sndr).
+which takes the model's SNDR to 25.8 to 26.9 dB at the three corners (sndr).
 
 The channel spends 320.3 uW at tt while converting, against 382.1 uW before the power
 work (CI run of 8f239fc) and the own stretch goal of 250 uW, which is missed. The power
@@ -143,7 +146,19 @@ which has no VDDA. The decision shifter misses with VDDA low and VDDD high at ss
 (0.282 ns against 0.2 ns), and that row is on the pending list; every other crossed row is
 met.
 
-TBD_CI
+The whole of `.ci/run` took 53.1 minutes on this fresh clone with 8 cores (spec group
+2231 s, faults 825 s, 324 minutes of CPU time), against the 45-minute bound, so it stays on
+the pending list (86.6 minutes and 477 CPU-minutes in the CI run of 8f239fc). Since then the
+whole-channel runs with the logic in d_cosim take reltol = 1e-3 (the converter bench's codes
+at tt matched those at 1e-4 but one, 0.04 LSB from its transition), the offset bench takes
+15 servo cycles in 50 ps steps, the regulator bench 2 mV a comparison, the whole-channel and
+vdds_block runs are cut to the faster wake-up, and the converter bench runs the model's block
+runs beside its transistor run. The spec group is now bound by the power bench, which
+takes 18.5 minutes at reltol 1e-4 (with the logic as kit cells it stops at 1e-3) and which
+signoff started only 15.6 minutes into the run, behind the whole-channel runs of the locked
+rows; the fault on the model's SNDR then reruns the model bench at three corners. In the CI
+run of ff82d09, before the converter bench ran its block runs beside its transistor run, the
+power bench started 8.7 minutes in.
 
 ## Design
 
