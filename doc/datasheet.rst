@@ -112,7 +112,10 @@ passives, 0.95 V, 1.32 V, 85 C).
 Performance
 -----------
 
-The power rows are specified at the typical corner, and the logic's rows are timed by its
+The pump stress and junction rows come from the vdds_block bench of commit 21946b7, run by
+hand with ``signoff sim`` at each corner, because the CI run's deck of that bench stopped on
+a loop bound (see the design failures). The power rows are specified at the typical corner,
+and the logic's rows are timed by its
 flow at the library's own slow and fast corners, so they have one figure each. The
 comparator offset is the locked row's sigma at tt and an own row's at ss_cold and ff_hot.
 The crossed-rail rows keep each corner's process, passives and temperature and set VDDA and
