@@ -540,7 +540,8 @@ Headroom
 --------
 
 The comparator bench gives the headroom of each input pair and its tail,
-VDDP - (V_CM + V_SG + V_SD,sat,tail) for the preamplifier, with VDDP its filtered VDDD, and
+VDDP - (V_CM + V_SG + V_SW + V_SD,sat,tail) for the preamplifier, with VDDP its filtered VDDD
+and V_SW the drop of the tail's enable switch, and
 the same on its own filtered rail for the latch. The plan asks for at least 50 mV at every
 corner. The LSB common mode is 0.2 V - 0.153 VDDA (62, 70 and 55 mV at tt, ss_cold and
 ff_hot), where the running channel's plates sit at the LSB comparison. Every row is an own
