@@ -47,7 +47,8 @@ Pins
    * - VREF
      - input
      - 0.6 V from the chip's reference, for the VDDS regulator; must stay valid through
-       power-down
+       power-down, and at power-on must have been at 0.6 V for at least 1 us before PD is
+       released
    * - IBIAS
      - input
      - 10 uA into the pin from the chip's reference; must stay valid through power-down,

@@ -118,8 +118,13 @@ and every seed stays inside.
 
 Every whole-channel run starts with VDDA and VDDD at 0 V. Each rail ramps up in 20 ns, the
 second 10 ns after the first, and PD follows VDDD up and is released 5 ns after the second
-rail, as the chip's power-on reset holds it, because the logic has no reset of its own. The
-converter bench ramps VDDD first and the wake bench VDDA first, so both orders are judged at
+rail, as the chip's power-on reset holds it, because the logic has no reset of its own.
+VREF is at 0.6 V in every bench before the rails rise. At power-on VREF must have been at
+0.6 V for at least 1 us before PD is released, about eight time constants of the regulator's
+reference filter (138 kohm and 0.885 pF with the chip's 10 kohm, about 131 ns). A VREF that
+rises with the supplies is a failing case: the first comparisons find the divided VDDS above
+the still-rising filtered reference, and the first conversions then run with VDDS below its
+window. The converter bench ramps VDDD first and the wake bench VDDA first, so both orders are judged at
 every corner. The VDDS rows are judged over every converting stretch: after power-on and
 after a power-down with VDDS held at 0 V (converter bench), and after power-on, a 1 us
 power-down with VDDS charged and one with VDDS pulled down to 0.9 V (wake bench). A ramp
@@ -277,7 +282,7 @@ gate delay (0.078 ns); both are under the 0.25 ns aimed at, for the reasons in
 | VSS | supply | ground |
 | VDDS | supply | 1.2 V boosted gate supply, regulated inside (decoupling pin) |
 | INP, INN | input | 0.5 Vpp differential at a 0.2 V common mode, full scale 2 x VDDA x 16/57.6 |
-| VREF | input | 0.6 V from the chip's reference, for the VDDS regulator; must stay valid through power-down |
+| VREF | input | 0.6 V from the chip's reference, for the VDDS regulator; must stay valid through power-down, and at power-on must have been at 0.6 V for at least 1 us before PD is released |
 | IBIAS | input | 10 uA into the pin from the chip's reference; must stay valid through power-down, where PD opens the pin and the channel draws nothing from it |
 | CLK | input | 200 MHz, eight periods a conversion |
 | PD | input | power-down, high active, logic rail; must be high while the supplies ramp, because the logic has no power-on reset |
