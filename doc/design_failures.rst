@@ -681,3 +681,24 @@ and junction rows gave no value.
 - Fix: the loop runs to the waveform's own length less one edge (commit 21946b7). Run by
   hand at each corner with ``signoff sim``, the bench then gave 1.155 / 1.045 / 1.202 V of
   pump stress and 0.146 / 0.153 / 0.144 V of junction forward bias while converting.
+
+First conversion split by a late VDDS_HIGH
+------------------------------------------
+
+With VDDS stepped 0.5, 5 and 20 mV above the trip point just before the comparison that
+allows the start, the first conversion at ss_cold lost its tracking: it made 4, 3 and 6
+comparisons with no SAMPLE pulse or one of 10 ns, then gave a DVALID (first_conversion bench
+by hand with ``signoff sim``, on the logic of commit 374f0a6). The whole-channel benches never
+showed it, because the logic's registers in d_cosim have no setup time.
+
+- Cause: VDDS_HIGH went straight into the start, which sets k, converting, SAMPLE,
+  PREAMP_ON and the wake-up registers through paths of their own. The regulator took 1.38 to
+  1.81 ns from REG_CLK to decide, so VDDS_HIGH reached the logic 0.49 to 0.93 ns before the
+  start edge, inside the setup window of some of those registers, and they split. The flow
+  budgeted 1.0 ns for the decision, and a StrongARM's decision time has no bound as its
+  overdrive falls, so no budget can hold.
+- Fix: one synchroniser register takes VDDS_HIGH, beside one that records whether a
+  comparison came ahead of the edge, and the start, awake and the boost take its copy a
+  clock later. The pump phase register still takes VDDS_HIGH itself, so one fresh comparison
+  gates the very next pump edge. The bench then gave whole first conversions at every corner,
+  and the first conversion starts one clock later.

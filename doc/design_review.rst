@@ -351,8 +351,9 @@ Faults met in the power and wake-up changes
 The preamplifier's bias gating, the pump's wake-up boost, the logic's clock gating and the
 earlier first conversion change the architecture: two new logic outputs (PREAMP_ON and
 BOOST), a third flying capacitor and a new start rule. The cases below were met in
-simulation while those changes were made, and each is now covered by a run that CI makes.
-They were not put to reviewers who had no part in the changes.
+simulation while those changes were made (P5 only after them, with the logic at transistor
+level), and each is now covered by a run that CI makes. They were not put to reviewers who
+had no part in the changes.
 
 .. list-table::
    :header-rows: 1
@@ -400,3 +401,9 @@ They were not put to reviewers who had no part in the changes.
      - Blocks comparator_resolve
      - The tail stays at 100 uA and is switched off outside the comparisons instead.
      - comparator.resolve_ns at every corner, crossed rails included
+   * - P5
+     - At ss_cold a late VDDS_HIGH split the start registers, and the first conversion lost
+       its tracking.
+     - Blocks wake_code
+     - A synchroniser register takes VDDS_HIGH ahead of the start, awake and the boost.
+     - first_conversion.broken_conversions at every corner

@@ -46,6 +46,11 @@ report_section $paths "DP clear to DOUT, hold, fast" \
   -through [get_pins {DP[*]*/RESET_B}] -to [get_pins {DOUT[*]*/D}] \
   -path_delay min -corner fast
 
+# VDDS_HIGH reaches only its synchroniser and the pump phase register, one
+# path to each
+report_section $paths "VDDS_HIGH to its registers, setup, slow" -from [get_ports VDDS_HIGH] \
+  -path_delay max -corner slow
+
 # COMP_CLK from the falling CLK edge, the 0.3 ns that the DECISION budget counts
 report_section $paths "CLK to COMP_CLK, setup, slow" -rise_to [get_ports COMP_CLK] \
   -path_delay max -corner slow

@@ -59,9 +59,15 @@ set_input_delay -clock clk -clock_fall -min 0.05 [get_ports DECISION]
 
 # VDDS_HIGH
 # The regulator fires on REG_CLK at the falling edge (0.55 ns budget, checked on
-# REG_CLK below) and resolves in about 1 ns at the slow corner. Its SR latch
-# holds the result until the next falling edge.
-set_input_delay -clock clk -clock_fall -max [expr {0.55 + 1.0}] [get_ports VDDS_HIGH]
+# REG_CLK below). Its StrongARM decides ever later as its overdrive falls, so no
+# arrival bounds VDDS_HIGH. It goes only to its synchroniser and to the pump
+# phase register, so a decision that reaches them inside their setup window
+# can delay the start by one clock or let one more pump step through, but
+# cannot split the registers that the start drives. The arrival below counts
+# 1.5 ns, a little more than the regulator's decision at 20 mV of overdrive at
+# ss_cold (1.37 ns in the first_conversion bench), which keeps both D paths
+# short. The SR latch holds the result until the next falling edge.
+set_input_delay -clock clk -clock_fall -max [expr {0.55 + 1.5}] [get_ports VDDS_HIGH]
 set_input_delay -clock clk -clock_fall -min 0.05 [get_ports VDDS_HIGH]
 
 # DAC AND SAMPLING OUTPUTS

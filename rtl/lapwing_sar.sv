@@ -51,6 +51,10 @@ module lapwing_sar (
   logic preamp;  // preamplifier bias, from one period ahead of the sampling edge to the LSB capture
   logic vdds_high;
   logic vdds_low;
+  logic vdds_sampled;  // VDDS_HIGH at the last edge, the synchroniser
+  logic compared;  // regulate at the last edge, so the comparison ahead of it was fresh
+  logic fresh_high;
+  logic fresh_low;
   logic start;
   logic [2:0] k_next;
   logic converting_next;
@@ -61,16 +65,25 @@ module lapwing_sar (
   assign vdds_high = regulate & VDDS_HIGH;
   assign vdds_low = regulate & ~VDDS_HIGH;
 
+  // The regulator's StrongARM decides ever later as its overdrive falls, so
+  // VDDS_HIGH can reach the logic inside a register's setup window. Only the
+  // synchroniser and the pump phase register take it. The start, awake and
+  // the boost take the synchroniser's copy, one clock later, so every register
+  // that the start fans out to sees one decision, and the synchroniser has a
+  // whole clock to resolve a decision that came inside its own setup window.
+  assign fresh_high = compared & vdds_sampled;
+  assign fresh_low = compared & ~vdds_sampled;
+
   assign settled = holdoff == HOLDOFF_COUNT[4:0];
   // The first conversion starts at the first edge that allows it, whatever k
   // was, because k means nothing until then. Waiting for k = 6 cost up to
   // seven clocks of wake-up.
-  assign start = ~converting & settled & (awake | vdds_high);
+  assign start = ~converting & settled & (awake | fresh_high);
   assign k_next = start ? 3'd7 : k + 3'd1;
   assign converting_next = converting | start;
 
   // WAKE-UP REGISTERS
-  // The synchroniser, the hold-off count, awake and converting have all settled
+  // Both synchronisers, the hold-off count, awake and converting have all settled
   // by the edge that starts the first conversion, so their clock stops there
   // until the next power-down. They share one enable latch, because each latch
   // is clocked on every edge and would cost more than the few wake-up edges
@@ -88,15 +101,19 @@ module lapwing_sar (
 
   always_ff @(posedge wake_clock or negedge reset_n)
     if (!reset_n) begin
-      holdoff    <= 5'd0;
-      awake      <= 1'b0;
-      boost      <= 1'b0;
-      converting <= 1'b0;
+      vdds_sampled <= 1'b0;
+      compared     <= 1'b0;
+      holdoff      <= 5'd0;
+      awake        <= 1'b0;
+      boost        <= 1'b0;
+      converting   <= 1'b0;
     end else begin
-      holdoff    <= settled ? holdoff : holdoff + 5'd1;
-      awake      <= awake | vdds_high;
-      boost      <= ~vdds_high & ~awake & (boost | vdds_low);
-      converting <= converting_next;
+      vdds_sampled <= VDDS_HIGH;
+      compared     <= regulate;
+      holdoff      <= settled ? holdoff : holdoff + 5'd1;
+      awake        <= awake | fresh_high;
+      boost        <= ~fresh_high & ~awake & (boost | fresh_low);
+      converting   <= converting_next;
     end
 
   // CONVERSION REGISTERS
@@ -126,7 +143,10 @@ module lapwing_sar (
 
       // Until the first valid VDDS high the pump steps on every edge that
       // no fresh comparison holds back. After it, one fresh low comparison
-      // allows exactly one step.
+      // allows exactly one step. The phase register takes VDDS_HIGH itself,
+      // so that the comparison gates the edge right after it. A decision too
+      // late for its setup only steps or holds the pump once, with VDDS within
+      // a fraction of a mV of the trip point.
       if (awake ? vdds_low : ~vdds_high) pump <= ~pump;
     end
 
@@ -134,11 +154,13 @@ module lapwing_sar (
   assign PUMP_B = ~pump;
   assign PREAMP_ON = preamp;
 
-  // The pump's wake-up capacitor runs from the first fresh low comparison to
-  // the first fresh high one, and stops at that edge, where the phase register
-  // holds. The first edge after release steps the pump with no comparison
-  // behind it, so the boost waits for one: after a power-down with VDDS still
-  // in its window that blind step is one small step, not a boosted one.
+  // The pump's wake-up capacitor runs from the edge after the first fresh low
+  // comparison to the edge after the first fresh high one, as the synchroniser
+  // sees them. A boosted step from just below the trip point is the largest
+  // step that the pump makes. The first edge after release steps the pump with no
+  // comparison behind it, so the boost waits for one: after a power-down with
+  // VDDS still in its window that blind step is one small step, not a boosted
+  // one.
   assign BOOST = boost;
 
   // Raw CLK rather than the gated clock, so that PD rising in the high half

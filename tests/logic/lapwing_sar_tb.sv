@@ -148,19 +148,22 @@ module lapwing_sar_tb;
       if (fresh && vdds_high_before && high_edge < 0) high_edge = edge_count;
       if (fresh && !vdds_high_before && high_edge < 0 && low_edge < 0) low_edge = edge_count;
 
-      // Boost from the first fresh VDDS low to the first fresh VDDS high
+      // Boost from the edge after the first fresh VDDS low to the edge after the
+      // first fresh VDDS high, as the synchroniser passes them on
       if (edge_count >= 2)
-        check(BOOST === (low_edge > 0 && high_edge < 0), $sformatf("BOOST wrong at clock %0d", edge_count));
+        check(BOOST === (low_edge > 0 && edge_count > low_edge && (high_edge < 0 || edge_count == high_edge)),
+              $sformatf("BOOST wrong at clock %0d", edge_count));
       else if (!high_release) check(BOOST === 1'b0, "BOOST high inside the reset synchroniser");
 
       // First conversion after release: R3 and hold-off
       if (sample_rose && start_edge < 0) begin
         start_edge = edge_count;
         check(high_edge > 0, "conversion started before a fresh comparison reported VDDS high");
+        check(edge_count > high_edge, "conversion started at the edge that took VDDS high, not after the synchroniser");
         check(pump_steps > 0, "conversion started before the pump had run");
         check($realtime - release_time >= HOLDOFF * PERIOD && edge_count > HOLDOFF,
               $sformatf("conversion started %0.1f ns after release", $realtime - release_time));
-        check(edge_count <= (high_edge > HOLDOFF + 2 ? high_edge : HOLDOFF + 2) + 1,
+        check(edge_count <= (high_edge + 1 > HOLDOFF + 2 ? high_edge + 1 : HOLDOFF + 2) + 1,
               "conversion started later than the first edge that allows it");
       end
       if (start_edge < 0) begin

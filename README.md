@@ -107,8 +107,8 @@ and 499.5 uW); it was not run there on the drawn core or after the power work.
 The channel now meets the wake-up stretch goal of 300 ns at every corner, over every release
 of the converter and wake benches. The pump's wake-up boost, a third flying capacitor of
 0.44 pF with its own switches, transfers on the B phase from the first fresh low comparison
-after release to the first fresh high one, and the first conversion starts at the first edge
-that allows it rather than at the next k = 7. The boost's last step is the largest a pump
+after release to the first fresh high one, and the first conversion starts one clock after
+the synchroniser takes the first fresh high comparison rather than at the next k = 7. The boost's last step is the largest a pump
 edge can make (37 mV at ff), so the regulator's window row adds it.
 
 The regulator's trip point spreads by 5.4 to 6.3 mV (sigma) over the seeds on the rising ramp,
@@ -181,12 +181,17 @@ the benches include.
 | DAC | spice/lapwing_dac.sp | Binary array of 10.3 fF cap_cmim units (8, 4, 2, 1 and a dummy a side), attenuation to 57.6 units, bottom-plate inverters on an rppd-filtered VDDA |
 | Comparator | spice/lapwing_comparator.sp | IBIAS through a PMOS switch that PD opens, x10 bias mirror and 24/0.2 um PMOS pair with 5 kohm rsil loads (100 uA tail) on an rppd-filtered VDDD, the tail switched at its drain by PREAMP_ON (on for 30 of the 40 ns of a conversion) with a 20 fF capacitor from PREAMP_ON that cancels the switching's kick into the mirror gate, full StrongARM on its own filtered VDDD, NAND SR latch on VDDA |
 | Decision shifter | spice/lapwing_shifter_dec.sp | Cross-coupled VDDA to VDDD shifter for DECISION, its output pulled down straight from IN_B so that neither edge waits for the keeper |
-| Logic | rtl/lapwing_sar.sv | Eight-period SAR sequencer on sg13g2_stdcell, pump regulation, PD clock gate and reset synchroniser, a second clock gate that stops the wake-up registers once the first conversion starts, bit capture enables in latches, PREAMP_ON and BOOST outputs, output cells sized to their loads |
+| Logic | rtl/lapwing_sar.sv | Eight-period SAR sequencer on sg13g2_stdcell, pump regulation, PD clock gate and reset synchroniser, a synchroniser register for VDDS_HIGH, a second clock gate that stops the wake-up registers once the first conversion starts, bit capture enables in latches, PREAMP_ON and BOOST outputs, output cells sized to their loads |
 
 A conversion takes eight periods of the 200 MHz clock. The switches track for three periods,
 open at the rising edge of the fourth, and the comparator gives one bit at each of the next
 five falling edges with monotonic switching of the DAC. The regulator compares the divided
 VDDS with VREF before each allowed pump edge, and one comparison gates exactly one edge.
+The regulator's StrongARM decides ever later as its overdrive falls, so VDDS_HIGH can reach
+the logic at any time up to the next edge. It goes only to the pump phase register, which it
+gates at that edge, and to a synchroniser register. The start of the first conversion, the
+wake-up registers and BOOST take the synchroniser's copy a clock later, so the registers that
+the start sets takes the same decision.
 
 The pump, the gate shifter, the driver, the sampling switches and the decision shifter are
 drawn (see Layout below), and every bench simulates their extracted netlists. The DAC, the
@@ -255,8 +260,12 @@ at tt.
 own reports into setup_slack_ns (slow Liberty), hold_slack_ns (fast Liberty) and
 route_violations. DECISION is constrained as an input 0.55 ns of comparator clock path plus
 the comparator's resolve time at ss_cold after the falling clock edge, and COMP_CLK is held
-to the same 0.55 ns, so the two checks share the half-period's spare time. The analog
-outputs carry their loads behind their output cells. The script first runs the comparator bench at
+to the same 0.55 ns, so the two checks share the half-period's spare time. VDDS_HIGH
+arrives 0.55 ns of REG_CLK path plus 1.5 ns after the falling edge, a little more than the
+regulator's decision at 20 mV of overdrive at ss_cold (1.37 ns in the first_conversion
+bench). No arrival bounds a StrongARM's decision, so that figure only keeps the paths into
+the synchroniser and the pump phase register short; a later decision is what the
+synchroniser is there for. The analog outputs carry their loads behind their output cells. The script first runs the comparator bench at
 ss_cold through `signoff sim`, and `lapwing/resolve_time.py` reads its resolve_ns, which is
 measured to the decision shifter's output, into the SDC. The bench prints the arrival that
 was timed as decision_arrival_ns (1.968 ns in the CI run). The clock tree is built in one
