@@ -9,7 +9,7 @@ holds in a window of 1.12 to 1.26 V, because sg13_lv thresholds are too high for
 core or the 1.08 V logic rail to give the switches a constant overdrive. A conversion takes
 eight periods of a 200 MHz clock, and the channel wakes from power-down in under 1 us.
 
-Every figure below comes from ``.ci/run`` on a fresh clone of commit e775e9c on 2026-12-21
+Every figure below comes from ``.ci/run`` on a fresh clone of commit 86527e6 on 2026-12-21
 (the CI run), unless it names another run. Each says what it was measured on:
 
 - model: the real-number model of ``model/lapwing_adc_model.sv``, characterised at the same
@@ -113,10 +113,7 @@ passives, 0.95 V, 1.32 V, 85 C).
 Performance
 -----------
 
-The pump stress and junction rows come from the vdds_block bench of commit 21946b7, run by
-hand with ``signoff sim`` at each corner, because the CI run's deck of that bench stopped on
-a loop bound (see the design failures). The power rows are specified at the typical corner,
-and the logic's rows are timed by its
+The power rows are specified at the typical corner, and the logic's rows are timed by its
 flow at the library's own slow and fast corners, so they have one figure each. The
 comparator offset is the locked row's sigma at tt and an own row's at ss_cold and ff_hot.
 The crossed-rail rows keep each corner's process, passives and temperature and set VDDA and
@@ -137,30 +134,30 @@ included, are under Headroom, and the drawn blocks' own rows are in the layout n
    * - model.sndr_db, -0.5 dBFS at 12.08 MHz, 4,096 samples
      - model
      - at least 28 dB
-     - 30.95
-     - 31.34
-     - 31.44
+     - 30.94
+     - 31.33
+     - 31.43
      - met
    * - model.sndr_db, stretch
      - model
      - at least 29.5 dB
-     - 30.95
-     - 31.34
-     - 31.44
+     - 30.94
+     - 31.33
+     - 31.43
      - met
    * - converter.model_gap_db, 32 samples at 11.72 MHz
      - model and extracted
      - at most 1.5 dB
-     - 1.150
-     - 0.851
-     - 0.000
+     - 0.254
+     - 0.018
+     - 1.374
      - met
    * - converter.wake_code_error_lsb, first code after each release
      - model and extracted
      - at most 1 LSB
-     - 1
-     - 1
-     - 1
+     - 0
+     - 0
+     - 0
      - met
    * - converter.code_error_lsb, VDDD-first ramp and discharged releases
      - extracted
@@ -172,30 +169,30 @@ included, are under Headroom, and the drawn blocks' own rows are in the layout n
    * - converter.wake_ns, worst of the same releases
      - extracted
      - at most 1000 ns
-     - 207.9
+     - 212.9
      - 298.1
-     - 172.8
+     - 177.8
      - met
    * - converter.wake_ns, stretch
      - extracted
      - at most 300 ns
-     - 207.9
+     - 212.9
      - 298.1
-     - 172.8
+     - 177.8
      - met
    * - converter.vdds_min_v while converting
      - extracted
      - at least 1.12 V
-     - 1.1822
-     - 1.1812
-     - 1.1757
+     - 1.1819
+     - 1.1816
+     - 1.1762
      - met
    * - converter.vdds_max_v while converting
      - extracted
      - at most 1.26 V
-     - 1.2255
-     - 1.2203
-     - 1.2230
+     - 1.2250
+     - 1.2101
+     - 1.2214
      - met
    * - wake.code_error_lsb, VDDA-first ramp, charged and part-way releases (own row)
      - extracted
@@ -207,23 +204,23 @@ included, are under Headroom, and the drawn blocks' own rows are in the layout n
    * - wake.wake_ns, the same releases (own row)
      - extracted
      - at most 1000 ns
-     - 197.9
-     - 283.1
+     - 202.9
+     - 288.1
      - 167.8
      - met
    * - wake.vdds_min_v / vdds_max_v (own rows)
      - extracted
      - 1.12 to 1.26 V
-     - 1.1815 / 1.2281
-     - 1.1840 / 1.2092
-     - 1.1775 / 1.2268
+     - 1.1821 / 1.2274
+     - 1.1836 / 1.2079
+     - 1.1774 / 1.2268
      - met
    * - sampler.thd_dbc, VDDS from the pump
      - extracted
      - at most -40 dBc
-     - -72.49
-     - -65.54
-     - -71.83
+     - -73.29
+     - -66.96
+     - -69.73
      - met
    * - comparator.resolve_ns, the first two comparisons after the bias returns included
      - schematic, decision shifter extracted
@@ -288,45 +285,52 @@ included, are under Headroom, and the drawn blocks' own rows are in the layout n
      - 1.1604
      - 1.1542
      - met
+   * - first_conversion.broken_conversions, VDDS 0.5 and 20 mV above the trip point just before the start (own row)
+     - logic as kit cells, regulator schematic
+     - 0
+     - 0
+     - 0
+     - 0
+     - met
    * - vdds_block.pump_stress_v, every pump device, whole run (own row)
      - pump extracted
      - at most 1.2 V
      - 1.155
-     - 1.045
+     - 1.046
      - 1.202
      - missed at ff_hot (open)
    * - vdds_block.pump_junction_forward_converting_v (own row)
      - pump extracted
      - at most 0.3 V
-     - 0.146
-     - 0.153
-     - 0.144
+     - 0.150
+     - 0.148
+     - 0.145
      - met
    * - vdds_block.pump_junction_forward_v, whole run (own row)
      - pump extracted
      - at most 0.3 V
-     - 0.182
-     - 0.244
+     - 0.181
+     - 0.254
      - 0.157
      - met
    * - power.power_uw, converting
      - extracted
      - at most 600 uW
-     - 320.3
+     - 322.4
      -
      -
      - met
    * - power.power_uw, goal (own stretch row)
      - extracted
      - at most 250 uW
-     - 320.3
+     - 322.4
      -
      -
      - missed
    * - powerdown.current_ua at 0.95 V, 1.32 V and 85 C, reference live
      - extracted
      - at most 5 uA
-     - 0.224
+     - 0.252
      -
      -
      - met
@@ -340,7 +344,7 @@ included, are under Headroom, and the drawn blocks' own rows are in the layout n
    * - flow.setup_slack_ns (slow Liberty) / hold_slack_ns (fast Liberty), 5% derate
      - routed
      - at least 0 ns
-     - 0.126 / 0.078
+     - 0.121 / 0.081
      -
      -
      - met
@@ -373,22 +377,22 @@ the kit's mismatch sections at its fixed seed.
    * - Transition levels reached, of 30
      - converter / model
      - 25 / 26
-     - 25 / 26
+     - 21 / 22
      - 24 / 24
    * - Largest transition error (LSB)
      - converter / model
-     - 0.1616 / 0.2482
-     - 0.4434 / 0.5130
-     - 0.2983 / 0.2394
+     - 0.1618 / 0.2479
+     - 0.4433 / 0.5129
+     - 0.2983 / 0.2393
    * - Largest error with the levels' gain taken out, INL (LSB)
      - converter / model
-     - 0.1523 / 0.1780
-     - 0.2091 / 0.2121
-     - 0.0924 / 0.0963
+     - 0.1525 / 0.1777
+     - 0.2135 / 0.2185
+     - 0.0925 / 0.0964
    * - Gain of the levels
      - converter / model
      - 1.0012 / 1.0088
-     - 1.0233 / 1.0294
+     - 1.0227 / 1.0286
      - 0.9819 / 0.9863
    * - Plates' common mode at the LSB comparison, mean (V)
      - converter / model
@@ -467,8 +471,8 @@ Area
      -
      - 10974
    * - lapwing_sar (logic)
-     - stock OpenROAD flow, 164 cells
-     - 3088 of cells in a 7225 core (die 14,973)
+     - stock OpenROAD flow, 167 cells
+     - 3210 of cells in a 7720 core (die 15,429)
    * - lapwing_dac, lapwing_comparator, lapwing_regulator
      - not drawn
      -
@@ -480,7 +484,7 @@ channel's whole area is not known yet.
 Power
 -----
 
-At tt, converting, the power bench reads 320.3 uW over both rails and the bias (limit
+At tt, converting, the power bench reads 322.4 uW over both rails and the bias (limit
 600 uW, own stretch goal 250 uW), with the logic as the kit's cells at transistor level.
 Each block's supply pins, and the logic's, go through meters of their own in the bench's
 copy of the channel, and the comparator's VDDD current is split at its latch filter. The
@@ -493,7 +497,7 @@ figures are averages over two whole conversions.
      - Power (uW)
      - Supply
    * - Logic with its output cells
-     - 157.5
+     - 159.5
      - VDDD
    * - Preamplifier with its bias mirror and enable (on 30 of the 40 ns)
      - 111.9
@@ -502,7 +506,7 @@ figures are averages over two whole conversions.
      - 16.6
      - VDDD through its filter, VDDA
    * - Regulator (its divider is on VDDS)
-     - 10.8
+     - 10.9
      - VDDD
    * - Bias, 9.5 uA into IBIAS, counted at VDDA
      - 8.5
@@ -523,7 +527,7 @@ figures are averages over two whole conversions.
      - -0.1
      -
    * - Total
-     - 320.3
+     - 322.4
      -
 
 On VDDS the pump carries the regulator's divider (1.93 uA), the gate shifter
@@ -532,7 +536,7 @@ takes less than its 250 uW and the preamplifier more than its 90 uW, because its
 from the 1.2 V logic rail. Before the power work the channel took 382.1 uW (CI run of
 8f239fc).
 
-In power-down at typical process, 0.95 V, 1.32 V and 85 C the channel draws 0.224 uA
+In power-down at typical process, 0.95 V, 1.32 V and 85 C the channel draws 0.252 uA
 (limit 5 uA) with CLK running. The chip's reference stays on through power-down and PD
 opens the IBIAS pin, so of that figure only about 1.6 nA, the opened pin's leakage, flows
 from IBIAS. The power bench was not run at ss_cold or ff_hot on the drawn core.
@@ -615,8 +619,12 @@ fast one (1.32 V, -40 C), each with a 5% derate. DECISION is an input that arriv
 the falling edge by 0.55 ns for the comparator clock gate and output cell plus the
 comparator's resolve time at ss_cold, which runs to the decision shifter's output, and
 COMP_CLK is held to the same 0.55 ns, so the two checks share the half-period's spare time.
-REG_CLK and VDDS_HIGH share 0.55 ns the same way. The flow script simulates the comparator
-bench for the resolve time before each run. In the CI run the arrival was 1.968 ns.
+REG_CLK is held to 0.55 ns the same way. The flow script simulates the comparator bench for
+the resolve time before each run. In the CI run the arrival was 1.968 ns. VDDS_HIGH is
+counted 0.55 + 1.5 ns after the falling edge, a little more than the regulator's decision at
+20 mV of overdrive at ss_cold (1.38 ns in the first_conversion bench). No arrival bounds a
+StrongARM's decision, so VDDS_HIGH goes only to its synchroniser and to the pump phase
+register, and that figure only keeps their two D paths short.
 Each analog output carries its load behind its output cell (sg13g2_buf_4 for COMP_CLK,
 sg13g2_buf_2 for SAMPLE, DP, DN and REG_CLK, sg13g2_buf_1 for the pump phases, BOOST and
 PREAMP_ON). After the clock tree ``flow/hold_delays.tcl`` pads the D pins of the registers
@@ -630,38 +638,45 @@ and the enables of the clock gates to 0.3 ns of hold at the fast corner.
      - Worst slack (ns)
    * - Whole block (the DAC registers' outputs within their 1.1 ns)
      - setup, slow
-     - 0.126
-   * - Whole block (REG_CLK and COMP_CLK, their gates' own delay)
+     - 0.121
+   * - Whole block (REG_CLK, its gate's own delay)
      - hold, fast
-     - 0.078
+     - 0.081
    * - CLK to COMP_CLK within the 0.55 ns that DECISION counts
      - setup, slow
-     - 0.241
+     - 0.179
    * - DECISION to the DP registers
      - setup, slow
-     - 0.617
+     - 0.607
    * - DECISION through the inverter to the DN registers
      - setup, slow
-     - 0.510
+     - 0.546
    * - DECISION to the DP registers
      - hold, fast
-     - 2.415
+     - 2.414
    * - DECISION through the inverter to the DN registers
      - hold, fast
-     - 2.448
+     - 2.435
    * - Clear of DP through its reset pin into the output register at the k = 7 edge
      - hold, fast
-     - 0.615
+     - 0.618
+   * - VDDS_HIGH to its synchroniser and the pump phase register (two paths)
+     - setup, slow
+     - 0.209
 
-The aim of 0.25 ns of setup and hold on every path is met by COMP_CLK's setup, DECISION's
-paths and every register and clock-gate hold (at least 0.29 ns after the hold delays, and
-0.25 ns for the release's removal check, in the flow bench on commit 4749fcc). It is
-missed by the DAC registers' outputs, whose 1.1 ns comes from the array's settling budget,
-and by the analog clocks' hold, which is their gates' own delay after the same edge; see
-the design failures.
+The aim of 0.25 ns of setup and hold on every path is met by DECISION's paths and by every
+register and clock-gate hold but two, which are at least 0.29 ns after the hold delays
+(the routed block of the CI run, timed again with every endpoint listed). The pump phase
+register's own hold is 0.18 ns, because VDDS_HIGH's 2.05 ns leaves no room for a delay cell
+at its D pin, and the release's removal check at the synchroniser's second register is
+0.21 ns. The aim is also missed by COMP_CLK's setup, whose gate the placement put about
+4 fF of wire further from its output cell once the synchroniser's two registers were added
+(0.241 ns before), by the DAC registers' outputs, whose 1.1 ns comes from the array's
+settling budget, and by the analog clocks' hold, which is their gates' own delay after the
+same edge; see the design failures.
 
 DP and DN of one bit are two registers, with an inverter ahead of DN. Because DECISION
-settles at least 0.510 ns before the capture edge and holds at least 2.415 ns after it at
+settles at least 0.546 ns before the capture edge and holds at least 2.414 ns after it at
 the library's corners, both registers take the same decision and DP and DN can never be set
 together. The routed block has no routing violation.
 
@@ -776,7 +791,7 @@ The model's spectrum at tt (``make sndr``).
 .. image:: wake_up.png
 
 VDDS and the first codes after the discharged release, transistors and model, at tt
-(``make wake`` on commit 871e118, then ``make plots``).
+(``make wake`` on commit 86527e6, then ``make plots``).
 
 .. image:: vdds_ripple.png
 
@@ -787,11 +802,11 @@ VDDS while the channel converts, at tt (same run).
 The model's SNDR against input frequency and amplitude at each corner (``make sweeps``,
 see ``sweeps.rst``). The model holds each sample as a function of its input alone, with no
 lag, so its SNDR cannot fall with frequency. The transistors' sampled-signal THD is measured
-at 11.72 MHz only, at -65.5 dBc or better.
+at 11.72 MHz only, at -67.0 dBc or better.
 
 .. image:: logic_layout.png
 
-The routed logic from the stock OpenROAD flow (``make flow`` on commit 871e118, then
+The routed logic from the stock OpenROAD flow (``make flow`` on commit 86527e6, then
 ``make plots``).
 
 .. image:: core_layout.png
@@ -807,15 +822,21 @@ Limits of these figures
   0.85 V and VDDD at 1.32 V (0.282 ns). Both are on the pending list. The falling
   half-period still closes at 1.95 ns of 2.5 ns, and with those rails the comparator's
   decision through the shifter resolves in 0.927 ns at ss_cold.
-- The wake-up stretch goal of 300 ns is met at every corner, at ss_cold by 1.9 ns.
-- The power goal of 250 uW at tt (an own stretch row) is missed, at 320.3 uW.
+- The wake-up stretch goal of 300 ns is met at every corner, at ss_cold by 1.9 ns. The
+  first conversion starts one clock after the synchroniser takes VDDS_HIGH, and the
+  VDDD-first power-on release at ss_cold still wakes in 298.1 ns.
+- The power goal of 250 uW at tt (an own stretch row) is missed, at 322.4 uW.
 - The pump stress row takes every pump device over the whole run and misses at ff_hot
-  (1.202 V, on the pending list; vdds_block by hand on commit 21946b7). The worst voltage
+  (1.202 V, on the pending list). The worst voltage
   falls on the output and well switches in the bench's first nanosecond, when the logic
   starts with both PUMP inputs low and VDDS at 0 V, so both output switches are off as the
   first edge boosts a flying node. From the release on every device stays within 1.2 V.
-- The logic's setup and hold aim of 0.25 ns is missed by the DAC registers' outputs and the
-  analog clocks' hold (see Logic timing).
+- The logic's setup and hold aim of 0.25 ns is missed by the DAC registers' outputs, the
+  analog clocks' hold, COMP_CLK's setup, the pump phase register's own hold and the
+  synchroniser's removal check (see Logic timing).
+- The first_conversion bench judges the start with the regulator on its schematic and a
+  bench source on VDDS, and the pump phase register's capture of a late decision is not
+  judged by any bench: it rests on the flow's 2.05 ns for VDDS_HIGH.
 - The extraction gives the pump's switched wells no junction to the substrate, so the pump
   junction figures flatter the drawn pump.
 - The DAC, the comparator and the regulator are not drawn.

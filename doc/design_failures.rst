@@ -685,20 +685,28 @@ and junction rows gave no value.
 First conversion split by a late VDDS_HIGH
 ------------------------------------------
 
-With VDDS stepped 0.5, 5 and 20 mV above the trip point just before the comparison that
-allows the start, the first conversion at ss_cold lost its tracking: it made 4, 3 and 6
-comparisons with no SAMPLE pulse or one of 10 ns, then gave a DVALID (first_conversion bench
-by hand with ``signoff sim``, on the logic of commit 374f0a6). The whole-channel benches never
-showed it, because the logic's registers in d_cosim have no setup time.
+With VDDS stepped 0.5 and 20 mV above the trip point just before the comparison that allows
+the start, the first conversion at ss_cold lost its tracking: it made 4 and 6 comparisons
+with no SAMPLE pulse or one of 10 ns, then gave a DVALID (first_conversion bench at ss_cold
+by hand with ``signoff sim``, on the logic of commit 374f0a6; a 5 mV step did the same in an
+earlier cut of the bench). The whole-channel benches never showed it, because the logic's
+registers in d_cosim have no setup time.
 
 - Cause: VDDS_HIGH went straight into the start, which sets k, converting, SAMPLE,
-  PREAMP_ON and the wake-up registers through paths of their own. The regulator took 1.38 to
-  1.81 ns from REG_CLK to decide, so VDDS_HIGH reached the logic 0.49 to 0.93 ns before the
-  start edge, inside the setup window of some of those registers, and they split. The flow
-  budgeted 1.0 ns for the decision, and a StrongARM's decision time has no bound as its
-  overdrive falls, so no budget can hold.
+  PREAMP_ON and the wake-up registers through paths of their own. The regulator took 1.38 ns
+  (20 mV) to 1.78 ns (0.5 mV) from REG_CLK to decide, so VDDS_HIGH reached the logic 0.93 to
+  0.53 ns before the start edge, inside the setup window of some of those registers, and
+  they split. The flow budgeted 1.0 ns for the decision, and a StrongARM's decision time has
+  no bound as its overdrive falls, so no budget can hold.
 - Fix: one synchroniser register takes VDDS_HIGH, beside one that records whether a
   comparison came ahead of the edge, and the start, awake and the boost take its copy a
   clock later. The pump phase register still takes VDDS_HIGH itself, so one fresh comparison
-  gates the very next pump edge. The bench then gave whole first conversions at every corner,
-  and the first conversion starts one clock later.
+  gates the very next pump edge. The bench then gave whole first conversions at every
+  corner, and the first conversion starts one clock later (CI run of 86527e6: wake-up
+  212.9 / 298.1 / 177.8 ns at tt / ss_cold / ff_hot, against 207.9 / 298.1 / 172.8 ns in
+  the CI run of e775e9c).
+- Cost in the routed logic (same run): the SDC now counts 1.5 ns for the decision, which
+  leaves no room for a hold delay cell at the pump phase register's D pin (hold 0.18 ns),
+  the synchroniser's second register has a removal check of 0.21 ns, and COMP_CLK's setup
+  fell from 0.241 to 0.179 ns because the placement put its gate about 4 fF of wire further
+  from its output cell. All three are under the 0.25 ns aimed at and above zero.

@@ -86,4 +86,5 @@ def judge(wave, vddd, after=0.0):
             faults.append(f"SAMPLE rose {start * 1e9:.2f} ns after VDDS high")
     if clocks.size != COMPARISONS:
         faults.append(f"{clocks.size} comparisons")
-    return FirstConversion(int(compared.size), high - compared[-1], edges[0] - high, start, tracking, int(clocks.size), faults)
+    return FirstConversion(int(compared.size), high - compared[-1], edges[0] - high, start, tracking,
+                           int(clocks.size), faults)

@@ -145,8 +145,8 @@ module lapwing_sar (
       // no fresh comparison holds back. After it, one fresh low comparison
       // allows exactly one step. The phase register takes VDDS_HIGH itself,
       // so that the comparison gates the edge right after it. A decision too
-      // late for its setup only steps or holds the pump once, with VDDS within
-      // a fraction of a mV of the trip point.
+      // late for its setup leaves that one edge to the decision before, which
+      // happens only with VDDS within a few mV of the trip point.
       if (awake ? vdds_low : ~vdds_high) pump <= ~pump;
     end
 

@@ -21,16 +21,12 @@ rail to give the switches a constant overdrive.
 
 ## Results
 
-Every figure below comes from `.ci/run` on a fresh clone of commit e775e9c on 2026-12-21,
-unless its row names another run. That run ended in SIGNOFF ERROR for `signoff/lapwing.toml`:
-the vdds_block deck of that commit kept the edge loop's bound of the longer run that it
-replaced, and stopped, so its three rows (pump stress and junctions) gave no value. The next
-commit (21946b7) mends the deck, and those three rows below come from it, run by hand with
-`signoff sim` at each corner. Every other row of the channel's configuration was met or on
-the pending list in that run. The same run ended in SIGNOFF OPEN for
-`signoff/lapwing_shifter_dec.toml` (its delay row and one crossed-rail row, both pending) and in
+Every figure below comes from `.ci/run` on a fresh clone of commit 86527e6 on 2026-12-21,
+unless its row names another run. That run ended in SIGNOFF OPEN for `signoff/lapwing.toml`
+(every row met but the pump stress at ff_hot, which is on the pending list) and for
+`signoff/lapwing_shifter_dec.toml` (its delay row and one crossed-rail row, both pending), in
 SIGNOFF PASS for the pump, gate shifter, driver and sampling switches, and `.ci/run` exited
-with 1 because of the channel's configuration.
+with 0.
 "Extracted" means that the bench simulates the drawn pump, gate shifter, driver, sampling
 switches and decision shifter from their extracted netlists, with the DAC, the comparator
 and the regulator still schematics with estimated wire loads (signoff's own table therefore
@@ -41,19 +37,19 @@ has the same rows with the model's parameters, power, headroom and the logic's t
 
 | Row | Netlist | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| model.sndr_db, -0.5 dBFS at 12.08 MHz, 4,096 samples | model | at least 28 dB | 30.95 | 31.34 | 31.44 | met |
-| model.sndr_db, stretch | model | at least 29.5 dB | 30.95 | 31.34 | 31.44 | met |
-| converter.model_gap_db, 32 samples at 11.72 MHz | model and extracted | at most 1.5 dB | 1.150 | 0.851 | 0.000 | met |
-| converter.wake_code_error_lsb, first code after each release | model and extracted | at most 1 LSB | 1 | 1 | 1 | met |
+| model.sndr_db, -0.5 dBFS at 12.08 MHz, 4,096 samples | model | at least 28 dB | 30.94 | 31.33 | 31.43 | met |
+| model.sndr_db, stretch | model | at least 29.5 dB | 30.94 | 31.33 | 31.43 | met |
+| converter.model_gap_db, 32 samples at 11.72 MHz | model and extracted | at most 1.5 dB | 0.254 | 0.018 | 1.374 | met |
+| converter.wake_code_error_lsb, first code after each release | model and extracted | at most 1 LSB | 0 | 0 | 0 | met |
 | converter.code_error_lsb, VDDD-first ramp and discharged releases | extracted | at most 1 LSB | 1 | 1 | 1 | met |
-| converter.wake_ns, worst of the same releases | extracted | at most 1000 ns | 207.9 | 298.1 | 172.8 | met |
-| converter.wake_ns, stretch | extracted | at most 300 ns | 207.9 | 298.1 | 172.8 | met |
-| converter.vdds_min_v while converting | extracted | at least 1.12 V | 1.1822 | 1.1812 | 1.1757 | met |
-| converter.vdds_max_v while converting | extracted | at most 1.26 V | 1.2255 | 1.2203 | 1.2230 | met |
+| converter.wake_ns, worst of the same releases | extracted | at most 1000 ns | 212.9 | 298.1 | 177.8 | met |
+| converter.wake_ns, stretch | extracted | at most 300 ns | 212.9 | 298.1 | 177.8 | met |
+| converter.vdds_min_v while converting | extracted | at least 1.12 V | 1.1819 | 1.1816 | 1.1762 | met |
+| converter.vdds_max_v while converting | extracted | at most 1.26 V | 1.2250 | 1.2101 | 1.2214 | met |
 | wake.code_error_lsb, VDDA-first ramp, charged and part-way releases (own row) | extracted | at most 1 LSB | 1 | 1 | 1 | met |
-| wake.wake_ns, the same releases (own row) | extracted | at most 1000 ns | 197.9 | 283.1 | 167.8 | met |
-| wake.vdds_min_v / vdds_max_v (own rows) | extracted | 1.12 to 1.26 V | 1.1815 / 1.2281 | 1.1840 / 1.2092 | 1.1775 / 1.2268 | met |
-| sampler.thd_dbc, VDDS from the pump | extracted | at most -40 dBc | -72.49 | -65.54 | -71.83 | met |
+| wake.wake_ns, the same releases (own row) | extracted | at most 1000 ns | 202.9 | 288.1 | 167.8 | met |
+| wake.vdds_min_v / vdds_max_v (own rows) | extracted | 1.12 to 1.26 V | 1.1821 / 1.2274 | 1.1836 / 1.2079 | 1.1774 / 1.2268 | met |
+| sampler.thd_dbc, VDDS from the pump | extracted | at most -40 dBc | -73.29 | -66.96 | -69.73 | met |
 | comparator.resolve_ns, the first two comparisons after the bias returns included | schematic, decision shifter extracted | at most 2 ns | 0.739 | 1.418 | 0.490 | met |
 | comparator.resolve_ns, VDDA 0.85 V with VDDD 1.32 V / 0.95 V with 1.08 V (own rows) | schematic, decision shifter extracted | at most 2 ns | 0.688 / 0.882 | 0.922 / 1.265 | 0.537 / 0.675 | met |
 | comparator_offset.offset_mv, sigma of 30 seeds (tt locked, ss_cold and ff_hot own row) | schematic | at most 5 mV | 2.05 | 1.78 | 2.80 | met |
@@ -63,21 +59,22 @@ has the same rows with the model's parameters, power, headroom and the logic's t
 | dac.dnl_lsb / inl_lsb, worst of 30 seeds (own rows) | schematic, switches extracted | at most 0.5 LSB | 0.056 / 0.055 | 0.062 / 0.061 | 0.049 / 0.051 | met |
 | regulator.vdds_peak_v with the boost's last step, worst of 30 seeds (own row) | schematic | at most 1.26 V | 1.2384 | 1.2369 | 1.2442 | met |
 | regulator.vdds_trough_v, worst of 30 seeds (own row) | schematic | at least 1.12 V | 1.1603 | 1.1604 | 1.1542 | met |
-| vdds_block.pump_stress_v, every pump device, whole run (own row) | pump extracted | at most 1.2 V | 1.155 | 1.045 | 1.202 | missed at ff_hot (open) |
-| vdds_block.pump_junction_forward_converting_v (own row) | pump extracted | at most 0.3 V | 0.146 | 0.153 | 0.144 | met |
-| vdds_block.pump_junction_forward_v, whole run (own row) | pump extracted | at most 0.3 V | 0.182 | 0.244 | 0.157 | met |
-| power.power_uw, converting | extracted | at most 600 uW | 320.3 |  |  | met |
-| power.power_uw, goal (own stretch row) | extracted | at most 250 uW | 320.3 |  |  | missed |
-| powerdown.current_ua at 0.95 V, 1.32 V and 85 C, reference live | extracted | at most 5 uA | 0.224 |  |  | met |
+| first_conversion.broken_conversions, VDDS 0.5 and 20 mV above the trip point just before the start (own row) | logic as kit cells, regulator schematic | 0 | 0 | 0 | 0 | met |
+| vdds_block.pump_stress_v, every pump device, whole run (own row) | pump extracted | at most 1.2 V | 1.155 | 1.046 | 1.202 | missed at ff_hot (open) |
+| vdds_block.pump_junction_forward_converting_v (own row) | pump extracted | at most 0.3 V | 0.150 | 0.148 | 0.145 | met |
+| vdds_block.pump_junction_forward_v, whole run (own row) | pump extracted | at most 0.3 V | 0.181 | 0.254 | 0.157 | met |
+| power.power_uw, converting | extracted | at most 600 uW | 322.4 |  |  | met |
+| power.power_uw, goal (own stretch row) | extracted | at most 250 uW | 322.4 |  |  | missed |
+| powerdown.current_ua at 0.95 V, 1.32 V and 85 C, reference live | extracted | at most 5 uA | 0.252 |  |  | met |
 | logic.failures, logic.reset_unknowns, around the model at tt | RTL and gate netlist | 0 | 0, 0 |  |  | met |
-| flow.setup_slack_ns (slow Liberty) / hold_slack_ns (fast Liberty), 5% derate | routed | at least 0 ns | 0.126 / 0.078 |  |  | met |
+| flow.setup_slack_ns (slow Liberty) / hold_slack_ns (fast Liberty), 5% derate | routed | at least 0 ns | 0.121 / 0.081 |  |  | met |
 | flow.route_violations | routed | 0 | 0 |  |  | met |
 | drawn blocks' own rows, crossed rails included | extracted | see Layout |  |  |  | met, except shifter_dec_delay at ss_cold, uncrossed and with VDDA low and VDDD high (open) |
 
 The model and converter benches also print the running channel's DAC beside the DAC rows,
 from the plates at every comparison of their transfer run (converter bench, no mismatch,
 tt / ss_cold / ff_hot): the transitions that the conversions reach lie at most 0.162 / 0.443 / 0.298
-LSB from the nominal steps, and 0.152 / 0.209 / 0.092 LSB once the levels' gain (1.0012 / 1.0233 / 0.9819) is taken
+LSB from the nominal steps, and 0.152 / 0.214 / 0.092 LSB once the levels' gain (1.0012 / 1.0227 / 0.9819) is taken
 out. At the LSB comparison the plates' common mode is 0.062 / 0.071 / 0.052 V, 0.2 V less 0.152 to
 0.155 VDDA, which the comparator decks use.
 
@@ -86,11 +83,11 @@ The planted faults are all caught in the same run: the dropped wake-up guard in 
 (LVS of the sampler's configuration), and a fifth unit in the P side's 4-unit DAC group,
 which takes the model's SNDR to 25.8 to 26.9 dB at the three corners (sndr).
 
-The channel spends 320.3 uW at tt while converting, against 382.1 uW before the power
+The channel spends 322.4 uW at tt while converting, against 382.1 uW before the power
 work (CI run of 8f239fc) and the own stretch goal of 250 uW, which is missed. The power
 bench reads each block's supply pins through its own meter, and the logic's: the logic with
-its output cells takes 157.5 uW, the preamplifier with its bias mirror 111.9 uW, the
-StrongARM and SR latch 16.6 uW, the regulator 10.8 uW, the bias pin 8.5 uW, the pump
+its output cells takes 159.5 uW, the preamplifier with its bias mirror 111.9 uW, the
+StrongARM and SR latch 16.6 uW, the regulator 10.9 uW, the bias pin 8.5 uW, the pump
 with everything on VDDS 8.0 uW, the decision shifter 3.8 uW and the DAC 3.1 uW
 (`doc/datasheet.rst` has the table). The preamplifier is biased from one period ahead of the
 sampling edge to the LSB capture, 30 of the 40 ns of a conversion. The logic's wake-up
@@ -104,12 +101,26 @@ its compliance at its own supply, which the benches take from the logic rail. Th
 bench was last run at ss_cold and ff_hot on the schematic blocks of commit 44a2666 (297.9
 and 499.5 uW); it was not run there on the drawn core or after the power work.
 
-The channel now meets the wake-up stretch goal of 300 ns at every corner, over every release
-of the converter and wake benches. The pump's wake-up boost, a third flying capacitor of
-0.44 pF with its own switches, transfers on the B phase from the first fresh low comparison
-after release to the first fresh high one, and the first conversion starts one clock after
-the synchroniser takes the first fresh high comparison rather than at the next k = 7. The boost's last step is the largest a pump
-edge can make (37 mV at ff), so the regulator's window row adds it.
+The channel meets the wake-up stretch goal of 300 ns at every corner, over every release
+of the converter and wake benches, at ss_cold by 1.9 ns (298.1 ns after the VDDD-first
+power-on). The pump's wake-up boost, a third flying capacitor of 0.44 pF with its own
+switches, transfers on the B phase from the first fresh low comparison after release to the
+first fresh high one, and the first conversion starts one clock after the synchroniser takes
+the first fresh high comparison rather than at the next k = 7. The boost's last step is the
+largest a pump edge can make (37 mV at ff), so the regulator's window row adds it.
+
+The first_conversion bench judges the start on the regulator and the logic's gate netlist as
+kit cells at transistor level (the netlist that the power bench runs), because the logic's
+registers in d_cosim have no setup time. It releases PD with VDDS 20 mV below the trip
+point, waits out the hold-off, and steps VDDS 0.5 mV, and in a second run 20 mV, above the
+trip point just before the comparison that allows the start. The trip point is the one for
+such a step, found by bisection on the regulator alone with the same history. The first
+conversion must track for three periods and make five comparisons, and does at every corner.
+The regulator decides in 1.13 / 1.77 / 0.92 ns from REG_CLK at 0.5 mV (tt / ss_cold /
+ff_hot) and in 0.95 / 1.38 / 0.77 ns at 20 mV, so at ss_cold VDDS_HIGH reaches the logic
+only 0.53 ns before the edge. Without the synchroniser that case split the registers that
+the start sets (`doc/design_failures.rst`). The case runs take a reltol of 3e-4, which moved
+the decision and lead by at most 7 ps against 1e-4.
 
 The regulator's trip point spreads by 5.4 to 6.3 mV (sigma) over the seeds on the rising ramp,
 about 16 to 19 mV at 3 sigma against the plan's 14 mV. The window rows add the largest pump
@@ -124,8 +135,8 @@ VREF is at 0.6 V in every bench before the rails rise. At power-on VREF must hav
 reference filter (138 kohm and 0.885 pF with the chip's 10 kohm, about 131 ns). A VREF that
 rises with the supplies is a failing case: the first comparisons find the divided VDDS above
 the still-rising filtered reference, and the first conversions then run with VDDS below its
-window. The converter bench ramps VDDD first and the wake bench VDDA first, so both orders are judged at
-every corner. The VDDS rows are judged over every converting stretch: after power-on and
+window. The converter bench ramps VDDD first and the wake bench VDDA first, so both orders
+are judged at every corner. The VDDS rows are judged over every converting stretch: after power-on and
 after a power-down with VDDS held at 0 V (converter bench), and after power-on, a 1 us
 power-down with VDDS charged and one with VDDS pulled down to 0.9 V (wake bench). A ramp
 leaves VDDS below the start-up diode's level (0.08 to 0.23 V at the VDDD-first release,
@@ -139,7 +150,12 @@ The pump stress figure takes the gate-source, gate-drain and drain-source voltag
 pump device over the whole run, and prints the worst of each group. The pump takes PUMP_A,
 PUMP_B and BOOST through NMOS pass devices at VDDA, because the kit buffer's own Miller
 feed-forward lifts its output above the 1.32 V rail, and its gate clamps go to the kick
-nodes instead of VSS. The figure misses at ff_hot (1.202 V) in the bench's first nanosecond, when the logic's outputs start with both PUMP_A and PUMP_B low and VDDS at 0 V, so both output switches are off as the first edge lifts a flying node. It is on the pending list after three recorded attempts. From the release on it is met at every corner, and the boost stage itself carries at most 1.118 V (vdds_block bench at ff_hot on the drawn pump of commit 56f863c).
+nodes instead of VSS. The figure misses at ff_hot (1.202 V) in the bench's first
+nanosecond, when the logic's outputs start with both PUMP_A and PUMP_B low and VDDS at 0 V,
+so both output switches are off as the first edge lifts a flying node. It is on the pending
+list after three recorded attempts. From the release on it is met at every corner, and the
+boost stage itself carries at most 1.118 V (vdds_block bench at ff_hot on the drawn pump of
+commit 56f863c).
 
 The blocks' benches were also run once at the crossings of process, supply, temperature and
 passives that the locked corners leave out, outside CI and before the power work; see
@@ -151,19 +167,19 @@ which has no VDDA. The decision shifter misses with VDDA low and VDDD high at ss
 (0.282 ns against 0.2 ns), and that row is on the pending list; every other crossed row is
 met.
 
-The whole of `.ci/run` took 53.1 minutes on this fresh clone with 8 cores (spec group
-2231 s, faults 825 s, 324 minutes of CPU time), against the 45-minute bound, so it stays on
-the pending list (86.6 minutes and 477 CPU-minutes in the CI run of 8f239fc). Since then the
-whole-channel runs with the logic in d_cosim take reltol = 1e-3 (the converter bench's codes
-at tt matched those at 1e-4 but one, 0.04 LSB from its transition), the offset bench takes
-15 servo cycles in 50 ps steps, the regulator bench 2 mV a comparison, the whole-channel and
-vdds_block runs are cut to the faster wake-up, and the converter bench runs the model's block
-runs beside its transistor run. The spec group is now bound by the power bench, which
-takes 18.5 minutes at reltol 1e-4 (with the logic as kit cells it stops at 1e-3) and which
-signoff started only 15.6 minutes into the run, behind the whole-channel runs of the locked
-rows; the fault on the model's SNDR then reruns the model bench at three corners. In the CI
-run of ff82d09, before the converter bench ran its block runs beside its transistor run, the
-power bench started 8.7 minutes in.
+The whole of `.ci/run` took 22.8 minutes on this fresh clone with 8 cores and HOME unset
+(spec group 1046 s, faults 279 s, 141 minutes of CPU time). The first_conversion bench's
+three corners ran side by side in about 5 minutes. The same scripts without that bench took
+53.1 minutes (324 CPU-minutes) on a fresh clone of e775e9c in an earlier session, and the CI
+run that landed a900d1b took 52.6 minutes, so the machines differ by about a factor of two
+in speed, and the CI time stays on the pending list until a landing's own run is under the
+45-minute bound. The whole-channel runs with the logic in d_cosim take reltol = 1e-3 (the
+converter bench's codes at tt matched those at 1e-4 but one, 0.04 LSB from its transition),
+the offset bench takes 15 servo cycles in 50 ps steps, the regulator bench 2 mV a
+comparison, the whole-channel and vdds_block runs are cut to the faster wake-up, and the
+converter bench runs the model's block runs beside its transistor run. The longest runs are
+the power bench (with the logic as kit cells it stops at reltol 1e-3, so it keeps 1e-4) and
+the fault on the model's SNDR, which reruns the model bench at three corners.
 
 ## Design
 
@@ -190,8 +206,10 @@ VDDS with VREF before each allowed pump edge, and one comparison gates exactly o
 The regulator's StrongARM decides ever later as its overdrive falls, so VDDS_HIGH can reach
 the logic at any time up to the next edge. It goes only to the pump phase register, which it
 gates at that edge, and to a synchroniser register. The start of the first conversion, the
-wake-up registers and BOOST take the synchroniser's copy a clock later, so the registers that
-the start sets takes the same decision.
+wake-up registers and BOOST take the synchroniser's copy a clock later, so every register
+that the start sets takes the same decision. A decision too late for the pump register's
+setup leaves that one pump edge to the decision before, which happens only with VDDS within
+a few mV of the trip point.
 
 The pump, the gate shifter, the driver, the sampling switches and the decision shifter are
 drawn (see Layout below), and every bench simulates their extracted netlists. The DAC, the
@@ -262,7 +280,7 @@ route_violations. DECISION is constrained as an input 0.55 ns of comparator cloc
 the comparator's resolve time at ss_cold after the falling clock edge, and COMP_CLK is held
 to the same 0.55 ns, so the two checks share the half-period's spare time. VDDS_HIGH
 arrives 0.55 ns of REG_CLK path plus 1.5 ns after the falling edge, a little more than the
-regulator's decision at 20 mV of overdrive at ss_cold (1.37 ns in the first_conversion
+regulator's decision at 20 mV of overdrive at ss_cold (1.38 ns in the first_conversion
 bench). No arrival bounds a StrongARM's decision, so that figure only keeps the paths into
 the synchroniser and the pump phase register short; a later decision is what the
 synchroniser is there for. The analog outputs carry their loads behind their output cells. The script first runs the comparator bench at
@@ -273,14 +291,16 @@ level by `flow/clock_tree.tcl`, because the stock tree put the DAC registers too
 clock to meet their 1.1 ns output bound, and `flow/hold_delays.tcl` then pads the registers'
 D pins and the clock gates' enables to 0.3 ns of hold at the fast corner. The bench also
 prints the named paths: DECISION into the DP registers and through an inverter into the DN
-registers (setup 0.510 ns, hold 2.415 ns at worst, so the two registers of a bit never
-disagree), COMP_CLK within its 0.55 ns (setup 0.241 ns), and the clear of DP racing the
-output register at the k = 7 edge (hold 0.615 ns). The block's worst setup is the DAC
-registers' outputs within their 1.1 ns (0.126 ns) and its worst hold the analog clocks' own
-gate delay (0.078 ns); both are under the 0.25 ns aimed at, for the reasons in
-`doc/design_failures.rst`.
+registers (setup 0.546 ns, hold 2.414 ns at worst, so the two registers of a bit never
+disagree), COMP_CLK within its 0.55 ns (setup 0.179 ns), the clear of DP racing the
+output register at the k = 7 edge (hold 0.618 ns), and VDDS_HIGH into its only two
+registers, the synchroniser and the pump phase register (setup 0.209 ns). The block's worst
+setup is the DAC registers' outputs within their 1.1 ns (0.121 ns) and its worst hold the
+analog clocks' own gate delay (0.081 ns). Those two, COMP_CLK's setup, the pump phase
+register's own hold (0.18 ns) and the synchroniser's removal check (0.21 ns) are under the
+0.25 ns aimed at, for the reasons in `doc/datasheet.rst` and `doc/design_failures.rst`.
 
-![Routed logic, make flow on commit 871e118](doc/logic_layout.png)
+![Routed logic, make flow on commit 86527e6](doc/logic_layout.png)
 
 ## Pins
 
