@@ -169,7 +169,7 @@ met.
 
 The whole of `.ci/run` took 22.8 minutes on this fresh clone with 8 cores and HOME unset
 (spec group 1046 s, faults 279 s, 141 minutes of CPU time). The first_conversion bench's
-three corners ran side by side in about 5 minutes. The same scripts without that bench took
+three corners ran side by side in about 6 minutes. The same scripts without that bench took
 53.1 minutes (324 CPU-minutes) on a fresh clone of e775e9c in an earlier session, and the CI
 run that landed a900d1b took 52.6 minutes, so the machines differ by about a factor of two
 in speed, and the CI time stays on the pending list until a landing's own run is under the
