@@ -155,8 +155,8 @@ def decides_high(folder, level):
     """
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "trip.sp"
-    deck.write_text(TRIP_DECK.format(common=common(level - BELOW, level), level=level, start=RELEASE + 10 * PERIOD * 1e9,
-                                     step=STEP, stop=STEP + DECIDED_BY))
+    deck.write_text(TRIP_DECK.format(common=common(level - BELOW, level), level=level,
+                                     start=RELEASE + 10 * PERIOD * 1e9, step=STEP, stop=STEP + DECIDED_BY))
     values = figures(ngspice(deck, folder / "trip.log"), ("high_before", "high_after", "rail"), folder)
     half = values["rail"] / 2
     return values["high_before"] > half or values["high_after"] > half

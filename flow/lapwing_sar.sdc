@@ -63,10 +63,10 @@ set_input_delay -clock clk -clock_fall -min 0.05 [get_ports DECISION]
 # arrival bounds VDDS_HIGH. It goes only to its synchroniser and to the pump
 # phase register, so a decision that reaches them inside their setup window
 # can delay the start by one clock or leave one pump edge to the decision
-# before, but cannot split the registers that the start drives. The arrival below counts
-# 1.5 ns, a little more than the regulator's decision at 20 mV of overdrive at
-# ss_cold (1.38 ns in the first_conversion bench), which keeps both D paths
-# short. The SR latch holds the result until the next falling edge.
+# before, but cannot split the registers that the start drives. The arrival
+# below counts 1.5 ns, a little more than the regulator's decision at 20 mV of
+# overdrive at ss_cold (1.38 ns in the first_conversion bench), which keeps
+# both D paths short. The SR latch holds the result until the next falling edge.
 set_input_delay -clock clk -clock_fall -max [expr {0.55 + 1.5}] [get_ports VDDS_HIGH]
 set_input_delay -clock clk -clock_fall -min 0.05 [get_ports VDDS_HIGH]
 

@@ -47,7 +47,6 @@ def judge(wave, vddd, after=0.0):
     time = wave["time"]
     half = 0.5 * vddd
     rises = {name: crossings(time, wave[name], half, "rise") for name in NAMES}
-    falls = {name: crossings(time, wave[name], half, "fall") for name in NAMES}
 
     high = rises["v(vdds_high)"][rises["v(vdds_high)"] > after]
     if high.size == 0:
@@ -65,7 +64,8 @@ def judge(wave, vddd, after=0.0):
     end = valid[0] - PERIOD / 2
 
     inside = lambda t: t[(t > high) & (t < end)]  # noqa: E731
-    sample_rises, sample_falls = inside(rises["v(sample)"]), inside(falls["v(sample)"])
+    sample_rises = inside(rises["v(sample)"])
+    sample_falls = inside(crossings(time, wave["v(sample)"], half, "fall"))
     clocks = inside(rises["v(comp_clk)"])
     faults = []
     start = tracking = float("nan")
